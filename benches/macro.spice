@@ -1,0 +1,34 @@
+* SUPPLIES
+vcore supply_core 0 {vdd}
+rcore supply_core vdd_pin 0.5
+vhigh supply_high 0 {vddh}
+rhigh supply_high vddh_pin 0.5
+
+* INPUTS THROUGH A SOURCE IMPEDANCE
+vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rclock clock_source clk_pin 1k
+vpd pd_source 0 pwl(0 {vdd * pd_start} {pd_release} {vdd * pd_start} {pd_release + 1n} 0)
+rpd pd_source pd_pin 1k
+* 100 kohm is the largest VTH and VTUNE source resistance that the datasheet allows.
+vthreshold vth_source 0 0.25
+rthreshold vth_source vth_pin 100k
+cthreshold vth_pin 0 100p
+vtune vtune_source 0 {vtune_target}
+rtune vtune_source vtune_pin 100k
+ctune vtune_pin 0 100p
+vtrim0 trim0_source 0 {vdd * trim_bit0}
+rtrim0 trim0_source trim0 1k
+vtrim1 trim1_source 0 {vdd * trim_bit1}
+rtrim1 trim1_source trim1 1k
+vtrim2 trim2_source 0 {vdd * trim_bit2}
+rtrim2 trim2_source trim2 1k
+vtrim3 trim3_source 0 {vdd * trim_bit3}
+rtrim3 trim3_source trim3 1k
+vtrim4 trim4_source 0 {vdd * trim_bit4}
+rtrim4 trim4_source trim4 1k
+
+* MACRO AND ITS LOADS
+xdut vdd_pin 0 vddh_pin clk_pin pd_pin vth_pin vtune_pin trim0 trim1 trim2 trim3 trim4 sense drive lock taivar
+nvar drive sense 0 varactor_model
+.model varactor_model varactor c_couple={coupling} position_start={position_start} start_held={start_held}
+xlock_load lock_load lock vdd_pin 0 sg13g2_buf_1

@@ -1,0 +1,58 @@
+.subckt taivar_chargepump VDD VSS VBP VBN PD PDB UP DN COMMON INTEGRAL PROPORTIONAL
+
+* SWITCH DRIVE
+* each switch pair is driven by a true and a complement of equal depth
+xinv1 UP_B UP VDD VSS sg13g2_inv_1
+xinv2 DN_B DN VDD VSS sg13g2_inv_1
+xinv3 up_late UP_B VDD VSS sg13g2_inv_1
+xinv4 down_late DN_B VDD VSS sg13g2_inv_1
+
+* POWER-DOWN SWITCHES
+xs1 source_rail PD VDD VDD sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xs2 sink_rail PDB VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* CURRENT SOURCES
+* 2.2 VBP units, 1.1 uA, so the pump gives 1 uA or more at every corner
+xm1 integral_source VBP source_rail VDD sg13_lv_pmos w=4.4u l=4u ng=2 as=1.496p ad=0.748p ps=10.16u pd=5.08u
+* four times the integral current onto a 0.9 pF hold node, so the PI zero
+* sits near 3 kHz: 4 x 12 pF / 0.9 pF is 53, about f_clk / (2 pi 3 kHz)
+xm2 proportional_source VBP source_rail VDD sg13_lv_pmos w=17.6u l=4u ng=8 as=3.74p ad=2.992p ps=25.4u pd=20.32u
+xm3 reference VBP source_rail VDD sg13_lv_pmos w=4.4u l=4u ng=2 as=1.496p ad=0.748p ps=10.16u pd=5.08u
+* The sinks copy the pump's own PMOS reference, so up and down match
+* whatever the ratio of the VBP and VBN units is.
+* l=16u, so the sinks' Early voltage keeps the match within 2.5% when slow
+* and cold, where the diode sits 0.2 V above the sink's drain
+xm4 reference reference sink_rail VSS sg13_lv_nmos w=8u l=16u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
+xm5 integral_sink reference sink_rail VSS sg13_lv_nmos w=8u l=16u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
+* four times the sink
+xm6 proportional_sink reference sink_rail VSS sg13_lv_nmos w=32u l=16u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u
+
+* INTEGRAL STEERING
+* UP takes charge from the virtual ground, so the integrator output rises.
+* The PMOS switches set the source's drain near |Vt| and act as cascodes.
+xm7 INTEGRAL up_late integral_sink VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm8 COMMON UP_B integral_sink VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm9 INTEGRAL DN_B integral_source VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm10 COMMON down_late integral_source VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* PROPORTIONAL STEERING
+* UP charges the hold node up. While UP or DN is high the integral and
+* proportional idle currents into COMMON change in opposite directions.
+xm11 PROPORTIONAL UP_B proportional_source VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm12 COMMON up_late proportional_source VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm13 PROPORTIONAL down_late proportional_sink VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm14 COMMON DN_B proportional_sink VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WIRES
+xw1 integral_source VSS cparasitic c=1f
+xw2 proportional_source VSS cparasitic c=1f
+xw3 integral_sink VSS cparasitic c=1f
+xw4 proportional_sink VSS cparasitic c=1f
+xw5 reference VSS cparasitic c=1f
+xw6 UP_B VSS cparasitic c=1f
+xw7 DN_B VSS cparasitic c=1f
+xw8 up_late VSS cparasitic c=1f
+xw9 down_late VSS cparasitic c=1f
+xw10 INTEGRAL VSS cparasitic c=1f
+xw11 PROPORTIONAL VSS cparasitic c=1f
+.ends taivar_chargepump

@@ -1,0 +1,88 @@
+* Reference capacitor, cmim with a 5-bit binary trim, code 13 is nominal
+
+.subckt taivar_refcap VDD VSS TOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+
+* FIXED PART
+xmain TOP VSS cap_cmim w=13.61u l=13.61u  $ sets 320 fF at code 13 with the parasitics below
+
+* TRIM UNITS
+* A unit that is on has its bottom plate at VSS. A unit that is off has its
+* bottom plate shorted to TOP, so it holds no charge and nothing floats.
+* An off bit still leaves about 1 fF of switch on TOP, so each bit's units
+* carry that much more than their binary weight.
+xunit1 TOP bottom0 cap_cmim w=1.45u l=1.45u  $ 3.39 fF
+xunit2 TOP bottom1 cap_cmim w=1.34u l=1.34u  $ 2.91 fF
+xunit3 TOP bottom1 cap_cmim w=1.34u l=1.34u
+xunit4 TOP bottom2 cap_cmim w=1.28u l=1.28u  $ 2.66 fF
+xunit5 TOP bottom2 cap_cmim w=1.28u l=1.28u
+xunit6 TOP bottom2 cap_cmim w=1.28u l=1.28u
+xunit7 TOP bottom2 cap_cmim w=1.28u l=1.28u
+xunit8 TOP bottom3 cap_cmim w=1.25u l=1.25u  $ 2.54 fF
+xunit9 TOP bottom3 cap_cmim w=1.25u l=1.25u
+xunit10 TOP bottom3 cap_cmim w=1.25u l=1.25u
+xunit11 TOP bottom3 cap_cmim w=1.25u l=1.25u
+xunit12 TOP bottom3 cap_cmim w=1.25u l=1.25u
+xunit13 TOP bottom3 cap_cmim w=1.25u l=1.25u
+xunit14 TOP bottom3 cap_cmim w=1.25u l=1.25u
+xunit15 TOP bottom3 cap_cmim w=1.25u l=1.25u
+xunit16 TOP bottom4 cap_cmim w=1.23u l=1.23u  $ 2.47 fF
+xunit17 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit18 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit19 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit20 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit21 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit22 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit23 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit24 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit25 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit26 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit27 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit28 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit29 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit30 TOP bottom4 cap_cmim w=1.23u l=1.23u
+xunit31 TOP bottom4 cap_cmim w=1.23u l=1.23u
+
+* SWITCHES
+* One stacked minimum switch a bit, whatever its weight, because each off
+* switch leaks about 0.5 nA from TOP at 125 C on the fast corner.
+xinvert0 trim0_b TRIM0 VDD VSS sg13g2_inv_1
+xground0a bottom0 TRIM0 ground0 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xground0b ground0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xshort0a TOP trim0_b short0 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xshort0b short0 trim0_b bottom0 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvert1 trim1_b TRIM1 VDD VSS sg13g2_inv_1
+xground1a bottom1 TRIM1 ground1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xground1b ground1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xshort1a TOP trim1_b short1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xshort1b short1 trim1_b bottom1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvert2 trim2_b TRIM2 VDD VSS sg13g2_inv_1
+xground2a bottom2 TRIM2 ground2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xground2b ground2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xshort2a TOP trim2_b short2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xshort2b short2 trim2_b bottom2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvert3 trim3_b TRIM3 VDD VSS sg13g2_inv_1
+xground3a bottom3 TRIM3 ground3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xground3b ground3 TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xshort3a TOP trim3_b short3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xshort3b short3 trim3_b bottom3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvert4 trim4_b TRIM4 VDD VSS sg13g2_inv_1
+xground4a bottom4 TRIM4 ground4 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xground4b ground4 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xshort4a TOP trim4_b short4 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xshort4b short4 trim4_b bottom4 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* WIRES
+* Bottom plate wires scale with the unit count.
+xw1 TOP VSS cparasitic c=1f
+xwb0 bottom0 VSS cparasitic c=0.1f
+xwt0 trim0_b VSS cparasitic c=1f
+xwb1 bottom1 VSS cparasitic c=0.2f
+xwt1 trim1_b VSS cparasitic c=1f
+xwb2 bottom2 VSS cparasitic c=0.4f
+xwt2 trim2_b VSS cparasitic c=1f
+xwb3 bottom3 VSS cparasitic c=0.8f
+xwt3 trim3_b VSS cparasitic c=1f
+xwb4 bottom4 VSS cparasitic c=1.6f
+xwt4 trim4_b VSS cparasitic c=1f
+
+.ends taivar_refcap

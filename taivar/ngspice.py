@@ -1,0 +1,80 @@
+"""ngspice runs for the command benches, which fail loudly on any error or missing figure."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER}|nan|-?inf)\b", re.M | re.I)
+FAILURE = re.compile(r"^(?:\s*error\b.*|.*(?:simulation\(s\) aborted|timestep too small|no such vector|failed!|could not find|"
+                     r"unable to open|undefined parameter|ic on non-existent node).*)$", re.I | re.M)
+
+
+def standard_cells():
+    """The kit's standard-cell netlist, which command benches include beside the cells that signoff gives."""
+    path = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    if not path.is_file():
+        raise SimulationError(f"the kit's standard cells are not at {path}")
+    return path
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def figures(text):
+    """{name: [values]} of every line 'name = number' in ngspice's output, names in lower case."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        found.setdefault(name.lower(), []).append(float(value))
+    return found
+
+
+def check(text, wanted, optional=()):
+    """The last value of each wanted figure, and of each optional one that a measure found, after making sure
+    that the run went through. Only the measures of optional figures may fail."""
+    allowed = [re.compile(rf"\b{re.escape(name)}\b", re.I) for name in optional]
+    for problem in FAILURE.finditer(text):
+        if not any(pattern.search(problem[0]) for pattern in allowed):
+            raise SimulationError(f"ngspice reported: {problem[0].strip()}")
+    values = figures(text)
+    result = {name: values[name.lower()][-1] for name in optional
+              if name.lower() in values and math.isfinite(values[name.lower()][-1])}
+    for name in wanted:
+        if name.lower() not in values:
+            raise SimulationError(f"ngspice printed no figure {name}")
+        value = values[name.lower()][-1]
+        if not math.isfinite(value):
+            raise SimulationError(f"figure {name} is {value}")
+        result[name] = value
+    return result
+
+
+def run(deck, folder, name, wanted, optional=()):
+    """Write the deck into folder as name.sp, run it and return the wanted figures. The bench's own time-out
+    in signoff bounds the run."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {folder / name}.log")
+    return check(done.stdout, wanted, optional)
+
+
+def header(path, temp=None, vdd=None):
+    """The corner's header from signoff, with its temperature or core supply replaced where given."""
+    text = Path(path).read_text()
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+        if count != 1:
+            raise SimulationError(f"{path} has {count} .temp lines, not one")
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}", text)
+        if count != 1:
+            raise SimulationError(f"{path} has {count} .param vdd lines, not one")
+    return text

@@ -1,0 +1,43 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+## Sequencer through d_cosim counted extra clock edges
+
+The wake-up wait ended after 54 clock cycles instead of 64 in a whole-circuit run, and LOCK rose 13 cycles after release instead of 16. The adc_bridge in front of d_cosim had separate low and high thresholds, so a clock edge that fell inside one analog time step passed through X. Verilog counts both 0 to X and X to 1 as rising edges, so an edge that was resolved in two steps clocked the sequencer twice. The bridge now has one threshold at half the supply, and the run gives 64 and 16 cycles, the same as Icarus alone.
+
+## Varactor charging offset started at its steady state
+
+In ngspice's OSDI, `analysis("static")` is false at a transient's initial operating point, so the dielectric charging offset began at its final value instead of zero. The model now also holds the offset at zero while `$abstime` is zero.
+
+## Bias currents rang after settling
+
+The unit currents of the bias bench rang by about 10% while every node voltage stood still. This was the trapezoidal integrator ringing on branch currents, and the bench now uses `method=gear`.
+
+## Bias power-down current at 125 C
+
+The bias drew 50 nA in power-down at the fast corner. The l=1u start-up device and the wide cut switches leaked, and short-channel, narrower devices brought it to 19 nA.
+
+## Bias unit current
+
+The first rppd resistor of 22 um gave units near 0.7 uA. A 27 um resistor sets the PMOS unit at 0.51 uA at typical.
+
+## Power-on reset never rose on slow supply ramps
+
+The first power-on reset was a starved RC delay. At the fast corner with a 100 us ramp the delay followed VDD and RESET never rose. A supply detector that clears the delay was added.
+
+## Power-on detector fired at 0.2 V when hot
+
+Its weak PMOS pull-up lost to the detecting NMOS in subthreshold at 125 C, so the detector fired near 0.2 V and the self-cut latch locked. A resistor pull-up, linear in VDD, and a charge chain gated by the detector replaced it.
+
+## Power-on reset leaned high on 1 ms ramps at 125 C
+
+A long-channel discharge diode charged the delay node, and the release inverter leaned high by tens of mV. A short-channel diode, a stronger clearing device and a release inverter with the wider pull-down fixed it. Resizing then took the standby current at the fast corner from 96 to 34 nA.
+
+## The whole circuit is too slow to simulate in CI
+
+A 20 us slice of the wake run was timed before its first full run. The schematic of the whole macro holds 680 PSP transistors, 248 of them in the PWM block and 175 in the race logic, and each Newton iteration costs about 8 ms. With `reltol=1e-4` the run takes about 3000 time points and 120 s of CPU for each simulated microsecond, so a 100 us hold run takes over three hours. With `reltol=1e-3` it is about four times faster, but the loop started at its settled state stops with "timestep too small" 0.7 us after power-down release. The loop's whole-circuit rows therefore stand on the pending list. The fix is in the circuits, not in the benches: the PWM block's 33 kit cells and the race block's 20 kit cells are the first to be cut, and the edges that set the time step are to be counted block by block.
+
+## The whole loop has no operating point with PD low
+
+Started at its settled state with PD low, the macro found no operating point, by gmin or source stepping or a transient one. With PD high the operating point converges, so the hold run starts in power-down for 1 us, and its bench sequencer keeps the wait state forced off for that time and 1 us more.
