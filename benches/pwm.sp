@@ -1,20 +1,18 @@
 PWM duty against the control voltage, through the 50% point and to both ends
 
-* The control voltage is stepped every two periods, each step 20 ns before CLK
-* rise, and the second period of each step is read. The first 30 us are the
-* ramp servos' acquisition from power-down. The control is fed through 1 kohm
-* onto a capacitor of the low-pass's size, standing in for its output.
+* The control voltage is stepped every two periods, each step 20 ns before
+* CLK rise, and the second period of each step is read. The first 30 us are
+* the ramp servos' acquisition from their power-down state. The control is
+* fed through 1 kohm onto a capacitor of the low-pass's size, standing in
+* for its output.
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-vpd pd_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-rpd pd_source pd_in 1k
-xpd pd pd_in vdd 0 sg13g2_buf_1
-xpdb pdb pd vdd 0 sg13g2_inv_1
-* wires of the control inputs
-xwpd pd_in 0 cparasitic c=20f
-xwpd2 pd 0 cparasitic c=5f
-xwpdb pdb 0 cparasitic c=5f
+* PD and PDB are static levels here. The servo gates start where power-down
+* leaves them: a PD net driven through a kit buffer stopped ngspice on a too
+* small time step at random points of the run, always naming a node of that net.
+vpd pd 0 0
+vpdb pdb 0 {vdd}
 ibp vbp 0 0.5u
 xbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 ibn vdd vbn 0.5u
@@ -57,6 +55,7 @@ xload pwm_b pwm vdd 0 sg13g2_inv_2
 * leaves nodes with too little leakage for the operating point. With reltol
 * at 1e-4 the run stopped on a too small time step at some comparator edges.
 .options itl4=100 rshunt=1e12
+.ic v(xdut.rising_gate)=0 v(xdut.falling_gate)={vdd}
 .control
 save v(pwm) v(control) v(drive)
 tran 10n 62u

@@ -44,7 +44,9 @@ xq2 reference VSS cap_cmim w=51.6u l=51.6u
 
 * RISING RAMP
 * At release the kick capacitor swings from the reference to VSS and takes
-* the ramp down by 0.6 of it, a ratio of capacitors, so the ramp starts at 0.1 V.
+* the ramp down by 0.57 of it, a ratio of capacitors. The start lies 7 mV
+* above 0.1 V because the comparators fire some 25 ns after a crossing,
+* which takes that much from the ramps' time base at both ends.
 * The ramp current runs to VSS while the ramp is held, so no current flows
 * through the reset switch when it opens.
 * 0.3 uA at a gate near VBP's, gm/ID 11 at l=4u, sizing table
@@ -52,7 +54,7 @@ xr1 rising_source rising_gate source_rail VDD sg13_lv_pmos w=1u l=4u as=0.34p ad
 xr2 RISING reset rising_source VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xr3 rising_source reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xr4 RISING reset reference VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 0.57 pF against 0.29 pF and 0.09 pF of devices and wire, a ratio of 0.6
+* 0.5 pF against 0.29 pF and about 0.09 pF of devices and wire
 xr5 RISING rising_kick cap_cmim w=18.2u l=18.2u
 xr6 RISING VSS cap_cmim w=14u l=14u
 xr7 rising_kick reset_delayed reference VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -60,7 +62,8 @@ xr8 rising_kick kick VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 
 * FALLING RAMP
 * At release the kick capacitor swings from VSS to a reservoir charged to the
-* reference, so the reference gives no charge at CLK fall.
+* reference, so the reference gives no charge at CLK fall. The kick is sized
+* by simulation to match the rising ramp's.
 * 0.3 uA, gm/ID near 10, sizing table
 xf1 falling_sink falling_gate sink_rail VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xf2 FALLING reset_b falling_sink VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -112,13 +115,8 @@ xcaw3 ca_right VSS cparasitic c=1f
 xcaw4 ca_stage VSS cparasitic c=1f
 
 * COMPARATOR OF THE FALLING RAMP AND THE HOLD NODE
-* Through the reset phase the output is held low and the first stage is
-* shorted, since the ramps sit at the reference there; both are let go
-* after the kick, so the first stage starts balanced and the PWM edge at
-* CLK fall comes from CLK itself.
-* 8 units, 4 uA; at 2 uA the delay at the ramps' 0.3 mV/ns was 27 ns
+* as the first comparator
 xcb1 cb_tail bias_p source_rail VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
-* gm/ID 23 at l=0.5u, sizing table; short, for little input charge
 xcb2 cb_left FALLING cb_tail cb_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xcb3 cb_right held cb_tail cb_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xcb4 cb_left cb_left VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -135,13 +133,8 @@ xcbw3 cb_right VSS cparasitic c=1f
 xcbw4 cb_stage VSS cparasitic c=1f
 
 * COMPARATOR OF THE RISING RAMP AND THE REFERENCE
-* Through the reset phase the output is held low and the first stage is
-* shorted, since the ramps sit at the reference there; both are let go
-* after the kick, so the first stage starts balanced and the PWM edge at
-* CLK fall comes from CLK itself.
-* 8 units, 4 uA; at 2 uA the delay at the ramps' 0.3 mV/ns was 27 ns
+* as the first comparator
 xcr1 cr_tail bias_p source_rail VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
-* gm/ID 23 at l=0.5u, sizing table; short, for little input charge
 xcr2 cr_left reference cr_tail cr_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xcr3 cr_right RISING cr_tail cr_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xcr4 cr_left cr_left VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -158,13 +151,8 @@ xcrw3 cr_right VSS cparasitic c=1f
 xcrw4 cr_stage VSS cparasitic c=1f
 
 * COMPARATOR OF THE FALLING RAMP AND THE REFERENCE
-* Through the reset phase the output is held low and the first stage is
-* shorted, since the ramps sit at the reference there; both are let go
-* after the kick, so the first stage starts balanced and the PWM edge at
-* CLK fall comes from CLK itself.
-* 8 units, 4 uA; at 2 uA the delay at the ramps' 0.3 mV/ns was 27 ns
+* as the first comparator
 xcf1 cf_tail bias_p source_rail VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
-* gm/ID 23 at l=0.5u, sizing table; short, for little input charge
 xcf2 cf_left FALLING cf_tail cf_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xcf3 cf_right reference cf_tail cf_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xcf4 cf_left cf_left VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -162,7 +162,8 @@ echo "pad_scale{index} = $&scale"
 
 STOP_NS = 420
 # A 1 Tohm shunt on every node lets the operating point converge at -40 C; it draws 0.3 pA at 0.3 V.
-SOLVER_OPTIONS = ("reltol=1e-4 rshunt=1e12", "method=gear reltol=1e-4 rshunt=1e12", "method=gear rshunt=1e12")
+SOLVER_OPTIONS = ("reltol=1e-4 rshunt=1e12", "reltol=1e-4 rshunt=1e12 xmu=0.4", "method=gear reltol=1e-4 rshunt=1e12",
+                  "method=gear rshunt=1e12")
 ABORTED = re.compile(r"^.*(timestep too small|simulation\(s\) aborted).*$", re.I | re.M)
 
 
