@@ -17,9 +17,8 @@ WINDOW_US = 40
 DRIFT_LIMIT_FF = 0.3
 
 
-def deck(header, netlist, code, target_f, control_v, position, coupling_f):
-    parameters = {"vtune_target": sensor.tuning_voltage(target_f * 1e15), "pd_start": 1, "pd_release": "1u", "coupling": coupling_f,
-                  "position_start": position, "start_held": 1} | loop.trim_bits(code)
+def deck(header, netlist, code, target_f, control_v, coupling_f):
+    parameters = {"vtune_target": sensor.tuning_voltage(target_f * 1e15), "pd_start": 1, "pd_release": "1u", "coupling": coupling_f} | loop.trim_bits(code)
     end = SETTLE_US + 2 * WINDOW_US
     first, second = SETTLE_US, SETTLE_US + WINDOW_US
     cosim = (ROOT / "benches/sequencer_cosim.spice").read_text().replace("$ROOT/build/rtl/sequencer.vvp", str(ROOT / "build/rtl/sequencer_released.vvp"))
@@ -65,8 +64,7 @@ def main():
     varactor = Varactor.from_source()
     duty = varactor.duty(target, vddh, temp)
     control_v = loop.control_voltage(duty)
-    position = varactor.displacement(duty * vddh * vddh, temp)
-    figures = ngspice.run(deck(header, netlist, code, target, control_v, position, arguments.coupling_ff * 1e-15), folder, "hold",
+    figures = ngspice.run(deck(header, netlist, code, target, control_v, arguments.coupling_ff * 1e-15), folder, "hold",
                           ["c_first", "c_second", "v_first", "v_second", "core_a", "high_a"], optional=["lock_s"])
 
     drift_ff = (figures["c_second"] - figures["c_first"]) * 1e15

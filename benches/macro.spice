@@ -30,5 +30,5 @@ rtrim4 trim4_source trim4 1k
 * MACRO AND ITS LOADS
 xdut vdd_pin 0 vddh_pin clk_pin pd_pin vth_pin vtune_pin trim0 trim1 trim2 trim3 trim4 sense drive lock taivar
 nvar drive sense 0 varactor_model
-.model varactor_model varactor c_couple={coupling} position_start={position_start} start_held={start_held}
+.model varactor_model varactor c_couple={coupling}
 xlock_load lock_load lock vdd_pin 0 sg13g2_buf_1

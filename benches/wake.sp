@@ -3,7 +3,7 @@ Taivar wake-up from power-down to lock, whole circuit on transistors at a 320 fF
 .include "$ROOT/spice/taivar_sensor.spice"
 .include "$ROOT/benches/sequencer_cosim.spice"
 .param vdd=1.2 vddh=3.3
-.param vtune_target=0.25 pd_start=1 pd_release=2u coupling=0 position_start=0 start_held=0
+.param vtune_target=0.25 pd_start=1 pd_release=2u coupling=0
 * TRIM code 13
 .param trim_bit0=1 trim_bit1=0 trim_bit2=1 trim_bit3=1 trim_bit4=0
 .options method=gear reltol=1e-3

@@ -20,9 +20,6 @@ module varactor(drive, sense, gnd);
     parameter real charge_fraction = 0.03 from [0:1);    // final offset over drive voltage
     parameter real charge_tau = 2 from (0:inf);          // seconds
     parameter real charge_speedup = 1 from (0:inf);      // benches shorten the charging time constant
-    // A bench that starts the loop at its settled state holds the membrane here at the operating point.
-    parameter real position_start = 0 from (-0.5:inf);
-    parameter integer start_held = 0 from [0:1];
 
     real omega, dtemp, stiffness, y, v_drive, v_sense, v_offset;
     real pull, c_sense_now, c_drive_now;
@@ -35,7 +32,7 @@ module varactor(drive, sense, gnd);
         dtemp = $temperature - 300.15;
         stiffness = 1 + stiffness_tc1 * dtemp + stiffness_tc2 * dtemp * dtemp;
 
-        y = position_start + V(position, gnd);
+        y = V(position, gnd);
         v_drive = V(drive, gnd);
         v_sense = V(sense, gnd);
         v_offset = V(charge, gnd);
@@ -57,14 +54,9 @@ module varactor(drive, sense, gnd);
                 / ((1 + y) * (1 + y));
 
         // MECHANICS
-        if (start_held && (analysis("static") || $abstime <= 0)) begin
-            I(position, gnd) <+ scale * V(position, gnd);
-            I(velocity, gnd) <+ scale * V(velocity, gnd);
-        end else begin
-            I(position, gnd) <+ scale * (ddt(V(position, gnd)) / omega - V(velocity, gnd));
-            I(velocity, gnd) <+ scale * (ddt(V(velocity, gnd)) / omega
-                                         + V(velocity, gnd) / q + stiffness * y - pull);
-        end
+        I(position, gnd) <+ scale * (ddt(V(position, gnd)) / omega - V(velocity, gnd));
+        I(velocity, gnd) <+ scale * (ddt(V(velocity, gnd)) / omega
+                                     + V(velocity, gnd) / q + stiffness * y - pull);
 
         // DIELECTRIC CHARGING
         // The offset starts from zero at the operating point and builds up during a transient.

@@ -13,7 +13,42 @@ CLK --> race logic <-- comparator <-- sense ramp ---- SENSE (MEMS sense electrod
       sequencer (SystemVerilog): wait, release, lock --> LOCK       bias (self-biased, PD) feeds every block
 ```
 
-RESULTS_TABLE
+## Results
+
+The figures below come from a CI run of the schematic on this machine, made before the last changes to the benches' time-outs and the sign-off lists (no circuit changed after it). None is from an extracted layout, since nothing is drawn yet, and none is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
+
+| Specification row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Balance error after trim, 280 / 320 / 355 fF | within 3 fF | -1.44 / 0.54 / 1.61 fF | fast, slow, fast | met on the schematic |
+| Untrimmed balance error, 20 mismatch samples | within 10 fF | -10.6 fF | typical, sample 8 | missed, pending |
+| Settled capacitance after wake-up, whole circuit | within 3 fF | none | typical | not finished, pending |
+| Settled capacitance while holding, whole circuit | within 3 fF | none | every corner | not finished, pending |
+| Active power | 600 uW | none | typical | not finished, pending |
+| Power-down current | 2 uA | 3.06 uA | fast | missed, pending |
+| Integrator amplifier phase margin | 45 deg | 60.2 deg | slow | met on the schematic |
+| Bias start-up from PD and from a supply ramp | 50 us | 4.9 us | slow | met on the schematic |
+| Capacitance noise, estimated from .noise (stretch) | 0.5 fF | 0.12 fF | typical | met on the schematic |
+| Step settling, wake-up to lock, linearity, agreement | see the specification | none | | the loop model is not built, pending |
+| Sequencer bench, reset test and flow | see the specification | none | | not built, pending |
+
+The trim picked codes 13 at typical, 1 at slow and 28 at fast. `signoff/pending` lists every row that is not met and every part not yet built, with its reason.
+
+The whole circuit is still too slow to simulate in CI: a slice of the wake run took about 120 s of CPU per simulated microsecond at `reltol=1e-4` (design notes), so the wake and hold runs are stopped by their five-minute time-outs and stand on the pending list.
+
+## Bad inputs
+
+These cases are listed with the runs that cover them. None of them has been run on the whole circuit yet, for the reason above.
+
+| Case | Expected | Result |
+|---|---|---|
+| VTUNE outside 0.21 to 0.29 V | the loop goes to the reachable end and LOCK stays low | not run yet |
+| Open SENSE | the loop saturates at one end with LOCK low | not run yet |
+| Any TRIM code | the trim bench searches all codes 0 to 31 | codes 1 to 28 chosen at the three corners (trim bench) |
+| PD in the middle of a run | DRIVE low within a clock period, every bias off | not run yet |
+| Power-up with PD low | the power-on reset clears the sequencer from any state | met at every corner (powerup bench, schematic) |
+| Stopped clock | the sequencer and DRIVE hold their state | a documented limitation, not simulated |
+
+The wake run's time was taken from a 3 us slice, not from the CI log, because no full wake run has finished.
 
 ## Using it
 

@@ -41,3 +41,11 @@ A 20 us slice of the wake run was timed before its first full run. The schematic
 ## The whole loop has no operating point with PD low
 
 Started at its settled state with PD low, the macro found no operating point, by gmin or source stepping or a transient one. With PD high the operating point converges, so the hold run starts in power-down for 1 us, and its bench sequencer keeps the wait state forced off for that time and 1 us more.
+
+## A held start made the varactor model crawl
+
+To start the hold run at its settled state, the varactor model got a parameter that held the membrane at a given position during the operating point, written as a conditional contribution on `analysis("static")` and `$abstime`. Any transient with the model then slowed by more than a thousand times after its first 2 us, and a version that scaled a holding term instead kept the membrane held during the transient. The parameter was taken out again. The hold run starts from the membrane's own operating point, and the loop pulls it to the target.
+
+## Comparator offset sets the untrimmed mismatch
+
+Twenty mismatch samples of the sensor gave balance errors from -10.6 to 6.9 fF, a sigma of 4.3 fF against the 2.5 fF budget. The comparators' offset sigma is 1.44 mV against 0.8 mV, while the ramps match within 0.31% sigma, so the offset dominates. The input pair (16/0.5 um) was kept small because a larger pair loads the ramps with a charge that moves with temperature; the fix is a larger pair with the ramps' share of its capacitance matched on both sides.
