@@ -15,7 +15,7 @@ CLK --> race logic <-- comparator <-- sense ramp ---- SENSE (MEMS sense electrod
 
 ## Results
 
-The figures below come from a CI run of the schematic on this machine, one commit before this one. Between the two, the macro's circuits did not change; the benches' time-outs, the sign-off lists and the varactor bench model's unused start option did. None is from an extracted layout, since nothing is drawn yet, and none is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
+The figures below come from a CI run of the schematic on this machine, one commit before this one. Between the two, the macro's circuits did not change; the benches' time-outs, the sign-off lists and the varactor bench model (a held-start option taken out again) did. None is from an extracted layout, since nothing is drawn yet, and none is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
 
 | Specification row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
