@@ -7,6 +7,8 @@ xdut 0 in out taivar_lowpass
 * next stage: the PWM's hold capacitor, its far side at the hold node
 xhold hold out cap_cmim w=23.4u l=23.4u
 xholdwire hold 0 cparasitic c=1f
+* the hold node has no DC path in this bench
+.options rshunt=1e12
 
 .control
 ac dec 50 1k 100meg

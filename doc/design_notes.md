@@ -49,3 +49,15 @@ To start the hold run at its settled state, the varactor model got a parameter t
 ## Comparator offset sets the untrimmed mismatch
 
 Twenty mismatch samples of the sensor gave balance errors from -10.6 to 6.9 fF, a sigma of 4.3 fF against the 2.5 fF budget. The comparators' offset sigma is 1.44 mV against 0.8 mV, while the ramps match within 0.31% sigma, so the offset dominates. The input pair (16/0.5 um) was kept small because a larger pair loads the ramps with a charge that moves with temperature; the fix is a larger pair with the ramps' share of its capacitance matched on both sides.
+
+## Loop filter blocks
+
+- A single w=32u l=4u finger on VBP carried 3.1 uA instead of 8 uA, by the narrow-width effect. Current sources now repeat the unit's 2 um finger with `ng`.
+- The first two-stage amplifier gave 54.8 dB at the fast corner, since LV NMOS has an Early voltage near 2.5 V at low drain voltage. A self-cascode went into triode at 125 C because its short top device has the higher threshold. A folded-cascode first stage with a PMOS second stage gives 77 to 82 dB.
+- The AC benches' operating point fell back to a transient with the output at the rail, because the idle pump's hold node has no DC path. They close a 1 GH DC loop and use `rshunt`.
+- The COMMON follower lost phase margin (41 deg) and rang by 77 mV with the PWM's switched ramp capacitors on COMMON. The PWM now takes COMMON through 20 kohm and 4 pF, and the margin is 55 to 61 deg.
+- Ramp current through the PWM reset switch moved the reset level, and the falling ramp's kick drew charge from COMMON. The ramp current is steered away while the ramp is held, and the kick takes its charge from a reservoir recharged in the high half.
+- Comparator input charge moved a 0.2 pF hold node by about 20 mV. The hold node is now 0.9 pF behind a follower, with a 4.4 uA proportional pump, and the bias lines into the PWM have local RC filters against edges coupled through VBP and VBN.
+- The PWM servo's pump switches leaked about 12 nA at 125 C and left a standing 50 ns servo error. The switches now sit at the current sources' sources.
+- The charge pump gave under 1 uA through a w=4u power-down switch and the N-mirror's drain difference. A w=10u switch, 2.2 units and l=16u sinks give 1.04 to 1.10 uA with at most 2.2% mismatch.
+- The PWM bench still stops with "timestep too small" at random times, at nodes on the PD and CLK nets. Gear integration, `itl4`, `cshunt`, `rshunt`, looser `abstol` and `vntol` and a static PD each cured some runs and not others. At slow and fast the duty error near 50% is 1.7 to 2.5%, from 20 to 50 ns of comparator delay at the ramps' 0.3 mV/ns that differs between a ramp's main comparator and its servo comparator. Both are open.
