@@ -63,7 +63,8 @@ def run(deck, folder, name, wanted, optional=()):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {folder / name}.log")
-    return check(done.stdout, wanted, optional)
+    # ngspice prints a stopped transient on stderr, so both streams are checked.
+    return check(done.stdout + done.stderr, wanted, optional)
 
 
 def header(path, temp=None, vdd=None):

@@ -82,3 +82,20 @@ def test_trim_bits_put_the_least_significant_bit_on_trim0():
     for wrong in (32, -1, 3.0):
         with pytest.raises(ValueError):
             loop.trim_bits(wrong)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_a_run_that_stops_early_fails_even_where_ngspice_says_so_on_stderr(tmp_path):
+    deck = """stops
+v1 a 0 pulse(0 1 0 1n 1n 10u 20u)
+r1 a b 1k
+c1 b 0 1n
+.tran 10n 5u
+.control
+run
+meas tran tau when v(b)=0.6321 rise=1
+.endc
+.end
+"""
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck.replace("r1 a b 1k", "r1 a b 1k\nb1 b 0 i=1/0"), tmp_path, "stops", ["tau"])
