@@ -9,7 +9,7 @@ vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 rclock clock_source clk_pin 1k
 vpd pd_source 0 pwl(0 {vdd * pd_start} {pd_release} {vdd * pd_start} {pd_release + 1n} 0)
 rpd pd_source pd_pin 1k
-* 100 kohm is the largest VTH and VTUNE source resistance that the datasheet allows.
+* VTH and VTUNE come through 100 kohm, the largest source resistance that the macro is meant to take.
 vthreshold vth_source 0 0.25
 rthreshold vth_source vth_pin 100k
 cthreshold vth_pin 0 100p

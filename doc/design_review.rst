@@ -46,7 +46,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Twenty flip-flops and their gates leak past 2 uA at the fast corner.
      - serious
      - One shared 6-bit counter, CLK gated by PD at the input, and every analog current path cut by a short-channel or HV switch.
-     - Bench ``powerdown`` with the sequencer as its gate netlist, at every corner. 3.06 uA at the fast corner in a run of ``signoff sim`` on this commit's schematic, against 2 uA. Missed, and on the pending list.
+     - Bench ``powerdown`` with the sequencer as its gate netlist, at every corner. Missed: 3.06 uA at the fast corner in one run of the schematic and 395 uA in the CI run of the same circuit, against 2 uA, and no operating point at the slow corner. On the pending list.
    * - R8
      - With no race possible, LOCK rose after 16 cycles of zero difference.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The wake run would take 25 to 35 minutes on one core.
      - minor
      - The wake run targets 320 fF and stops 16 cycles after LOCK, and a 20 us slice is timed first.
-     - A slice of the whole circuit was timed before any full run (schematic, typical): 3 us took 132 s of CPU at reltol=1e-4, about 120 s for each microsecond after power-down release. The full wake run is therefore not made yet, and CI stops it at its time-out. See the design notes.
+     - A slice of the whole circuit was timed before any full run (schematic, typical): 3 us took 132 s of CPU at reltol=1e-4, about 120 s for each microsecond after power-down release. In CI the wake run stops with "timestep too small" 3.6 us in. See the design notes.
    * - R11
      - A 3 ns window from kit cells is about 4.2 ns at the slow corner.
      - minor

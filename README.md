@@ -15,16 +15,16 @@ CLK --> race logic <-- comparator <-- sense ramp ---- SENSE (MEMS sense electrod
 
 ## Results
 
-The figures below come from a CI run of the schematic on this machine, one commit before this one. Between the two, the macro's circuits did not change; the benches' time-outs, the sign-off lists and the varactor bench model (a held-start option taken out again) did. None is from an extracted layout, since nothing is drawn yet, and none is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
+The figures below come from the CI run of the schematic on this machine at the commit before this one, which changed only the documents and the reasons in the pending list. None is from an extracted layout, since nothing is drawn yet, and none is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
 
 | Specification row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | Balance error after trim, 280 / 320 / 355 fF | within 3 fF | -1.44 / 0.54 / 1.61 fF | fast, slow, fast | met on the schematic |
 | Untrimmed balance error, 20 mismatch samples | within 10 fF | -10.6 fF | typical, sample 8 | missed, pending |
-| Settled capacitance after wake-up, whole circuit | within 3 fF | none | typical | not finished, pending |
-| Settled capacitance while holding, whole circuit | within 3 fF | none | every corner | not finished, pending |
-| Active power | 600 uW | none | typical | not finished, pending |
-| Power-down current | 2 uA | 3.06 uA | fast | missed, pending |
+| Settled capacitance after wake-up, whole circuit | within 3 fF | none | typical | stops with "timestep too small", pending |
+| Settled capacitance while holding, whole circuit | within 3 fF | none | every corner | stops with "timestep too small", pending |
+| Active power | 600 uW | none | typical | from the hold run, pending |
+| Power-down current | 2 uA | 395 uA (3.06 uA in an earlier run) | fast | missed, pending; no operating point at slow |
 | Integrator amplifier phase margin | 45 deg | 60.2 deg | slow | met on the schematic |
 | Bias start-up from PD and from a supply ramp | 50 us | 4.9 us | slow | met on the schematic |
 | Capacitance noise, estimated from .noise (stretch) | 0.5 fF | 0.12 fF | typical | met on the schematic |
@@ -33,7 +33,7 @@ The figures below come from a CI run of the schematic on this machine, one commi
 
 The trim picked codes 13 at typical, 1 at slow and 28 at fast. `signoff/pending` lists every row that is not met and every part not yet built, with its reason.
 
-The whole circuit is still too slow to simulate in CI: a slice of the wake run took about 120 s of CPU per simulated microsecond at `reltol=1e-4` (design notes), so the wake and hold runs are stopped by their five-minute time-outs and stand on the pending list.
+The whole circuit is still too slow to simulate in CI: a slice of the wake run took about 120 s of CPU per simulated microsecond at `reltol=1e-4` (design notes), and in CI both the wake and the hold run stop with "timestep too small" within 4 us of their start. Both stand on the pending list, and each has a five-minute time-out.
 
 ## Bad inputs
 

@@ -61,3 +61,19 @@ Twenty mismatch samples of the sensor gave balance errors from -10.6 to 6.9 fF, 
 - The PWM servo's pump switches leaked about 12 nA at 125 C and left a standing 50 ns servo error. The switches now sit at the current sources' sources.
 - The charge pump gave under 1 uA through a w=4u power-down switch and the N-mirror's drain difference. A w=10u switch, 2.2 units and l=16u sinks give 1.04 to 1.10 uA with at most 2.2% mismatch.
 - The PWM bench still stops with "timestep too small" at random times, at nodes on the PD and CLK nets. Gear integration, `itl4`, `cshunt`, `rshunt`, looser `abstol` and `vntol` and a static PD each cured some runs and not others. At slow and fast the duty error near 50% is 1.7 to 2.5%, from 20 to 50 ns of comparator delay at the ramps' 0.3 mV/ns that differs between a ramp's main comparator and its servo comparator. Both are open.
+
+## Sensor blocks
+
+- A single finger wider than about 10 um carries far less current than its width says (32 um gave 3 uA instead of 8 uA). Every finger is now at most 10 um, set with `ng`, and mirrors use 2 um fingers.
+- A `*` after an instance line is no comment in ngspice and broke subcircuit lines without parameters. Inline comments use `$`.
+- Early comparators took 12 to 28 ns. The pair's drain capacitance slowed the resistor-loaded first stage, and the high-gain stages followed the slow ramp with a delay of gain times C over gm. A cascode with its gate at VSS, a transimpedance inverter and matched gain inverters bring the delay to 4 to 4.8 ns.
+- Mismatched trip points gave several mV of offset, from the kit inverter's trip point and from the transconductor pair's headroom at the fast corner. A third matched inverter and a strong NMOS that pulls the balance point down to the mirror's diode voltage fixed it.
+- The comparator's input capacitance is about 270 fF far below the threshold, where the pair is in triode, and about 100 fF near the crossing, and it moves with temperature. The charge to threshold then differs between VTH and VTUNE, and a 27 C trim left +5.0 fF at 355 fF at the fast corner with a 24 um2 pair. Cutting the pair to 8 um2 passes the trim rows, at the cost of the offset row (see the comparator offset note above).
+- With 151 fF of sense-node parasitic the race took 307 ns at 400 fF. After the pair was cut the parasitic is 53 fF and the race takes 240 to 244 ns.
+- A minimum LV NMOS trim switch leaks about 1.2 nA at 125 C, 0.53 nA when stacked. Each bit has one stacked switch, and a copy of the five off switches sits on SENSE so that both ramps lose the same current.
+- Each off trim bit left about 1 fF on TOP, so the step from code 15 to 16 was 4.9 fF. Each bit's units are enlarged by 1 fF over 2^k, and the steps are now 1.7 to 2.3 fF.
+- The sensor's operating point failed at -40 C, and its transients stopped with "timestep too small" at comparator edges. A `.nodeset` at the reset state, `rshunt`, a 0.5 ns maximum step, wire loads on PD and PDB and decoupling on the bench's bias lines fixed most runs, and a run that still stops is repeated with the next of four settings.
+
+## Power-down current is not unique
+
+The power-down bench gave 3.06 uA at the fast corner in one run and 395 uA in the CI run of the same circuit, and at the slow corner it found no operating point. Some block therefore has more than one state with PD high, and the operating point picks one. This is open; the next step is to find the block from the supply currents of each one.
