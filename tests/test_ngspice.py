@@ -4,6 +4,18 @@ import pytest
 
 from taivar import loop, ngspice
 
+RC_DECK = """rc
+v1 a 0 pulse(0 1 0 1n 1n 10u 20u)
+r1 a b 1k
+c1 b 0 1n
+.tran 10n 5u
+.control
+run
+meas tran tau when v(b)=0.6321 rise=1
+.endc
+.end
+"""
+
 LOG = """
 No. of Data Rows : 548
 c_first             =  3.200100e-13
@@ -49,18 +61,7 @@ def test_header_replaces_exactly_one_temperature_and_supply(tmp_path):
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_a_real_run_gives_the_rc_time_constant(tmp_path):
-    deck = """rc
-v1 a 0 pulse(0 1 0 1n 1n 10u 20u)
-r1 a b 1k
-c1 b 0 1n
-.tran 10n 5u
-.control
-run
-meas tran tau when v(b)=0.6321 rise=1
-.endc
-.end
-"""
-    found = ngspice.run(deck, tmp_path, "rc", ["tau"])
+    found = ngspice.run(RC_DECK, tmp_path, "rc", ["tau"])
     assert found["tau"] == pytest.approx(1e-6, rel=0.02)
 
 
@@ -85,17 +86,6 @@ def test_trim_bits_put_the_least_significant_bit_on_trim0():
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_a_run_that_stops_early_fails_even_where_ngspice_says_so_on_stderr(tmp_path):
-    deck = """stops
-v1 a 0 pulse(0 1 0 1n 1n 10u 20u)
-r1 a b 1k
-c1 b 0 1n
-.tran 10n 5u
-.control
-run
-meas tran tau when v(b)=0.6321 rise=1
-.endc
-.end
-"""
+def test_a_run_that_stops_early_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
-        ngspice.run(deck.replace("r1 a b 1k", "r1 a b 1k\nb1 b 0 i=1/0"), tmp_path, "stops", ["tau"])
+        ngspice.run(RC_DECK.replace("r1 a b 1k", "r1 a b 1k\nb1 b 0 i=1/0"), tmp_path, "stops", ["tau"])
