@@ -4,12 +4,12 @@ CELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all build sizing models rtl check signoff clean
+.PHONY: all build sizing models rtl simulator check signoff clean
 
 all: build
 	signoff sim signoff/taivar.toml wake --corner tt
 
-build: sizing models rtl
+build: sizing models rtl simulator
 
 # SIZING TABLES
 sizing: build/sizing/sg13_lv_nmos.csv
@@ -23,6 +23,13 @@ models: build/models/varactor.osdi
 build/models/varactor.osdi: models/varactor.va
 	mkdir -p build/models
 	openvaf $< -o $@
+
+# NEWTON LIMITING FOR THE WHOLE-CIRCUIT BENCHES
+simulator: build/simulator/osdi_clamp.so
+
+build/simulator/osdi_clamp.so: simulator/osdi_clamp.c
+	mkdir -p build/simulator
+	$(CC) -O2 -Wall -Wextra -Werror -shared -fPIC -o $@ $< -ldl
 
 # SEQUENCER
 rtl: build/rtl/sequencer.vvp build/rtl/sequencer_released.vvp build/rtl/sequencer_gates.spice

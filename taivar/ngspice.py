@@ -3,9 +3,13 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+CLAMP = ROOT / "build/simulator/osdi_clamp.so"
+CLAMPED = re.compile(r"^osdi_clamp: limiting the terminals of PSP", re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER}|nan|-?inf)\b", re.M | re.I)
 FAILURE = re.compile(r"^(?:\s*error\b.*|.*(?:simulation\(s\) aborted|timestep too small|no such vector|failed!|could not find|"
@@ -52,19 +56,35 @@ def check(text, wanted, optional=()):
     return result
 
 
-def run(deck, folder, name, wanted, optional=()):
-    """Write the deck into folder as name.sp, run it and return the wanted figures. The bench's own time-out
-    in signoff bounds the run."""
+def clamp_library():
+    """The Newton limiting for the kit's OSDI transistors that the whole-circuit benches preload."""
+    if not CLAMP.is_file():
+        raise SimulationError(f"the OSDI clamp is not built at {CLAMP}; run make")
+    return CLAMP
+
+
+def run(deck, folder, name, wanted, optional=(), clamp=False):
+    """Write the deck into folder as name.sp, run it and return the wanted figures, with the CPU seconds
+    of the run as cpu_s. The bench's own time-out in signoff bounds the run."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    if clamp:
+        environment["LD_PRELOAD"] = str(clamp_library())
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {folder / name}.log")
+    if clamp and not CLAMPED.search(text):
+        raise SimulationError(f"{name}: the OSDI clamp was preloaded but wrapped no transistor model")
     # ngspice prints a stopped transient on stderr, so both streams are checked.
-    return check(done.stdout + done.stderr, wanted, optional)
+    figures = check(text, wanted, optional)
+    figures["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return figures
 
 
 def header(path, temp=None, vdd=None):

@@ -1,0 +1,171 @@
+// Newton limiting for the kit's OSDI transistors, preloaded into ngspice by the whole-circuit benches.
+#define _GNU_SOURCE
+#include <dlfcn.h>
+#include <stdint.h>
+#include <stdio.h>
+#include <stdlib.h>
+#include <string.h>
+#include <strings.h>
+
+// OSDI 0.3 and 0.4 descriptors share this layout up to eval.
+typedef struct {
+    void *paras[4];
+    double abstime;
+    double *prev_solve;
+    double *prev_state;
+    double *next_state;
+    uint32_t flags;
+} SimulationInfo;
+
+typedef uint32_t (*Evaluate)(void *handle, void *instance, void *model, SimulationInfo *info);
+
+typedef struct {
+    char *name;
+    uint32_t num_nodes;
+    uint32_t num_terminals;
+    void *nodes;
+    uint32_t num_jacobian_entries;
+    void *jacobian_entries;
+    uint32_t num_collapsible;
+    void *collapsible;
+    uint32_t collapsed_offset;
+    void *noise_sources;
+    uint32_t num_noise_src;
+    uint32_t num_params;
+    uint32_t num_instance_params;
+    uint32_t num_opvars;
+    void *param_opvar;
+    uint32_t node_mapping_offset;
+    uint32_t jacobian_ptr_resist_offset;
+    uint32_t num_states;
+    uint32_t state_idx_off;
+    uint32_t bound_step_offset;
+    uint32_t instance_size;
+    uint32_t model_size;
+    void *access;
+    void *setup_model;
+    void *setup_instance;
+    Evaluate eval;
+} Descriptor;
+
+// LIMITS
+// Converged solutions of the macro stay within -0.4 to 4 V, so these bounds touch only run-away iterates.
+#define LOWEST_V -2.0
+#define HIGHEST_V 5.5
+#define SLOTS 8
+
+static Evaluate originals[SLOTS];
+static uint32_t terminals[SLOTS];
+static uint32_t mapping_offsets[SLOTS];
+static int slots_used;
+static unsigned long clamped;
+
+static uint32_t evaluate(int slot, void *handle, void *instance, void *model, SimulationInfo *info)
+{
+    const uint32_t *mapping = (const uint32_t *)((char *)instance + mapping_offsets[slot]);
+    double *voltages = info->prev_solve;
+    if (voltages) {
+        for (uint32_t terminal = 0; terminal < terminals[slot]; terminal++) {
+            double *voltage = &voltages[mapping[terminal]];
+            if (*voltage > HIGHEST_V) {
+                *voltage = HIGHEST_V;
+                clamped++;
+            } else if (*voltage < LOWEST_V) {
+                *voltage = LOWEST_V;
+                clamped++;
+            } else if (*voltage != *voltage) {
+                *voltage = 0.0;
+                clamped++;
+            }
+        }
+    }
+    return originals[slot](handle, instance, model, info);
+}
+
+// One entry point a slot, because eval is not told which descriptor it belongs to.
+#define SLOT(n) static uint32_t evaluate##n(void *h, void *i, void *m, SimulationInfo *s) { return evaluate(n, h, i, m, s); }
+SLOT(0) SLOT(1) SLOT(2) SLOT(3) SLOT(4) SLOT(5) SLOT(6) SLOT(7)
+static const Evaluate wrappers[SLOTS] = {evaluate0, evaluate1, evaluate2, evaluate3, evaluate4, evaluate5, evaluate6, evaluate7};
+
+// DLSYM INTERPOSER
+typedef void *(*Lookup)(void *, const char *);
+
+static Lookup real_lookup(void)
+{
+    static Lookup lookup;
+    if (!lookup)
+        lookup = (Lookup)dlvsym(RTLD_NEXT, "dlsym", "GLIBC_2.34");
+    if (!lookup)
+        lookup = (Lookup)dlvsym(RTLD_NEXT, "dlsym", "GLIBC_2.2.5");
+    if (!lookup) {
+        fprintf(stderr, "osdi_clamp: the C library's dlsym was not found\n");
+        abort();
+    }
+    return lookup;
+}
+
+// PSP103VA and PSPNQS103VA
+static int is_transistor(const char *name)
+{
+    return strncasecmp(name, "psp", 3) == 0;
+}
+
+static void *wrap_descriptors(void *handle, char *descriptors)
+{
+    const uint32_t *count = real_lookup()(handle, "OSDI_NUM_DESCRIPTORS");
+    const uint32_t *size = real_lookup()(handle, "OSDI_DESCRIPTOR_SIZE");
+    const uint32_t *minor = real_lookup()(handle, "OSDI_VERSION_MINOR");
+    if (!count || !minor)
+        return descriptors;
+    // OSDI 0.3 has no size symbol, and its stride is not known here.
+    if (!size) {
+        if (is_transistor(((Descriptor *)descriptors)->name)) {
+            fprintf(stderr, "osdi_clamp: %s has no OSDI_DESCRIPTOR_SIZE\n", ((Descriptor *)descriptors)->name);
+            abort();
+        }
+        return descriptors;
+    }
+    size_t stride = *size;
+
+    int wanted = 0;
+    for (uint32_t index = 0; index < *count; index++)
+        if (is_transistor(((Descriptor *)(descriptors + index * stride))->name))
+            wanted = 1;
+    if (!wanted)
+        return descriptors;
+
+    char *copy = malloc(*count * stride);
+    if (!copy)
+        abort();
+    memcpy(copy, descriptors, *count * stride);
+    for (uint32_t index = 0; index < *count; index++) {
+        Descriptor *descriptor = (Descriptor *)(copy + index * stride);
+        if (!is_transistor(descriptor->name))
+            continue;
+        if (slots_used == SLOTS) {
+            fprintf(stderr, "osdi_clamp: more than %d transistor descriptors\n", SLOTS);
+            abort();
+        }
+        originals[slots_used] = descriptor->eval;
+        terminals[slots_used] = descriptor->num_terminals;
+        mapping_offsets[slots_used] = descriptor->node_mapping_offset;
+        descriptor->eval = wrappers[slots_used];
+        fprintf(stderr, "osdi_clamp: limiting the terminals of %s to %g to %g V\n", descriptor->name, LOWEST_V, HIGHEST_V);
+        slots_used++;
+    }
+    return copy;
+}
+
+void *dlsym(void *handle, const char *symbol)
+{
+    void *found = real_lookup()(handle, symbol);
+    if (found && strcmp(symbol, "OSDI_DESCRIPTORS") == 0)
+        return wrap_descriptors(handle, found);
+    return found;
+}
+
+__attribute__((destructor)) static void report(void)
+{
+    if (slots_used)
+        fprintf(stderr, "osdi_clamp: %lu terminal voltages limited\n", clamped);
+}
