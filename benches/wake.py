@@ -48,17 +48,13 @@ def main():
     figures = ngspice.run(text, folder, "wake", ["c_first", "c_second", "core_a", "high_a"],
                           optional=["release_s", "lock_s"], clamp=True)
 
+    error_ff, drift_ff = macro.settled_error(figures["c_first"], figures["c_second"], TARGET_FF * 1e-15,
+                                             figures.get("lock_s"), first, DRIFT_LIMIT_FF)
     print(f"code = {code}")
     print(f"cpu_s_per_us = {figures['cpu_s'] / stop:.2f}")
-    release = figures.get("release_s", math.nan)
-    print(f"release_cycles = {math.ceil((release * 1e6 - PD_RELEASE_US) - 1e-9) if math.isfinite(release) else 'nan'}")
-    lock = figures.get("lock_s", math.nan)
-    print(f"lock_us = {(lock * 1e6 - PD_RELEASE_US):.3f}")
-    drift_ff = (figures["c_second"] - figures["c_first"]) * 1e15
+    print(f"release_cycles = {macro.cycles_after(figures.get('release_s'), PD_RELEASE_US)}")
+    print(f"lock_us = {figures.get('lock_s', math.nan) * 1e6 - PD_RELEASE_US:.3f}")
     print(f"drift_ff = {abs(drift_ff):.4f}")
-    # A loop that never locked, locked inside the windows or still moves has no settled error: nan fails the row.
-    settled = math.isfinite(lock) and lock * 1e6 < first and abs(drift_ff) <= DRIFT_LIMIT_FF
-    error_ff = (figures["c_second"] * 1e15 - TARGET_FF) if settled else math.nan
     print(f"error_ff = {error_ff:.4f}")
     print(f"power_uw = {-(figures['core_a'] * vdd + figures['high_a'] * vddh) * 1e6:.3f}")
 

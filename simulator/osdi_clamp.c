@@ -52,34 +52,64 @@ typedef struct {
 // Converged solutions of the macro stay within -0.4 to 4 V, so these bounds touch only run-away iterates.
 #define LOWEST_V -2.0
 #define HIGHEST_V 5.5
+// Largest change of a terminal voltage from one Newton iteration to the next
+#define STEP_V 0.6
+#define LIMITED 1u
 #define SLOTS 8
 
 static Evaluate originals[SLOTS];
 static uint32_t terminals[SLOTS];
 static uint32_t mapping_offsets[SLOTS];
 static int slots_used;
-static unsigned long clamped;
+static uint32_t cache_offsets[SLOTS];
+static unsigned long clamped, stepped;
 
+// Terminal voltages of the last evaluation, kept behind the model's own instance data
+typedef struct {
+    uint32_t valid;
+    double voltages[4];
+} Cache;
+
+static double bounded(double voltage, const Cache *cache, uint32_t terminal, uint32_t *limited)
+{
+    if (voltage != voltage) {
+        *limited = LIMITED;
+        clamped++;
+        voltage = cache->valid ? cache->voltages[terminal] : 0.0;
+    }
+    if (cache->valid) {
+        double change = voltage - cache->voltages[terminal];
+        if (change > STEP_V || change < -STEP_V) {
+            *limited = LIMITED;
+            stepped++;
+            voltage = cache->voltages[terminal] + (change > 0 ? STEP_V : -STEP_V);
+        }
+    }
+    if (voltage > HIGHEST_V || voltage < LOWEST_V) {
+        *limited = LIMITED;
+        clamped++;
+        voltage = voltage > HIGHEST_V ? HIGHEST_V : LOWEST_V;
+    }
+    return voltage;
+}
+
+// The limited iterate is written back into ngspice's solution, so every device on the node sees it, and
+// the evaluation reports limiting, so ngspice does not take the iterate as converged.
 static uint32_t evaluate(int slot, void *handle, void *instance, void *model, SimulationInfo *info)
 {
     const uint32_t *mapping = (const uint32_t *)((char *)instance + mapping_offsets[slot]);
+    Cache *cache = (Cache *)((char *)instance + cache_offsets[slot]);
     double *voltages = info->prev_solve;
+    uint32_t limited = 0;
     if (voltages) {
         for (uint32_t terminal = 0; terminal < terminals[slot]; terminal++) {
             double *voltage = &voltages[mapping[terminal]];
-            if (*voltage > HIGHEST_V) {
-                *voltage = HIGHEST_V;
-                clamped++;
-            } else if (*voltage < LOWEST_V) {
-                *voltage = LOWEST_V;
-                clamped++;
-            } else if (*voltage != *voltage) {
-                *voltage = 0.0;
-                clamped++;
-            }
+            *voltage = bounded(*voltage, cache, terminal, &limited);
+            cache->voltages[terminal] = *voltage;
         }
+        cache->valid = 1;
     }
-    return originals[slot](handle, instance, model, info);
+    return originals[slot](handle, instance, model, info) | limited;
 }
 
 // One entry point a slot, because eval is not told which descriptor it belongs to.
@@ -149,8 +179,15 @@ static void *wrap_descriptors(void *handle, char *descriptors)
         originals[slots_used] = descriptor->eval;
         terminals[slots_used] = descriptor->num_terminals;
         mapping_offsets[slots_used] = descriptor->node_mapping_offset;
+        if (descriptor->num_terminals > 4) {
+            fprintf(stderr, "osdi_clamp: %s has %u terminals\n", descriptor->name, descriptor->num_terminals);
+            abort();
+        }
+        cache_offsets[slots_used] = (descriptor->instance_size + 7u) & ~7u;
+        descriptor->instance_size = cache_offsets[slots_used] + sizeof(Cache);
         descriptor->eval = wrappers[slots_used];
-        fprintf(stderr, "osdi_clamp: limiting the terminals of %s to %g to %g V\n", descriptor->name, LOWEST_V, HIGHEST_V);
+        fprintf(stderr, "osdi_clamp: limiting the terminals of %s to %g to %g V and steps of %g V\n", descriptor->name,
+                LOWEST_V, HIGHEST_V, STEP_V);
         slots_used++;
     }
     return copy;
@@ -167,5 +204,5 @@ void *dlsym(void *handle, const char *symbol)
 __attribute__((destructor)) static void report(void)
 {
     if (slots_used)
-        fprintf(stderr, "osdi_clamp: %lu terminal voltages limited\n", clamped);
+        fprintf(stderr, "osdi_clamp: %lu terminal voltages clamped, %lu steps limited\n", clamped, stepped);
 }

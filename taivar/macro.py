@@ -1,5 +1,6 @@
 """Whole-circuit decks of the macro for the command benches: wake-up, hold and the bad-input runs."""
 
+import math
 from pathlib import Path
 
 from taivar import loop, ngspice
@@ -7,15 +8,17 @@ from taivar import loop, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "build/rtl/sequencer.vvp"
 # XSPICE cuts trtol to 1 in any deck with d_cosim; 7 is ngspice's own default.
-OPTIONS = "method=gear reltol=1e-3 xtrtol=7 klu"
+OPTIONS = "reltol=1e-3 xtrtol=7 klu"
 
 
 def deck(title, header, netlist, parameters, stop_us, control, initial="", sequencer=SEQUENCER, options=OPTIONS):
-    """A deck of the macro in benches/macro.spice with the sequencer RTL through d_cosim."""
+    """A deck of the macro with the sources and loads of benches/macro.spice and the sequencer RTL through d_cosim."""
     if not Path(sequencer).is_file():
         raise ngspice.SimulationError(f"the sequencer is not built at {sequencer}")
-    cosim = (ROOT / "benches/sequencer_cosim.spice").read_text().replace("$ROOT/build/rtl/sequencer.vvp", str(sequencer))
+    cosim = ngspice.replace_once((ROOT / "benches/sequencer_cosim.spice").read_text(), "$ROOT/build/rtl/sequencer.vvp",
+                                 str(sequencer))
     settings = " ".join(f"{name}={value}" for name, value in parameters.items())
+    bench = (ROOT / "benches/macro.spice").read_text()
     return f"""* {title}
 .include {header}
 .include {netlist}
@@ -25,7 +28,7 @@ def deck(title, header, netlist, parameters, stop_us, control, initial="", seque
 {cosim}
 .param {settings}
 .options {options}
-.include {ROOT}/benches/macro.spice
+{bench}
 {initial}
 .tran 2n {stop_us}u 0 20n
 .control
@@ -35,6 +38,33 @@ def deck(title, header, netlist, parameters, stop_us, control, initial="", seque
 """
 
 
-def pins(vtune_v, code, coupling_f=0.0, pd_release_us=2.0):
-    """Deck parameters for the bench's sources: tuning voltage, trim code, coupling and PD timing."""
-    return {"vtune_target": f"{vtune_v:.6f}", "pd_release": f"{pd_release_us}u", "coupling": coupling_f} | loop.trim_bits(code)
+def pins(vtune_v, code, coupling_f=0.0, pd_release_us=2.0, pd_again_us=1e6):
+    """Deck parameters for the bench's sources: tuning voltage, trim code, coupling, PD release and PD's return."""
+    if not pd_release_us < pd_again_us:
+        raise ValueError(f"PD returns at {pd_again_us} us, before its release at {pd_release_us} us")
+    return {"vtune_target": f"{vtune_v:.6f}", "pd_release": f"{pd_release_us}u", "pd_again": f"{pd_again_us}u",
+            "coupling": coupling_f} | loop.trim_bits(code)
+
+
+def settled_error(first_f, second_f, target_f, lock_s, window_start_us, drift_limit_ff):
+    """Capacitance of the last window less the target in fF, and the drift between the two windows in fF.
+
+    The error is nan, which fails its row, when LOCK never rose or rose after the first window began, or when
+    the two windows differ by more than drift_limit_ff."""
+    for value in (first_f, second_f, target_f):
+        if not math.isfinite(value) or not 1e-14 < value < 1e-12:
+            raise ValueError(f"a capacitance of {value} F is no sense capacitance (is it in fF?)")
+    drift_ff = (second_f - first_f) * 1e15
+    locked = lock_s is not None and math.isfinite(lock_s) and lock_s * 1e6 < window_start_us
+    error_ff = (second_f - target_f) * 1e15 if locked and abs(drift_ff) <= drift_limit_ff else math.nan
+    return error_ff, drift_ff
+
+
+def cycles_after(edge_s, start_us, period_us=1.0):
+    """Whole clock periods from start_us until an edge at edge_s, counting a period that has begun."""
+    if edge_s is None or not math.isfinite(edge_s):
+        return math.nan
+    elapsed = edge_s * 1e6 - start_us
+    if elapsed < 0:
+        raise ValueError(f"the edge at {edge_s * 1e6:.3f} us comes before the start at {start_us} us")
+    return math.ceil(elapsed / period_us - 1e-9)

@@ -87,6 +87,14 @@ def run(deck, folder, name, wanted, optional=(), clamp=False):
     return figures
 
 
+def replace_once(text, old, new):
+    """text with old replaced by new, where old must stand in it exactly once."""
+    count = text.count(old)
+    if count != 1:
+        raise SimulationError(f"{old!r} stands {count} times in the deck, not once")
+    return text.replace(old, new)
+
+
 def header(path, temp=None, vdd=None):
     """The corner's header from signoff, with its temperature or core supply replaced where given."""
     text = Path(path).read_text()

@@ -5,13 +5,15 @@ import pytest
 
 from taivar import ngspice
 
-# A kit flip-flop toggled by a clock: every figure must be the same with and without the clamp.
+# A kit flip-flop toggled by a clock after a reset: every figure must be the same with and without the clamp.
+# Without the reset the operating point may pick either state of the flip-flop.
 DECK = """flip-flop under the clamp
 .lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vdd vdd 0 1.2
 vclock clock 0 pulse(0 1.2 2n 0.1n 0.1n 4.9n 10n)
-xflop q clock qb vdd vdd 0 sg13g2_dfrbpq_1
+vreset reset 0 pwl(0 0 1n 0 1.1n 1.2)
+xflop q clock qb reset vdd 0 sg13g2_dfrbpq_1
 xinverter qb q vdd 0 sg13g2_inv_1
 cload q 0 5f
 .tran 10p 40n

@@ -1,0 +1,55 @@
+import math
+
+import pytest
+
+from taivar import macro
+
+FF = 1e-15
+
+
+def test_the_error_is_the_last_window_less_the_target():
+    error, drift = macro.settled_error(321.0 * FF, 321.2 * FF, 320 * FF, 50e-6, 100, 0.3)
+    assert error == pytest.approx(1.2)
+    assert drift == pytest.approx(0.2)
+
+
+def test_a_window_below_the_target_gives_a_negative_error_and_drift():
+    error, drift = macro.settled_error(319.0 * FF, 318.8 * FF, 320 * FF, 50e-6, 100, 0.3)
+    assert error == pytest.approx(-1.2)
+    assert drift == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("first, second", [(320.0, 320.5), (320.5, 320.0)])
+def test_a_loop_that_still_moves_has_no_error(first, second):
+    error, drift = macro.settled_error(first * FF, second * FF, 320 * FF, 50e-6, 100, 0.3)
+    assert math.isnan(error)
+    assert abs(drift) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("lock_s", [None, math.nan, 120e-6])
+def test_a_loop_that_never_locked_or_locked_late_has_no_error(lock_s):
+    assert math.isnan(macro.settled_error(320 * FF, 320 * FF, 320 * FF, lock_s, 100, 0.3)[0])
+
+
+@pytest.mark.parametrize("value", [320.0, math.nan, 0.0])
+def test_a_capacitance_that_is_no_sense_capacitance_fails(value):
+    with pytest.raises(ValueError):
+        macro.settled_error(value, 320 * FF, 320 * FF, 50e-6, 100, 0.3)
+
+
+def test_the_integrator_is_released_on_the_64th_edge_after_pd():
+    # PD falls at 2 us, CLK rises at 2.5 us and every microsecond after, and the 64th edge is at 65.5 us.
+    assert macro.cycles_after(65.5e-6 + 3e-9, 2.0) == 64
+    assert macro.cycles_after(64.5e-6 + 3e-9, 2.0) == 63
+
+
+def test_a_missing_edge_has_no_count_and_an_early_one_fails():
+    assert math.isnan(macro.cycles_after(None, 2.0))
+    with pytest.raises(ValueError):
+        macro.cycles_after(1e-6, 2.0)
+
+
+def test_pd_must_return_after_its_release():
+    with pytest.raises(ValueError):
+        macro.pins(0.25, 13, pd_release_us=10, pd_again_us=5)
+    assert macro.pins(0.25, 13)["trim_bit0"] == 1

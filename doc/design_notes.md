@@ -40,7 +40,7 @@ A 20 us slice of the wake run was timed before its first full run. The schematic
 
 ## The whole loop has no operating point with PD low
 
-Started at its settled state with PD low, the macro found no operating point, by gmin or source stepping or a transient one. With PD high the operating point converges, so the hold run starts in power-down for 1 us, and its bench sequencer keeps the wait state forced off for that time and 1 us more.
+Started at its settled state with PD low, the macro found no operating point, by gmin or source stepping or a transient one. The cause was two nets of `taivar.spice` named `pd` and `lock`, which ngspice folds into the ports `PD` and `LOCK`. The PD input buffer then drove its own input and latched against the bench's source, and the LOCK buffer fed its output back to its input. The nets are now `pd_buffered` and `lock_sequencer`, and a test of the project's netlists fails on any net that differs from a port of its subcircuit only by case, with a planted netlist in `tests/cases/` that it must catch. The power-down bench at the fast corner fell from 395 uA to 2.60 uA with the rename (`signoff sim signoff/taivar.toml powerdown --corner fast`, schematic). The whole-circuit benches still take their operating point with PD high, which is the macro's state at power-up.
 
 ## A held start made the varactor model crawl
 
@@ -76,4 +76,18 @@ Twenty mismatch samples of the sensor gave balance errors from -10.6 to 6.9 fF, 
 
 ## Power-down current is not unique
 
-The power-down bench gave 3.06 uA at the fast corner in one run and 395 uA in the CI run of the same circuit, and at the slow corner it found no operating point. Some block therefore has more than one state with PD high, and the operating point picks one. This is open; the next step is to find the block from the supply currents of each one.
+The power-down bench gave 3.06 uA at the fast corner in one run and 395 uA in the CI run of the same circuit, and at the slow corner it found no operating point. Some block had more than one state with PD high. It was the PD input buffer latched against its source through the merged `pd` net (see the note on the operating point with PD low). After the rename the bench gives 2.60 uA at the fast corner, which is the kit cells' leakage, and the slow corner still finds no operating point.
+
+## Whole-circuit transients stopped at a Newton run-away
+
+Every whole-circuit transient stopped with "timestep too small" within 4 us of power-down release. At a digital edge the Newton iterates of kit cells' internal nodes grew from volts to 1e4 V and on to NaN within one step, because the kit's PSP103 has no `$limit` and ngspice 45 evaluates OSDI devices from the last iterate, also after a rejected step. We could not cure it in the circuit or with solver options, so the whole-circuit benches preload `build/simulator/osdi_clamp.so`, built from `simulator/osdi_clamp.c`. It wraps the evaluation of the kit's PSP descriptors, bounds each terminal voltage of an iterate to -2 to 5.5 V and its change from the last iteration to 0.6 V, writes the bounded iterate back and reports limiting, so that ngspice never takes a limited iterate as converged. Converged solutions are not touched, since the macro's nodes stay within -0.4 to 4 V and a converged iterate does not move. This is a simulator workaround, not part of the design. Block benches run without it. The test `tests/test_clamp.py` runs a kit flip-flop with and without it and finds the same edges within 10 ppm.
+
+On a 6 us slice of the wake run at the typical corner (PD released at 2 us), the bounds alone took 124 s of CPU, with 12,132 Newton iterations for 1,331 accepted time points. The step limit cut it to 90 s. Trapezoidal integration in place of Gear cut it to 46 s with 4,956 iterations, and the slice's mean capacitance moved by 0.007 fF. The whole-circuit benches now use trapezoidal integration with `reltol=1e-3`, `xtrtol=7` and KLU. A try at skipping the evaluation of transistors whose terminals had not moved broke convergence at a 0.1 uV tolerance and saved 5% at 1 nV, so it was dropped.
+
+## The flip-flop test picked either state
+
+The first clamp test ran a kit flip-flop without a reset. With the step limit its operating point came out in the other state, so every edge moved by half a period. A bistable operating point is the circuit's own choice, not an error of the limit, and the test now resets the flip-flop first.
+
+## The power-down check hit DRIVE low
+
+The first run of PD in the middle of a run raised PD 200 ns after CLK fall, when DRIVE had already ended a short pulse, and DRIVE's last fall came 62 ns before PD. PD now rises 20 ns after CLK fall, where DRIVE is high at any duty above 2%, and the bench prints DRIVE at the PD edge with a row that it be high.
