@@ -1,69 +1,103 @@
-* Race logic from kit cells: ramp release, UP and DN pulses, VALID and WINDOW
+* Race logic: ramp release, UP and DN pulses, VALID and WINDOW
 
 .subckt taivar_race VDD VSS VBN PD CLK SENSE_FIRED REFERENCE_FIRED RAMP_RESET UP DN VALID WINDOW
 
-xpower pdb PD VDD VSS sg13g2_inv_1
-
 * RAMP RELEASE
 * CLK low precharges the timing node, CLK high discharges it with one VBN unit,
-* so the ramps are released 50 ns after CLK rise.
-xprecharge timing CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* so the ramps are released 50 ns after CLK rise. RELEASED is high from then
+* to CLK fall, and it is the race window of every latch below.
+xprecharge timing CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ recharges within a gate delay of CLK fall
 xgate timing CLK sink VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsink sink VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ one unit, 0.5 uA
 xtiming timing VSS cap_cmim w=4.45u l=4.45u  $ about 0.6 V in 50 ns at 0.5 uA
 * Long channels keep the crowbar current low while the timing node falls slowly.
-xslowp late1 timing VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xslown late1 timing VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsharp1 late2 late1 VDD VSS sg13g2_inv_1
-xsharp2 released late2 VDD VSS sg13g2_inv_1
-xreset RAMP_RESET CLK released pdb VDD VSS sg13g2_nand3_1
+xslowp released timing VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xslown released timing VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclamp released PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ shuts the window in power-down, stronger than xslowp
+xresetp RAMP_RESET released VDD VDD sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u  $ both ramps and the PWM on 5 fF of wire
+xresetn RAMP_RESET released VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ narrow, it leaks in power-down
 
 * UP AND DN
-xsense_b sense_b SENSE_FIRED VDD VSS sg13g2_inv_1
-xreference_b reference_b REFERENCE_FIRED VDD VSS sg13g2_inv_1
-xup UP CLK REFERENCE_FIRED sense_b VDD VSS sg13g2_and3_1
-xdn DN CLK SENSE_FIRED reference_b VDD VSS sg13g2_and3_1
+* UP is REFERENCE_FIRED and CLK without SENSE_FIRED, a NAND and a NOR.
+* SENSE_FIRED ends it through one gate, so it cannot glitch when both edges
+* come together. Both NANDs share their CLK device: with CLK low both outputs
+* are high, so the shared node joins no two different levels.
+xclocked clocked CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u  $ shared by both NANDs
+xup1 reference_gated_b REFERENCE_FIRED clocked VSS sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
+xup2 reference_gated_b REFERENCE_FIRED VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup3 reference_gated_b CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup4 up_pull reference_gated_b VDD VDD sg13_lv_pmos w=1.5u l=0.18u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ l=0.18u leaks a quarter less, for 35 ps of width error
+xup5 UP SENSE_FIRED up_pull VDD sg13_lv_pmos w=1.5u l=0.18u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xup6 UP reference_gated_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xup7 UP SENSE_FIRED VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn1 sense_gated_b SENSE_FIRED clocked VSS sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
+xdn2 sense_gated_b SENSE_FIRED VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn3 sense_gated_b CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn4 dn_pull sense_gated_b VDD VDD sg13_lv_pmos w=1.5u l=0.18u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdn5 DN REFERENCE_FIRED dn_pull VDD sg13_lv_pmos w=1.5u l=0.18u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdn6 DN sense_gated_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn7 DN REFERENCE_FIRED VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * VALID
-xboth both SENSE_FIRED REFERENCE_FIRED VDD VSS sg13g2_and2_1
-xvalid VALID both RAMP_RESET pdb VDD VSS sg13g2_dllrq_1
+* A clocked NAND of both comparators writes VALID_B while RELEASED is high.
+* The comparators fall only after RAMP_RESET, so the inputs are steady when
+* the window shuts.
+xvalid1 valid_b REFERENCE_FIRED valid_stack1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ overwrites xvalid9 at every corner
+xvalid2 valid_stack1 SENSE_FIRED valid_stack2 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xvalid3 valid_stack2 released VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xvalid4 valid_b RAMP_RESET valid_pull VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xvalid5 valid_pull REFERENCE_FIRED VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xvalid6 valid_pull SENSE_FIRED VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xvalid7 VALID valid_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ gate loads only, narrow for leakage
+xvalid8 VALID valid_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The keeper's low side works only while RAMP_RESET is high, so it can be a
+* short device: a long-channel NMOS leaks 18 nA at 125 C.
+xvalid9 valid_b VALID VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak keeper
+xvalid10 valid_b VALID valid_keep VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xvalid11 valid_keep RAMP_RESET VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xvalid12 VALID PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ overpowers xvalid7 in power-down
 
 * WINDOW
-* Both edges must be in when a fixed delay after the first one has passed.
-xfirst first REFERENCE_FIRED SENSE_FIRED VDD VSS sg13g2_or2_1
-xchain1 late_first1 first VDD VSS sg13g2_dlygate4sd3_1
-xchain2 late_first2 late_first1 VDD VSS sg13g2_dlygate4sd3_1
-xchain3 late_first3 late_first2 VDD VSS sg13g2_dlygate4sd3_1
-xchain4 late_first4 late_first3 VDD VSS sg13g2_dlygate4sd3_1
-xchain5 late_first5 late_first4 VDD VSS sg13g2_dlygate4sd3_1
-xchain6 first_late late_first5 VDD VSS sg13g2_dlygate4sd3_1
-xsample edges_close first_late both pdb VDD VSS sg13g2_dfrbpq_1
-xclose window_next edges_close both VDD VSS sg13g2_and2_1
-xwindow WINDOW window_next RAMP_RESET pdb VDD VSS sg13g2_dllrq_1
+* CLOSE is charged before the race and discharged while UP or DN is high, so
+* FAR rises only after a long pulse, and CLOSE keeps the result to the end
+* of the window. An inverter pair with a cmim load in all.
+xclose1 close released VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ slow, so the window is shut before CLOSE rises
+xclose2 close VDD limit VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 7.5 to 10 uA over the corners
+xclose3 limit UP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ short, a long-channel NMOS leaks CLOSE away at 125 C
+xclose4 limit DN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xclose5 close VSS cap_cmim w=4.2u l=4.2u  $ 26 fF, a threshold of 2.1 to 2.4 ns over the corners
+xfar1 far close VDD VDD sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ trip near 0.5 V, flat threshold over the corners
+xfar2 far close VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* WINDOW is a clocked NOR of VALID_B and FAR while RELEASED, and drives the
+* pin itself. High VALID_B clears it at any time, in power-down too.
+xwindow1 window_pull1 RAMP_RESET VDD VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u  $ three in series, they overwrite xwindow10
+xwindow2 window_pull2 valid_b window_pull1 VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xwindow3 WINDOW far window_pull2 VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xwindow4 WINDOW valid_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xwindow5 WINDOW far window_stack VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xwindow6 window_stack released VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xwindow7 window_b WINDOW VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwindow8 window_b WINDOW VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xwindow9 WINDOW window_b VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, holds the pin's gate load
+xwindow10 WINDOW window_b VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * WIRES
-xw1 pdb VSS cparasitic c=1f
-xw2 timing VSS cparasitic c=1f
-xw3 sink VSS cparasitic c=1f
-xw4 late1 VSS cparasitic c=1f
-xw5 late2 VSS cparasitic c=1f
-xw6 released VSS cparasitic c=1f
-xw7 sense_b VSS cparasitic c=1f
-xw8 reference_b VSS cparasitic c=1f
-xw9 both VSS cparasitic c=1f
-xw10 first VSS cparasitic c=1f
-xw11 late_first1 VSS cparasitic c=1f
-xw12 late_first2 VSS cparasitic c=1f
-xw13 late_first3 VSS cparasitic c=1f
-xw14 late_first4 VSS cparasitic c=1f
-xw15 late_first5 VSS cparasitic c=1f
-xw16 first_late VSS cparasitic c=1f
-xw17 edges_close VSS cparasitic c=1f
-xw18 window_next VSS cparasitic c=1f
-xw19 UP VSS cparasitic c=1f
-xw20 DN VSS cparasitic c=1f
-xw21 VALID VSS cparasitic c=1f
-xw22 WINDOW VSS cparasitic c=1f
-xw23 RAMP_RESET VSS cparasitic c=5f
+xw1 timing VSS cparasitic c=1f
+xw2 sink VSS cparasitic c=1f
+xw3 released VSS cparasitic c=1f
+xw4 clocked VSS cparasitic c=1f
+xw5 reference_gated_b VSS cparasitic c=1f
+xw6 sense_gated_b VSS cparasitic c=1f
+xw7 valid_b VSS cparasitic c=1f
+xw8 valid_keep VSS cparasitic c=1f
+xw9 close VSS cparasitic c=1f
+xw10 limit VSS cparasitic c=1f
+xw11 far VSS cparasitic c=1f
+xw12 window_b VSS cparasitic c=1f
+xw13 UP VSS cparasitic c=1f
+xw14 DN VSS cparasitic c=1f
+xw15 VALID VSS cparasitic c=1f
+xw16 WINDOW VSS cparasitic c=1f
+xw17 RAMP_RESET VSS cparasitic c=5f
 
 .ends taivar_race
