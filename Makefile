@@ -29,7 +29,7 @@ simulator: build/simulator/osdi_clamp.so
 
 build/simulator/osdi_clamp.so: simulator/osdi_clamp.c
 	mkdir -p build/simulator
-	$(CC) -O2 -Wall -Wextra -Werror -shared -fPIC -o $@ $< -ldl
+	gcc -O2 -Wall -Wextra -Werror -shared -fPIC -o $@ $< -ldl
 
 # SEQUENCER
 rtl: build/rtl/sequencer.vvp build/rtl/sequencer_released.vvp build/rtl/sequencer_gates.spice

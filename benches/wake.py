@@ -13,13 +13,14 @@ from taivar import macro, ngspice, sensor  # noqa: E402
 
 TARGET_FF = 320.0
 PD_RELEASE_US = 2.0
-STOP_US = 200.0
+STOP_US = 400.0
 WINDOW_US = 20.0
 # Between the last two windows the cycle-averaged capacitance may move by this much and no more.
 DRIFT_LIMIT_FF = 0.3
 
-CONTROL = """save v(lock) v(vdd_pin) v(xdut.integrator_reset) @nvar[c_total] i(vcore) i(vhigh)
+CONTROL = """save v(lock) v(vdd_pin) v(xdut.integrator_reset) v(xdut.integrator_out) v(xdut.control) @nvar[c_total] i(vcore) i(vhigh)
 run
+wrdata wake_trace.txt @nvar[c_total] v(xdut.integrator_out) v(xdut.control) v(lock)
 let half = v(vdd_pin)[0] / 2
 meas tran release_s when v(xdut.integrator_reset)=$&half fall=1
 meas tran lock_s when v(lock)=$&half rise=1

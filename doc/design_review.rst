@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and who had only the specification and the plan. Each finding below names the case that fails, its severity, the fix that was folded into the plan, and the run that covers it. R1 to R12 come from the first review, A1 to A5 from a second reading of the plan. Results name their run and say whether they come from the schematic; nothing here is from an extracted layout yet.
+The plan was reviewed before any design work by readers who had no part in it and who had only the specification and the plan. Each finding below names the case that fails, its severity, the fix that was folded into the plan, and the run that covers it. R1 to R12 come from the first review, A1 to A5 from a second reading of the plan, and R13 to R21 from the review of the first transistor-level cut. Results name their run and say whether they come from the schematic; nothing here is from an extracted layout yet.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - DRIVE edges inside the race coupled 13 fF per fF of DRIVE-to-SENSE capacitance into the balance.
      - serious
      - DRIVE switches only in the low half of CLK, with the polarity latched at CLK rise and the ramps held in reset for 50 ns after it.
-     - The hold run with 1 fF of coupling at 280 and 300 fF (``make review``). Not run yet, because the hold run does not finish (R10).
+     - The hold run with 1 fF of coupling at 280 and 300 fF (``benches/hold.py --coupling-ff 1 --target-ff 280``). Not run yet. The hold run now reaches its stop time, but it does not settle within it (R19), so it would give no figure.
    * - R3
      - The trim could not reach the fast capacitor corner from code 16.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - With no race possible, LOCK rose after 16 cycles of zero difference.
      - minor
      - A race counts only if both comparators fired, and the wait is 64 cycles.
-     - The sequencer RTL counts VALID and WINDOW together. The wake run with VTUNE above the ramps' reach is not run yet.
+     - The sequencer RTL counts VALID and WINDOW together. Bench ``vtune_unreachable`` of ``signoff/misuse.toml`` runs the whole circuit for 39 us after PD release with VTUNE at 0.9 V, above the reference ramp's reach. Met at typical (``signoff sim signoff/misuse.toml vtune_unreachable --corner tt``, schematic): LOCK peaked at 0.0015% of VDD.
    * - R9
      - A mismatch sigma of 3.5 fF fails 20 samples about 8% of the time.
      - minor
@@ -60,13 +60,13 @@ The plan was reviewed before any design work by readers who had no part in it an
    * - R10
      - The wake run would take 25 to 35 minutes on one core.
      - minor
-     - The wake run targets 320 fF and stops 16 cycles after LOCK, and a 20 us slice is timed first.
-     - A slice of the whole circuit was timed before any full run (schematic, typical): 3 us took 132 s of CPU at reltol=1e-4, about 120 s for each microsecond after power-down release. In CI the wake run stops with "timestep too small" 3.6 us in. See the design notes.
+     - The wake run targets 320 fF and runs to a fixed stop time that leaves room for LOCK and two settled windows, and a 20 us slice is timed first.
+     - A 20 us slice of the wake run was timed before its first full run (schematic, typical, with the voltage bounds of R14 alone and Gear integration): 22.9 s of CPU per simulated us. Trapezoidal integration and the race logic of 51 transistors brought the whole-circuit benches to 7 to 10 s per us. Each whole-circuit bench prints ``cpu_s_per_us``, and the README records the bench times of the CI run.
    * - R11
      - A 3 ns window from kit cells is about 4.2 ns at the slow corner.
      - minor
      - The WINDOW threshold lies between 1.5 and 3 ns at every corner.
-     - Bench ``race`` of ``signoff/sensor.toml``. The PWM bench stops with "timestep too small" at two of three corners in the CI run of this commit, so R1 has no result yet and its rows are on the pending list.1
+     - Bench ``race`` of ``signoff/sensor.toml`` prints the threshold at every corner. Met with the race logic of 51 transistors (``signoff sim signoff/sensor.toml race``, schematic, on the bench's fixed 0.5 uA bias): 2.07 ns at typical, 2.39 ns at slow and 2.32 ns at fast. The first cut of kit cells gave 2.09, 2.73 and 1.91 ns on the same bench.
    * - R12
      - VDDH up with VDD at 0 leaves the level shifter undefined and DRIVE can rise.
      - minor
@@ -86,7 +86,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The hold run starts at the answer and stops before a slow leak shows.
      - serious
      - The hold run measures only after its cycle-averaged capacitance has drifted by no more than 0.3 fF between two 40 us windows, and reads nan otherwise.
-     - Bench ``hold``. The criterion is in the bench. The run itself does not finish yet (R10).
+     - Bench ``hold``. The criterion is in the bench. The run now reaches its stop time, but at typical it drifted by 3.6 fF between its windows and never locked (R19).
    * - A4
      - With PD low during power-up the sequencer's flip-flops wake in any state, perhaps released with LOCK high.
      - serious
@@ -97,3 +97,48 @@ The plan was reviewed before any design work by readers who had no part in it an
      - serious
      - A buffer copies VTH onto the common-mode node, so VTH drives only gates, and benches use a 100 kohm source, the largest allowed.
      - Bench ``common`` of ``signoff/loopfilter.toml`` prints the VTH pin current. Met at every corner in the CI run of this commit (schematic): at most 0.038 nA in the VTH pin, and COMMON within 0.21 mV of VTH.
+   * - R13
+     - The nets ``pd`` and ``lock`` of ``taivar.spice`` were the ports ``PD`` and ``LOCK``, because ngspice folds case, so the PD buffer latched against its source and power-down drew 276 uA.
+     - serious
+     - The nets are ``pd_buffered`` and ``lock_sequencer``.
+     - ``tests/test_netlist.py`` fails on any net of the project's netlists that differs from a port only by case, and catches the planted ``tests/cases/case_folded_port.spice``. Bench ``powerdown`` at the fast corner fell from 395 uA to 2.60 uA (``signoff sim signoff/taivar.toml powerdown --corner fast``, schematic). The rest is R15.
+   * - R14
+     - Whole-circuit transients stopped with "timestep too small" within 4 us of PD release, at a Newton run-away inside kit cells.
+     - serious
+     - The whole-circuit benches preload ``build/simulator/osdi_clamp.so`` (``simulator/osdi_clamp.c``), which bounds the kit transistors' terminal voltages in Newton iterates to -2 to 5.5 V and their change per iteration to 0.6 V, and reports the limiting to ngspice. They also use trapezoidal integration and ``xtrtol=7``. Block benches run without it.
+     - ``tests/test_clamp.py`` gives a kit flip-flop's edges within 10 ppm with and without the clamp. The wake run reached its 200 us stop time at typical in 1,996 s of CPU with the first-cut race logic (a run made while designing, schematic), and every bench of ``signoff/misuse.toml`` reached its stop time at 7.2 to 8.6 s of CPU per simulated us. Each whole-circuit bench prints ``cpu_s_per_us``.
+   * - R15
+     - The 113 kit cells leak about 2.7 uA at the fast corner, 1.32 V and 125 C, against 2 uA.
+     - serious
+     - A PD-driven header for the core logic with clamped outputs, the plan's fallback. The race logic no longer uses kit cells and leaks 46 nA there.
+     - Bench ``powerdown`` at every corner. Missed: 2.60 uA at the fast corner before the race was rebuilt, and no operating point at the slow corner. On the pending list, the header is not built yet.
+   * - R16
+     - The balance benches held the sensor and race only, on an ideal bias, and stopped before a slow race ends.
+     - serious
+     - The balance deck is to hold the bias, sensor, race, pump, integrator and common-mode buffer as in ``taivar.spice``, each race running to CLK fall.
+     - Not run yet. The trim and mismatch benches still use the first deck.
+   * - R17
+     - Block benches take an ideal 0.5 uA bias, while the macro's own unit runs from 0.32 to 0.86 uA.
+     - serious
+     - Every block bench is to take its bias from ``taivar_bias`` with the macro's gate load.
+     - Not run yet. The whole-circuit benches take the macro's own bias.
+   * - R18
+     - Kp near 1.1 at 320 fF typical and 2.0 at 355 fF fast puts the crossover near the membrane's resonance.
+     - serious
+     - Kp about halved and then set from the loop model over the corners.
+     - Not run yet. The loop model is not built.
+   * - R19
+     - The hold run starts with the membrane at rest and judges a loop that has not settled, and the wake run judged 319 fF against 320 fF.
+     - serious
+     - The wake run takes VTUNE from the tuning law and judges only two settled windows after LOCK. The hold run is to start at the settled state.
+     - The wake run reads nan unless LOCK rose before its first window and the two windows differ by at most 0.3 fF. The hold run at typical reached its 100 us stop time but drifted by 3.6 fF between its windows and never locked (``signoff sim signoff/taivar.toml hold --corner tt``, schematic), so its row is pending.
+   * - R20
+     - Loose ends: the bias bench's gate load, SENSE charged past VTH to CLK fall, the PWM follower's stability, the power-up bench's latch start, and R11's row text.
+     - minor
+     - R11's row now carries its own result. The others are not done yet.
+     - Not run yet, but for R11.
+   * - R21
+     - The wake run held PD high from time zero, so the sequencer never saw a PD edge and released the integrator at PD release.
+     - serious
+     - Every whole-circuit deck takes its operating point with PD high, then drops PD for 10 ns at 0.2 us, so the sequencer's asynchronous reset sees an edge.
+     - The wake run prints ``release_cycles``, the clock edges from PD release to the integrator's release. It gave 64 at typical in a 200 us run made while designing (schematic).

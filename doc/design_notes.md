@@ -91,3 +91,19 @@ The first clamp test ran a kit flip-flop without a reset. With the step limit it
 ## The power-down check hit DRIVE low
 
 The first run of PD in the middle of a run raised PD 200 ns after CLK fall, when DRIVE had already ended a short pulse, and DRIVE's last fall came 62 ns before PD. PD now rises 20 ns after CLK fall, where DRIVE is high at any duty above 2%, and the bench prints DRIVE at the PD edge with a row that it be high.
+
+## Race logic from kit cells cost time and leakage
+
+The race block held 175 transistors, 170 of them in 20 kit cells (six delay gates for the window, two latches and a flip-flop), and they leaked 602 nA in power-down at the fast corner. It is now 51 transistors of its own: the ramp release as before, UP and DN as a NAND and a NOR each, a clocked VALID latch, and a window that discharges a 26 fF cmim node through a current limiter while UP or DN is high. The race rows hold at every corner (window 2.07, 2.39 and 2.32 ns at typical, slow and fast, `signoff sim signoff/sensor.toml race`, schematic), the block leaks 46 nA at the fast corner, and its bench runs in 9.7 s of CPU instead of 35.9 s.
+
+## The window threshold fell when the edges came early
+
+In the first cut of the new window, long-channel NMOS switches discharged the timing node and the WINDOW latch read that node directly. At the fast corner the node drooped by 0.58 V/us, because long-channel LV NMOS leaks 13 to 19 nA per 0.15 um at 125 C, and near the threshold it sat at mid-rail, where the latch's unclocked PMOS overpowered the keeper and cleared WINDOW. With the edges 400 ns before CLK fall the threshold fell from 1.89 to 1.43 ns. Short-channel switches now sit under one long-channel limiter, and an inverter turns the node into a logic level before the latch. The threshold moves by at most 0.05 ns with an early race.
+
+## A long-channel keeper leaked 18 nA
+
+The VALID keeper's NMOS (w=0.15u, l=1u) leaked 18 nA at 125 C, where a short device leaks 2.2 nA. A short keeper would fight the latch's write, so its low side has a second short NMOS that lets it pull down only while RAMP_RESET is high.
+
+## Scratch decks kept the fast corner's supply
+
+signoff writes `.param vdd` and `vddh` once more after `.endc` in each `run.sp`, so a copy of a fast run used as a template for other corners ran every corner at 1.32 V. In one version of the new race block the slow window threshold read 2.18 ns there and 2.86 ns at 1.08 V. Figures are taken from `signoff sim` runs only.
