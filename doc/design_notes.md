@@ -107,3 +107,7 @@ The VALID keeper's NMOS (w=0.15u, l=1u) leaked 18 nA at 125 C, where a short dev
 ## Scratch decks kept the fast corner's supply
 
 signoff writes `.param vdd` and `vddh` once more after `.endc` in each `run.sp`, so a copy of a fast run used as a template for other corners ran every corner at 1.32 V. In one version of the new race block the slow window threshold read 2.18 ns there and 2.86 ns at 1.08 V. Figures are taken from `signoff sim` runs only.
+
+## The loop creeps to its target in steps
+
+The first wake run that finished held the first-cut race logic and stopped at 200 us, 52 us after LOCK, with the capacitance still moving by 4.6 fF between its last two windows. The integral path is slower than planned: the integrator moved about 0.26 mV a cycle for each ns of race difference, a time constant near 90 us at 320 fF. The wake run now stops at 400 us. In the 400 us run with the new race logic (`signoff sim signoff/taivar.toml wake --corner tt`, schematic) the integrator output falls in steps and holds still for 20 to 30 us at a time, once at 315.5 fF and again at 318.5 fF, while the membrane follows. The loop therefore has a dead band of at least 3 fF below the target, which would eat the balance budget. Its cause is not shown yet. A pump that gives no charge for UP or DN pulses of a few ns is the first suspect, and the race logic's zero overlap of UP and DN would make one. The run met the typical row at -1.53 fF with LOCK 190.5 us after PD release.
