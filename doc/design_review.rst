@@ -105,7 +105,7 @@ The plan was reviewed before any design work by readers who had no part in it an
    * - R14
      - Whole-circuit transients stopped with "timestep too small" within 4 us of PD release, at a Newton run-away inside kit cells.
      - serious
-     - The whole-circuit benches preload ``build/simulator/osdi_clamp.so`` (``simulator/osdi_clamp.c``), which bounds the kit transistors' terminal voltages in Newton iterates to -2 to 5.5 V and their change per iteration to 0.6 V, and reports the limiting to ngspice. They also use trapezoidal integration and ``xtrtol=7``. Block benches run without it.
+     - The whole-circuit benches preload ``build/simulator/osdi_clamp.so`` (``simulator/osdi_clamp.c``), which bounds the kit transistors' terminal voltages in Newton iterates to -2 to 5.5 V and their change per iteration to 0.6 V, and reports the limiting to ngspice. They also use trapezoidal integration, and keep XSPICE's trtol of 1, because at 7 one time step spanned both comparator edges of a race. Block benches run without the clamp.
      - ``tests/test_clamp.py`` gives a kit flip-flop's edges within 10 ppm with and without the clamp. The wake run reached its 200 us stop time at typical in 1,996 s of CPU with the first-cut race logic (a run made while designing, schematic), and every bench of ``signoff/misuse.toml`` reached its stop time at 7.2 to 8.6 s of CPU per simulated us. Each whole-circuit bench prints ``cpu_s_per_us``.
    * - R15
      - The 113 kit cells leak about 2.7 uA at the fast corner, 1.32 V and 125 C, against 2 uA.

@@ -7,8 +7,9 @@ from taivar import loop, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "build/rtl/sequencer.vvp"
-# XSPICE cuts trtol to 1 in any deck with d_cosim; 7 is ngspice's own default.
-OPTIONS = "reltol=1e-3 xtrtol=7 klu"
+# XSPICE's trtol of 1 is kept: at ngspice's own 7 one time step spanned both comparator edges of a
+# race, so races a few ns apart gave no UP or DN pulse at all.
+OPTIONS = "reltol=1e-3 klu"
 
 
 def deck(title, header, netlist, parameters, stop_us, control, initial="", sequencer=SEQUENCER, options=OPTIONS):

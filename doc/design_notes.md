@@ -82,7 +82,7 @@ The power-down bench gave 3.06 uA at the fast corner in one run and 395 uA in th
 
 Every whole-circuit transient stopped with "timestep too small" within 4 us of power-down release. At a digital edge the Newton iterates of kit cells' internal nodes grew from volts to 1e4 V and on to NaN within one step, because the kit's PSP103 has no `$limit` and ngspice 45 evaluates OSDI devices from the last iterate, also after a rejected step. We could not cure it in the circuit or with solver options, so the whole-circuit benches preload `build/simulator/osdi_clamp.so`, built from `simulator/osdi_clamp.c`. It wraps the evaluation of the kit's PSP descriptors, bounds each terminal voltage of an iterate to -2 to 5.5 V and its change from the last iteration to 0.6 V, writes the bounded iterate back and reports limiting, so that ngspice never takes a limited iterate as converged. Converged solutions are not touched, since the macro's nodes stay within -0.4 to 4 V and a converged iterate does not move. This is a simulator workaround, not part of the design. Block benches run without it. The test `tests/test_clamp.py` runs a kit flip-flop with and without it and finds the same edges within 10 ppm.
 
-On a 6 us slice of the wake run at the typical corner (PD released at 2 us), the bounds alone took 124 s of CPU, with 12,132 Newton iterations for 1,331 accepted time points. The step limit cut it to 90 s. Trapezoidal integration in place of Gear cut it to 46 s with 4,956 iterations, and the slice's mean capacitance moved by 0.007 fF. The whole-circuit benches now use trapezoidal integration with `reltol=1e-3`, `xtrtol=7` and KLU. A try at skipping the evaluation of transistors whose terminals had not moved broke convergence at a 0.1 uV tolerance and saved 5% at 1 nV, so it was dropped.
+On a 6 us slice of the wake run at the typical corner (PD released at 2 us), the bounds alone took 124 s of CPU, with 12,132 Newton iterations for 1,331 accepted time points. The step limit cut it to 90 s. Trapezoidal integration in place of Gear cut it to 46 s with 4,956 iterations, and the slice's mean capacitance moved by 0.007 fF. These figures were taken with `xtrtol=7`, which the whole-circuit benches later dropped (see the note on coarse time steps), and the benches use trapezoidal integration with `reltol=1e-3` and KLU. A try at skipping the evaluation of transistors whose terminals had not moved broke convergence at a 0.1 uV tolerance and saved 5% at 1 nV, so it was dropped.
 
 ## The flip-flop test picked either state
 
@@ -108,6 +108,6 @@ The VALID keeper's NMOS (w=0.15u, l=1u) leaked 18 nA at 125 C, where a short dev
 
 signoff writes `.param vdd` and `vddh` once more after `.endc` in each `run.sp`, so a copy of a fast run used as a template for other corners ran every corner at 1.32 V. In one version of the new race block the slow window threshold read 2.18 ns there and 2.86 ns at 1.08 V. Figures are taken from `signoff sim` runs only.
 
-## The loop creeps to its target in steps
+## Coarse time steps hid the race
 
-The first wake run that finished held the first-cut race logic and stopped at 200 us, 52 us after LOCK, with the capacitance still moving by 4.6 fF between its last two windows. The integral path is slower than planned: the integrator moved about 0.26 mV a cycle for each ns of race difference, a time constant near 90 us at 320 fF. The wake run now stops at 400 us. In the 400 us run with the new race logic (`signoff sim signoff/taivar.toml wake --corner tt`, schematic) the integrator output falls in steps and holds still for 20 to 30 us at a time, once at 315.5 fF and again at 318.5 fF, while the membrane follows. The loop therefore has a dead band of at least 3 fF below the target, which would eat the balance budget. Its cause is not shown yet. A pump that gives no charge for UP or DN pulses of a few ns is the first suspect, and the race logic's zero overlap of UP and DN would make one. The run met the typical row at -1.53 fF with LOCK 190.5 us after PD release.
+The first wake run that finished held the first-cut race logic and stopped at 200 us, 52 us after LOCK, with the capacitance still moving by 4.6 fF between its last two windows. A 400 us run with the new race logic (`signoff sim signoff/taivar.toml wake --corner tt`, schematic) read -1.53 fF, but its integrator moved in rare steps of 1.6 to 1.8 mV, about 20 ns of pump current, and stood still for 20 to 30 us between them while the capacitance sat 2 to 5 fF below the target. A run with a fixed 315 fF in place of the varactor, where the trim bench puts the balance at 320 fF, showed why. With `xtrtol=7` one 20 ns time step held both comparators' edges in every cycle, so the race gave no UP or DN pulse and the loop had a dead band of several fF that came from the simulator alone. With XSPICE's trtol of 1 the step fell to 34 ps at the edges, the edges came 2.3 to 2.9 ns apart (2.5 ns is expected at 0.5 ns/fF), and the integrator moved 0.09 to 0.29 mV a cycle. trtol 3, and 7 with `chgtol=1e-16`, did not separate the edges, and trtol 2 did at more cost. The whole-circuit benches therefore keep trtol 1, at 23.6 s of CPU per simulated us against 7.2 s, and the -1.53 fF of the 400 us run is void. The wake run at this cost needs about three hours, so its row stays open until the cost comes down.
