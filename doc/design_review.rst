@@ -16,7 +16,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The PWM ramp started at the race, so duty wrapped from 1 to 0 at the integrator's reset level and a 280 to 355 fF step parked near 300 fF.
      - serious
      - PWM ramps start at CLK fall, D = (V - 0.1)/0.3, monotonic from 0.1 to 0.4 V.
-     - Bench ``pwm`` of ``signoff/loopfilter.toml`` sweeps the control voltage at every corner. The PWM bench stops with "timestep too small" at two of three corners in the CI run of this commit, so R1 has no result yet and its rows are on the pending list.
+     - Bench ``pwm`` of ``signoff/loopfilter.toml`` sweeps the control voltage at every corner. In the CI run of commit 35d3723 (schematic) the PWM bench stopped with "timestep too small" at typical and slow, so R1 has no result there and its rows are on the pending list. At fast the duty error was at most 1.94% and the gap through 50% 1.80% against 1%.
    * - R2
      - DRIVE edges inside the race coupled 13 fF per fF of DRIVE-to-SENSE capacitance into the balance.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The trim could not reach the fast capacitor corner from code 16.
      - serious
      - Nominal at code 13, steps of 0.72 to 0.75% of the cmim share, range -9.4% to +13%, and the code that minimises the largest error over the three targets.
-     - Bench ``trim`` prints ``code`` at every corner. In the CI run of this commit (schematic) the codes were 13 at typical, 1 at slow and 28 at fast, all three targets within 1.7 fF. The slow code is one step from the end of the range, so R3's margin is thin there and is to be widened.
+     - Bench ``trim`` prints ``code`` at every corner. In the CI run of commit 35d3723 (schematic) the codes were 13 at typical, 1 at slow and 28 at fast, all three targets within 1.58 fF. The slow code is one step from the end of the range, so R3's margin is thin there and is to be widened.
    * - R4
      - A pure integral loop was barely damped at the fast end and settled in 430 to 510 us.
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Comparator delay against slope and threshold was missing from the balance budget.
      - serious
      - Delay within 5 ns at 1 mV/ns and a delay difference within 0.3 ns over the slope ratios and thresholds of the tuning range.
-     - Bench ``comparator`` of ``signoff/sensor.toml`` at every corner. Met at every corner in a CI run of the sensor configuration (schematic): delay at most 4.76 ns, at the fast corner, and delay difference at most 0.23 ns, at the slow corner.
+     - Bench ``comparator`` of ``signoff/sensor.toml`` at every corner. Met at every corner in the CI run of commit 35d3723 (schematic): delay at most 4.76 ns, at the fast corner, and delay difference at most 0.23 ns, at the slow corner.
    * - R6
      - Off switches leaking 1 to 3 nA into the integrator at 125 C move the balance by 2 fF per nA.
      - serious
      - A current-steering pump whose idle current goes to a node held at the common mode, and a T-switch integrator reset.
-     - Bench ``chargepump`` prints the leakage into the integrating node at every corner. Met at every corner in the CI run of this commit (schematic): at most 0.059 nA, at the fast corner, against 0.15 nA.
+     - Bench ``chargepump`` prints the leakage into the integrating node at every corner. Met at every corner in the CI run of commit 35d3723 (schematic): at most 0.059 nA, at the fast corner, against 0.15 nA.
    * - R7
      - Twenty flip-flops and their gates leak past 2 uA at the fast corner.
      - serious
@@ -51,12 +51,12 @@ The plan was reviewed before any design work by readers who had no part in it an
      - With no race possible, LOCK rose after 16 cycles of zero difference.
      - minor
      - A race counts only if both comparators fired, and the wait is 64 cycles.
-     - The sequencer RTL counts VALID and WINDOW together. Bench ``vtune_unreachable`` of ``signoff/misuse.toml`` runs the whole circuit for 39 us after PD release with VTUNE at 0.9 V, above the reference ramp's reach. Met at typical (``signoff sim signoff/misuse.toml vtune_unreachable --corner tt``, schematic): LOCK peaked at 0.0015% of VDD.
+     - The sequencer RTL counts VALID and WINDOW together. Bench ``vtune_unreachable`` of ``signoff/misuse.toml`` runs the whole circuit for 39 us after PD release with VTUNE at 0.9 V, above the reference ramp's reach. Met in the CI run of commit 35d3723 (schematic, typical): LOCK peaked at 0.0021% of VDD.
    * - R9
      - A mismatch sigma of 3.5 fF fails 20 samples about 8% of the time.
      - minor
      - Sigma within 2.5 fF and untrimmed mean within 1 fF.
-     - Bench ``mismatch``, 20 samples at typical. Missed in a CI run (schematic): -10.6 fF in one of 20 samples, sigma 4.3 fF, from a comparator offset sigma of 1.44 mV. On the pending list.
+     - Bench ``mismatch``, 20 samples at typical. Missed in the CI run of commit 35d3723 (schematic): -10.63 fF in one of 20 samples, from a comparator offset sigma of 1.44 mV. On the pending list.
    * - R10
      - The wake run would take 25 to 35 minutes on one core.
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - PWM ramps whose slope is set by R and C reach VTH after R*C, not after the 500 ns low half, so duty jumps from 0.405 to 0.595 at the fast corner and 280 fF has no stable duty.
      - serious
      - The PWM ramp current is servoed so that the rising ramp reaches the common mode at the end of the low half.
-     - Bench ``pwm`` prints the duty gap through 50% at every corner. No result yet, for the same reason as R1.
+     - Bench ``pwm`` prints the duty gap through 50% at every corner. In the CI run of commit 35d3723 (schematic) it was 1.80% at fast against 1%, and there was no result at typical and slow, for the same reason as R1.
    * - A2
      - The balance rows can pass on a schematic sensor that was never drawn.
      - serious
@@ -86,32 +86,32 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The hold run starts at the answer and stops before a slow leak shows.
      - serious
      - The hold run measures only after its cycle-averaged capacitance has drifted by no more than 0.3 fF between two 40 us windows, and reads nan otherwise.
-     - Bench ``hold``. The criterion is in the bench. The run now reaches its stop time, but at typical it drifted by 3.6 fF between its windows and never locked (R19).
+     - Bench ``hold``. The criterion is in the bench. The run now reaches its stop time, but it has not settled within it (R19).
    * - A4
      - With PD low during power-up the sequencer's flip-flops wake in any state, perhaps released with LOCK high.
      - serious
      - A power-on reset resets the sequencer together with PD.
-     - Bench ``powerup`` of ``signoff/review.toml`` ramps VDD with PD low, the flip-flops' slave latches starting high and then low. Met at every corner in the CI run of this commit (schematic): LOCK stayed below 0.1% of VDD and the integrator reset above 99.8% of VDD from the end of the ramp to 30 us.
+     - Bench ``powerup`` of ``signoff/review.toml`` ramps VDD with PD low, the flip-flops' slave latches starting high and then low. Met at every corner in the CI run of commit 35d3723 (schematic): LOCK stayed below 0.1% of VDD and the integrator reset above 99.8% of VDD from the end of the ramp to 30 us.
    * - A5
      - VTH feeds the pump's idle node and the PWM levels, so 50 nA flows in a pin that claims no DC current, and a 100 kohm source moves the balance by 6 fF.
      - serious
      - A buffer copies VTH onto the common-mode node, so VTH drives only gates, and benches use a 100 kohm source, the largest allowed.
-     - Bench ``common`` of ``signoff/loopfilter.toml`` prints the VTH pin current. Met at every corner in the CI run of this commit (schematic): at most 0.038 nA in the VTH pin, and COMMON within 0.21 mV of VTH.
+     - Bench ``common`` of ``signoff/loopfilter.toml`` prints the VTH pin current. Met at every corner in the CI run of commit 35d3723 (schematic): at most 0.038 nA in the VTH pin, and COMMON within 0.21 mV of VTH.
    * - R13
      - The nets ``pd`` and ``lock`` of ``taivar.spice`` were the ports ``PD`` and ``LOCK``, because ngspice folds case, so the PD buffer latched against its source and power-down drew 276 uA.
      - serious
      - The nets are ``pd_buffered`` and ``lock_sequencer``.
-     - ``tests/test_netlist.py`` fails on any net of the project's netlists that differs from a port only by case, and catches the planted ``tests/cases/case_folded_port.spice``. Bench ``powerdown`` at the fast corner fell from 395 uA to 2.60 uA (``signoff sim signoff/taivar.toml powerdown --corner fast``, schematic). The rest is R15.
+     - ``tests/test_netlist.py`` fails on any net of the project's netlists that differs from a port only by case, and catches the planted ``tests/cases/case_folded_port.spice``. Bench ``powerdown`` at the fast corner fell from 395 uA to 2.60 uA with the rename (``signoff sim signoff/taivar.toml powerdown --corner fast``, schematic). The rest is R15.
    * - R14
      - Whole-circuit transients stopped with "timestep too small" within 4 us of PD release, at a Newton run-away inside kit cells.
      - serious
      - The whole-circuit benches preload ``build/simulator/osdi_clamp.so`` (``simulator/osdi_clamp.c``), which bounds the kit transistors' terminal voltages in Newton iterates to -2 to 5.5 V and their change per iteration to 0.6 V, and reports the limiting to ngspice. They also use trapezoidal integration, and keep XSPICE's trtol of 1, because at 7 one time step spanned both comparator edges of a race. Block benches run without the clamp.
-     - ``tests/test_clamp.py`` gives a kit flip-flop's edges within 10 ppm with and without the clamp. The wake run reached its 200 us stop time at typical in 1,996 s of CPU with the first-cut race logic (a run made while designing, schematic), and every bench of ``signoff/misuse.toml`` reached its stop time at 7.2 to 8.6 s of CPU per simulated us. Each whole-circuit bench prints ``cpu_s_per_us``.
+     - ``tests/test_clamp.py`` gives a kit flip-flop's edges within 10 ppm with and without the clamp. In the CI run of commit 35d3723 (schematic) every hold and bad-input run reached its stop time, at 16.5 to 20.1 s of CPU per simulated us, which each whole-circuit bench prints as ``cpu_s_per_us``. The wake run needs 400 us and was stopped at its 30-minute limit, so its row is pending.
    * - R15
      - The 113 kit cells leak about 2.7 uA at the fast corner, 1.32 V and 125 C, against 2 uA.
      - serious
      - A PD-driven header for the core logic with clamped outputs, the plan's fallback. The race logic no longer uses kit cells and leaks 46 nA there.
-     - Bench ``powerdown`` at every corner. Missed: 2.60 uA at the fast corner before the race was rebuilt, and no operating point at the slow corner. On the pending list, the header is not built yet.
+     - Bench ``powerdown`` at every corner. Missed in the CI run of commit 35d3723 (schematic): 2.51 uA at the fast corner, 0.014 uA at typical, and no operating point at the slow corner. On the pending list, since the header is not built yet.
    * - R16
      - The balance benches held the sensor and race only, on an ideal bias, and stopped before a slow race ends.
      - serious
@@ -131,7 +131,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The hold run starts with the membrane at rest and judges a loop that has not settled, and the wake run judged 319 fF against 320 fF.
      - serious
      - The wake run takes VTUNE from the tuning law and judges only two settled windows after LOCK. The hold run is to start at the settled state.
-     - The wake run reads nan unless LOCK rose before its first window and the two windows differ by at most 0.3 fF. The hold run at typical reached its 100 us stop time but drifted by 3.6 fF between its windows and never locked (``signoff sim signoff/taivar.toml hold --corner tt``, schematic), so its row is pending.
+     - The wake run reads nan unless LOCK rose before its first window and the two windows differ by at most 0.3 fF. In the CI run of commit 35d3723 (schematic) the hold runs reached their 100 us stop time, but their windows differed by 7.6, 6.4 and 20.3 fF at typical, slow and fast and LOCK never rose, so the row is pending.
    * - R20
      - Loose ends: the bias bench's gate load, SENSE charged past VTH to CLK fall, the PWM follower's stability, the power-up bench's latch start, and R11's row text.
      - minor
@@ -141,4 +141,4 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The wake run held PD high from time zero, so the sequencer never saw a PD edge and released the integrator at PD release.
      - serious
      - Every whole-circuit deck takes its operating point with PD high, then drops PD for 10 ns at 0.2 us, so the sequencer's asynchronous reset sees an edge.
-     - The wake run prints ``release_cycles``, the clock edges from PD release to the integrator's release. It gave 64 at typical in a 200 us run made while designing (schematic).
+     - The wake run prints ``release_cycles``, the clock edges from PD release to the integrator's release. It gave 64 at typical in the 200 us and 400 us runs made while designing (schematic).

@@ -15,13 +15,37 @@ CLK --> race logic <-- comparator <-- sense ramp ---- SENSE (MEMS sense electrod
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below come from the CI run of commit 35d3723 on this machine, a clean clone running `.ci/run`, which ended in SIGNOFF OPEN for the macro and the sensor and loop-filter blocks and in SIGNOFF PASS for the power, review and bad-input configurations. Every figure is from the schematic. None is from an extracted layout, since nothing is drawn yet, and none is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
+
+| Specification row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Balance error after trim, 280 / 320 / 355 fF | within 3 fF | -1.58 / 0.70 / 1.50 fF | fast, slow, fast | met on the schematic |
+| Untrimmed balance error, 20 mismatch samples | within 10 fF | -10.63 fF | typical, sample 8 | missed, pending |
+| Settled capacitance after wake-up, whole circuit | within 3 fF | none | typical | stopped at its 30-minute limit in CI, pending |
+| Settled capacitance while holding, whole circuit | within 3 fF | none | every corner | reaches its stop time but has not settled, pending |
+| Active power, from the hold run | 600 uW | 242.9 uW | typical | met on the schematic |
+| Power-down current | 2 uA | 2.51 uA | fast | missed, pending; no operating point at slow |
+| Integrator amplifier phase margin | 45 deg | 60.2 deg | slow | met on the schematic |
+| Bias start-up from PD and from a supply ramp | 50 us | 4.88 us | slow | met on the schematic |
+| Capacitance noise, estimated from .noise (stretch) | 0.5 fF | 0.17 fF | fast | met on the schematic |
+| Step settling, wake-up to lock, linearity, agreement | see the specification | none | | the loop model is not built, pending |
+| Sequencer bench, reset test and flow | see the specification | none | | not built, pending |
+
+The trim picked codes 13 at typical, 1 at slow and 28 at fast. `signoff/pending` lists every row that is not met and every part not yet built, with its reason. The hold runs' last two windows differed by 7.6, 6.4 and 20.3 fF at typical, slow and fast and LOCK never rose, because the run starts with the membrane at rest.
 
 ## Bad inputs
 
 Each bad input is one whole-circuit run at the typical corner, in `signoff/misuse.toml`, with the sequencer past its bias wait so that the run stays short.
 
-BAD_INPUTS_PLACEHOLDER
+| Case | Expected | Result in the CI run of commit 35d3723 (schematic, typical) |
+|---|---|---|
+| VTUNE at 0.15 V, below its range | the loop goes to full drive and LOCK stays low | duty 99.7% at the end, LOCK at most 0.002% of VDD |
+| VTUNE at 0.35 V, above its range | the loop goes to no drive and LOCK stays low | duty 0.2% at the end, LOCK at most 0.002% of VDD |
+| VTUNE at 0.9 V, above the reference ramp's reach | no race is valid and LOCK stays low | LOCK at most 0.002% of VDD |
+| Open SENSE (the varactor unbonded) | the loop saturates at one end with LOCK low | duty 0.2% at the end, LOCK at most 0.002% of VDD |
+| PD in the middle of a run, 20 ns after CLK fall with DRIVE high | DRIVE low within a clock period, every bias off | DRIVE low 6.4 ns after PD, VBN at 0.002 mV and VBP 0.024 mV below VDD after 1 us, 0.013 uA from both supplies |
+| Any TRIM code | the trim bench searches all codes 0 to 31 | codes 13, 1 and 28 chosen at the three corners (trim bench) |
+| Power-up with PD low | the power-on reset clears the sequencer from any state | met at every corner (powerup bench of `signoff/review.toml`) |
 
 A stopped clock is a documented limitation and is not simulated: the sequencer and DRIVE hold their state, and the varactor has no pull-in at 3.63 V and 125 C.
 
@@ -29,9 +53,16 @@ A stopped clock is a documented limitation and is not simulated: the sequencer a
 
 Whole-circuit transients on the kit's PSP103 stop at a Newton run-away inside kit cells, which ngspice 45 cannot recover from with OSDI devices. The whole-circuit benches (`wake`, `hold` and the bad-input runs) therefore preload `build/simulator/osdi_clamp.so`, built by `make` from `simulator/osdi_clamp.c`. It is a simulator workaround, not part of the design: it bounds the kit transistors' terminal voltages in each Newton iterate to -2 to 5.5 V and their change from one iteration to the next to 0.6 V, and it tells ngspice that it limited, so that no limited iterate is taken as converged. Block benches run without it. `tests/test_clamp.py` runs a kit flip-flop with and without it and finds its edges within 10 ppm.
 
-These benches also keep XSPICE's trtol of 1. With ngspice's own 7, one time step held both comparator edges of a race, the race gave no UP or DN pulse, and the loop showed a dead band of several fF that came from the simulator alone (design notes). At trtol 1 the whole circuit costs 15 to 24 s of CPU per simulated microsecond at typical, and each whole-circuit bench prints its `cpu_s_per_us`.
+These benches also keep XSPICE's trtol of 1. With ngspice's own 7, one time step held both comparator edges of a race, the race gave no UP or DN pulse, and the loop showed a dead band of several fF that came from the simulator alone (design notes). At trtol 1 the whole circuit costs 16.5 to 20 s of CPU per simulated microsecond (CI run of commit 35d3723), and each whole-circuit bench prints its `cpu_s_per_us`. The wake run needs 400 us, so it does not finish within CI's 30 minutes, and its row stays open until the cost comes down.
 
-BENCH_TIMES_PLACEHOLDER
+The CI run of commit 35d3723 took 44 minutes on 8 cores. Its longest parts were these.
+
+| Bench | Corner | Simulated | CPU per simulated us | Time |
+|---|---|---|---|---|
+| `wake` | typical | stopped at 30 minutes | not printed | 30 min |
+| `hold` | each corner | 100 us | 19.7 to 20.1 s | about 35 min each |
+| bad-input runs | typical | 40 us, 14 us for PD | 16.5 to 20.1 s | 37 min for the five, two at a time |
+| configuration `taivar` | all | | | 39 min |
 
 ## Using it
 
@@ -39,7 +70,7 @@ Two commands do all set-up on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sizing tables, the varactor model, the sequencer and its gate netlist and the Newton limiting for whole-circuit runs, then runs the whole circuit from power-down through lock at the typical corner and prints its figures (about three hours) |
+| `make` | builds the sizing tables, the varactor model, the sequencer and its gate netlist and the Newton limiting for whole-circuit runs, then runs the wake bench, the whole circuit from power-down through lock at the typical corner, and prints its figures; signoff stops it after 30 minutes, because a full run needs about two hours |
 | `make check` | builds everything and runs the project's tests |
 
 `.ci/run` installs what it needs, runs `make check`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
