@@ -1,4 +1,4 @@
-"""Whole circuit holding 320 fF, started at its settled state after the corner's trim."""
+"""Whole circuit holding 320 fF after the corner's trim, with its integrator started at the settled control voltage."""
 
 import argparse
 import math
