@@ -1,245 +1,284 @@
 .subckt taivar_pwm VDD VSS VBP VBN PD PDB CLK RAMP_RESET COMMON CONTROL HOLD PWM
 
+* Two matched ramp currents charge the nodes of two auto-zeroed comparators.
+* Both nodes take an offset plate that falls from the reference to VSS at CLK
+* fall, worth 0.15 V of ramp, and the output comparator's node also takes a
+* follower step between the hold node and the reference. The output toggles
+* at CLK fall and at the output comparator's first edge, and its level picks
+* the follower: below 50% the ramp in effect climbs from 0.1 V to V, above
+* 50% it falls from 0.4 V to V. The servo holds the other comparator's edge,
+* 0.15 V of ramp, at CLK rise, and that edge also decides the mode.
+
 * LOCAL BIAS
-* VBP and VBN reach the PWM through 20 kohm and 2 pF, and the hold follower
-* has a filter of its own, because edges coupled into a shared bias moved the
-* floating hold node by several millivolts.
+* 20 kohm and 2 pF, so edges on the shared bias lines do not move the follower
 xb1 VBP bias_p VSS rppd w=0.5u l=38.4u
 xb2 bias_p VDD cap_cmim w=36.5u l=36.5u
 xb3 VBN bias_n VSS rppd w=0.5u l=38.4u
 xb4 bias_n VSS cap_cmim w=36.5u l=36.5u
-xb5 VBP follower_p VSS rppd w=0.5u l=38.4u
-xb6 follower_p VDD cap_cmim w=36.5u l=36.5u
-xb7 VBN follower_n VSS rppd w=0.5u l=38.4u
-xb8 follower_n VSS cap_cmim w=36.5u l=36.5u
-
-* POWER-DOWN SWITCHES
-xs1 source_rail PD VDD VDD sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xs2 sink_rail PDB VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* PHASES
-* The ramps run from CLK fall to the end of RAMP_RESET, 50 ns after CLK rise,
-* so a late ramp can still be measured after CLK rise.
-xl1 clock_b CLK VDD VSS sg13g2_inv_1
-* the ramps' reset starts a gate delay after the hold node is let go, so its
-* disturbance finds the hold switch already open
-xl10 ramp_reset_late RAMP_RESET VDD VSS sg13g2_dlygate4sd3_1
-xl2 reset_phase clock_b ramp_reset_late VDD VSS sg13g2_nor2_1
-xl3 reset reset_phase PD VDD VSS sg13g2_or2_1
-* the kick follows the release by two gates, so the released ramp takes all of it
-xl4 reset_b reset VDD VSS sg13g2_inv_1
-xl5 reset_delayed reset_b VDD VSS sg13g2_inv_1
-xl6 kick reset_delayed VDD VSS sg13g2_inv_1
-xl7 hold_reset CLK RAMP_RESET PD VDD VSS sg13g2_a21o_1
-xl8 hold_reset_b hold_reset VDD VSS sg13g2_inv_1
-xl11 reset_settled reset VDD VSS sg13g2_dlygate4sd3_1
 
 * REFERENCE
-* The ramps and their servo work from a copy of COMMON behind 20 kohm, so the
-* switched ramp capacitors do not take the common-mode buffer's phase margin.
-* 4 pF holds it against the servo comparators' own input charge, which at
-* 1 pF delayed the falling one by 20 ns when fast and hot.
+* COMMON behind 20 kohm, so the offset plate's charge stays off the buffer
 xq1 COMMON reference VSS rppd w=0.5u l=38.4u
-xq2 reference VSS cap_cmim w=51.6u l=51.6u
+xq2 reference VSS cap_cmim w=36.5u l=36.5u
 
-* RISING RAMP
-* At release the kick capacitor swings from the reference to VSS and takes
-* the ramp down by 0.57 of it, a ratio of capacitors. The start lies 7 mV
-* above 0.1 V because the comparators fire some 25 ns after a crossing,
-* which takes that much from the ramps' time base at both ends.
-* The ramp current runs to VSS while the ramp is held, so no current flows
-* through the reset switch when it opens.
-* 0.3 uA at a gate near VBP's, gm/ID 11 at l=4u, sizing table
-xr1 rising_source rising_gate source_rail VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xr2 RISING reset rising_source VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr3 rising_source reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr4 RISING reset reference VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 0.5 pF against 0.29 pF and about 0.09 pF of devices and wire
-xr5 RISING rising_kick cap_cmim w=18.2u l=18.2u
-xr6 RISING VSS cap_cmim w=14u l=14u
-xr7 rising_kick reset_delayed reference VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xr8 rising_kick kick VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* POWER-DOWN SWITCHES
+xs1 logic_rail PD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ logic header
+xs2 logic_rail VSS cap_cmim w=18.3u l=18.3u  $ 0.5 pF
+* One header for each comparator: on a shared rail each one's current moved
+* the other's trip point, and the output comparator fired 8 ns late.
+xs3 comparator_rail PD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs4 comparator_rail VSS cap_cmim w=18.3u l=18.3u
+xs5 servo_rail PD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs6 servo_rail VSS cap_cmim w=18.3u l=18.3u
+xs7 ramp_rail PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs8 PWM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ clamps PWM low
 
-* FALLING RAMP
-* At release the kick capacitor swings from VSS to a reservoir charged to the
-* reference, so the reference gives no charge at CLK fall. The kick is sized
-* by simulation to match the rising ramp's.
-* 0.3 uA, gm/ID near 10, sizing table
-xf1 falling_sink falling_gate sink_rail VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xf2 FALLING reset_b falling_sink VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xf3 falling_sink reset_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xf4 FALLING reset reference VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xf5 FALLING falling_kick cap_cmim w=17.9u l=17.9u
-xf6 FALLING VSS cap_cmim w=13.2u l=13.2u
-xf7 falling_kick reset_delayed VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xf8 falling_kick kick reservoir VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* the reservoir refills through its own resistor, so its charge does not
-* flow through the reference resistor
-xf9 reservoir reset_delayed reservoir_feed VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xf11 COMMON reservoir_feed VSS rppd w=0.5u l=38.4u
-* 1.4 pF, so the kick plate settles near 0.88 of the reference
-xf10 reservoir VSS cap_cmim w=30.5u l=30.5u
+* PHASES
+* CLK low is the ramp. RAMP_RESET stays high some 50 ns past CLK rise, the
+* servo's late window; the comparators are zeroed from its fall to CLK fall.
+* Logic gates are l=0.5u: with minimum lengths their Newton iterates ran to
+* NaN at comparator edges and stopped the run.
+xp1 clock_b CLK logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp2 clock_b CLK VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp3 clock_bb clock_b logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp4 clock_bb clock_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp5 reset_b RAMP_RESET logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp6 reset_b RAMP_RESET VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the hold node is shorted for about 25 ns from RAMP_RESET fall, after the
+* servo's late window and before the race's first pump pulse
+xp7 RAMP_RESET reset_late VSS rhigh w=0.5u l=100u  $ 300 kohm
+xp8 reset_late VSS cap_cmim w=11.5u l=11.5u  $ 0.2 pF, 60 ns
+* the output stays open about 7 ns past CLK rise
+xp9 CLK clock_late VSS rhigh w=0.5u l=33u  $ 100 kohm
+xp10 clock_late VSS cap_cmim w=8.2u l=8.2u  $ 0.1 pF, 10 ns
+xp11 clock_late_b clock_late logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp12 clock_late_b clock_late VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * HOLD CAPACITOR
-* The hold node is read through a follower, because the comparators' input
-* charge changes with their state and would move the floating node.
-* 0.82 pF, 0.9 pF with the follower's input, for the 4.4 uA proportional pump
+* 0.82 pF, 0.85 pF with the follower's gate, for the 4.4 uA proportional pump
 xh1 HOLD CONTROL cap_cmim w=23.4u l=23.4u
-xh4 VDD VSS follower_p follower_n PD PDB HOLD held held taivar_ota
-* 1 pF takes the comparators' input charge, so the follower input hardly moves
-xh5 held VSS cap_cmim w=25.8u l=25.8u
-xh2 CONTROL hold_reset HOLD VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xh3 HOLD hold_reset_b HOLD VSS sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* The slow gate ends the short on the CONTROL side, so its charge leaves
+* through CONTROL, and it turns on again at CLK fall without touching HOLD.
+xh2 CONTROL reset_late hold_switch VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh3 hold_switch reset_b HOLD VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* half-size dummy against the 0.3 mV that the switch leaves on HOLD at CLK fall
+xh4 HOLD RAMP_RESET HOLD VSS sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
-* COMPARATOR OF THE RISING RAMP AND THE HOLD NODE
-* Through the reset phase the output is held low and the first stage is
-* shorted, since the ramps sit at the reference there; both are let go
-* after the kick, so the first stage starts balanced and the PWM edge at
-* CLK fall comes from CLK itself.
-* 8 units, 4 uA; at 2 uA the delay at the ramps' 0.3 mV/ns was 27 ns
-xca1 ca_tail bias_p source_rail VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
-* gm/ID 23 at l=0.5u, sizing table; short, for little input charge
-xca2 ca_left held ca_tail ca_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-xca3 ca_right RISING ca_tail ca_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-xca4 ca_left ca_left VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xca5 ca_right ca_left VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xca6 ca_stage ca_right VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xca7 ca_stage bias_p source_rail VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
-xca8 ca_stage reset_settled VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xca11 ca_left reset_settled ca_right VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xca9 ca_low ca_stage VDD VSS sg13g2_inv_1
-xca10 ca_high ca_low VDD VSS sg13g2_inv_1
-xcaw1 ca_tail VSS cparasitic c=1f
-xcaw2 ca_left VSS cparasitic c=1f
-xcaw3 ca_right VSS cparasitic c=1f
-xcaw4 ca_stage VSS cparasitic c=1f
+* FOLLOWERS
+* Two matched PMOS followers, always on, so the hold node and the reference
+* see no switch and no change of channel charge; a pass gate puts one of them
+* on the follower capacitor. A follower whose drain was switched instead moved
+* the hold node by 2.4 mV each time it turned on.
+* 12 units, 6 uA each: the follower capacitor slews 0.15 V in about 4 ns
+xf1 hold_follower bias_p VDD VDD sg13_lv_pmos w=24u l=4u ng=12 as=4.76p ad=4.08p ps=32.76u pd=28.08u
+xf2 reference_follower bias_p VDD VDD sg13_lv_pmos w=24u l=4u ng=12 as=4.76p ad=4.08p ps=32.76u pd=28.08u
+* gm/ID 15 at 0.75 uA/um, 1.8 ns into 160 fF; body at the source for a gain near 1
+xf3 VSS HOLD hold_follower hold_follower sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xf4 VSS reference reference_follower reference_follower sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+* pass gates for 0.5 to 0.9 V
+xf5 hold_follower output_b follower VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xf6 hold_follower PWM follower VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xf7 reference_follower PWM follower VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xf8 reference_follower output_b follower VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* COMPARATOR OF THE FALLING RAMP AND THE HOLD NODE
-* as the first comparator
-xcb1 cb_tail bias_p source_rail VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
-xcb2 cb_left FALLING cb_tail cb_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-xcb3 cb_right held cb_tail cb_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-xcb4 cb_left cb_left VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcb5 cb_right cb_left VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcb6 cb_stage cb_right VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcb7 cb_stage bias_p source_rail VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
-xcb8 cb_stage reset_settled VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcb11 cb_left reset_settled cb_right VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcb9 cb_low cb_stage VDD VSS sg13g2_inv_1
-xcb10 cb_high cb_low VDD VSS sg13g2_inv_1
-xcbw1 cb_tail VSS cparasitic c=1f
-xcbw2 cb_left VSS cparasitic c=1f
-xcbw3 cb_right VSS cparasitic c=1f
-xcbw4 cb_stage VSS cparasitic c=1f
+* RAMPS
+* Matched sources, one into each comparator node: 45 nA, 0.3 mV/ns of ramp
+* on the 150 fF follower capacitor. At l=33u a millivolt on the servo gate
+* moves the ramp by about 4 ns; 16 um2 each for matching. One ramp node
+* shared through two capacitors carried each node's steps into the other
+* and moved the servo's edge with the hold node.
+xr1 sum ramp_gate ramp_rail VDD sg13_lv_pmos w=0.5u l=33u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xr2 servo_sum ramp_gate ramp_rail VDD sg13_lv_pmos w=0.5u l=33u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* COMPARATOR OF THE RISING RAMP AND THE REFERENCE
-* as the first comparator
-xcr1 cr_tail bias_p source_rail VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
-xcr2 cr_left reference cr_tail cr_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-xcr3 cr_right RISING cr_tail cr_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-xcr4 cr_left cr_left VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcr5 cr_right cr_left VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcr6 cr_stage cr_right VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcr7 cr_stage bias_p source_rail VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
-xcr8 cr_stage reset_settled VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcr11 cr_left reset_settled cr_right VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcr9 cr_low cr_stage VDD VSS sg13g2_inv_1
-xcr10 cr_high cr_low VDD VSS sg13g2_inv_1
-xcrw1 cr_tail VSS cparasitic c=1f
-xcrw2 cr_left VSS cparasitic c=1f
-xcrw3 cr_right VSS cparasitic c=1f
-xcrw4 cr_stage VSS cparasitic c=1f
+* OFFSET PLATE
+* at the reference while zeroed, at VSS from CLK fall to the end of the late window
+xr3 offset reset_b reference_offset VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xr4 reference_offset CLK reference VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xr5 offset RAMP_RESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* COMPARATOR OF THE FALLING RAMP AND THE REFERENCE
-* as the first comparator
-xcf1 cf_tail bias_p source_rail VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
-xcf2 cf_left FALLING cf_tail cf_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-xcf3 cf_right reference cf_tail cf_tail sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-xcf4 cf_left cf_left VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcf5 cf_right cf_left VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcf6 cf_stage cf_right VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcf7 cf_stage bias_p source_rail VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
-xcf8 cf_stage reset_settled VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcf11 cf_left reset_settled cf_right VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcf9 cf_low cf_stage VDD VSS sg13g2_inv_1
-xcf10 cf_high cf_low VDD VSS sg13g2_inv_1
-xcfw1 cf_tail VSS cparasitic c=1f
-xcfw2 cf_left VSS cparasitic c=1f
-xcfw3 cf_right VSS cparasitic c=1f
-xcfw4 cf_stage VSS cparasitic c=1f
+* OUTPUT COMPARATOR
+* 150 fF from the follower; the offset plate's 0.25 V on 0.58 of it is
+* 0.15 V of ramp less the comparator's delay, set by simulation
+xc1 follower sum cap_cmim w=10u l=10u
+xc2 offset sum cap_cmim w=7.61u l=7.61u
+* CLK opens first at CLK fall, before any plate moves
+xc4 sum CLK zero_switch VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc5 zero_switch reset_b first VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* half-size dummy against the switches' charge at both CLK edges
+xc6 sum clock_b sum VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Two auto-zeroed inverters, l=0.5u for a gain near 25 at 9 uA. The second
+* is zeroed on its own behind 13 fF: zeroed through the first, it took the
+* ramp current's drop across the zeroing switches when slow and cold and
+* rested past the detector's trip point.
+xc7 first sum comparator_rail comparator_rail sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc8 first sum VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc9 first second_in cap_cmim w=3u l=3u
+xc10 second_in CLK second_switch VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc11 second_switch reset_b second VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc12 second second_in comparator_rail comparator_rail sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc13 second second_in VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* detector 0.09 V above the rest level when slow and cold, 0.27 V at typical
+xc14 fired_b second comparator_rail comparator_rail sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc15 fired_b second VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xc16 fired fired_b logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xc17 fired fired_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* SERVO COMPARATOR
+* as the output comparator, with the follower capacitor on VSS, so it fires
+* at 0.15 V of ramp whatever the hold node does
+xk1 VSS servo_sum cap_cmim w=10u l=10u
+xk2 offset servo_sum cap_cmim w=7.61u l=7.61u
+xk4 servo_sum CLK servo_zero_switch VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xk5 servo_zero_switch reset_b servo_first VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xk6 servo_sum clock_b servo_sum VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xk7 servo_first servo_sum servo_rail servo_rail sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xk8 servo_first servo_sum VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xk9 servo_first servo_second_in cap_cmim w=3u l=3u
+xk10 servo_second_in CLK servo_second_switch VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xk11 servo_second_switch reset_b servo_second VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xk12 servo_second servo_second_in servo_rail servo_rail sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xk13 servo_second servo_second_in VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xk14 servo_fired_b servo_second servo_rail servo_rail sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk15 servo_fired_b servo_second VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* SERVO EDGE, DELAYED
+* buffered, so the delay line does not slow the servo comparator's own edge
+xd1 servo_fired servo_fired_b logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xd2 servo_fired servo_fired_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd3 servo_fired servo_late VSS rhigh w=0.5u l=13.5u  $ 40 kohm
+xd4 servo_late VSS cap_cmim w=8.2u l=8.2u  $ 0.1 pF, 4 ns
+xd5 servo_late_b servo_late logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xd6 servo_late_b servo_late VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* FIRST EDGE
+* The flag takes the output comparator's edge only until about 4 ns after
+* the servo comparator has fired, so the mode changes where the two edges
+* cross, at 0.15 V of ramp, however the servo stands. The 4 ns make a small
+* hysteresis: with the two edges within 2 ns the flag sometimes did not
+* latch, and near 50% the mode changed every cycle.
+* first_b = not (RAMP_RESET and ((fired and not servo_late) or first_done))
+xe1 first_b RAMP_RESET logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xe2 first_pull fired logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xe3 first_pull servo_late_b logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xe4 first_b first_done first_pull VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xe5 first_b fired first_series VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe6 first_series servo_late_b first_sink VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe7 first_b first_done first_sink VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe8 first_sink RAMP_RESET VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe9 first_done first_b logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xe10 first_done first_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* MODE
+* The output's level is copied while the comparators are zeroed, far from
+* both CLK edges, and held through the ramp.
+xm1 PWM reset_b mode_store VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm2 PWM RAMP_RESET mode_store VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm3 mode_b mode_store logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm4 mode_b mode_store VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm5 mode mode_b logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm6 mode mode_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* weak keeper: held on its own capacitance, the copy leaked away within
+* 300 ns when fast and hot and flipped the output in mid-ramp
+xm7 mode_store mode_b logic_rail VDD sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm8 mode_store mode_b VSS VSS sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * OUTPUT
-* Below 50% the PWM is a high pulse from CLK fall until the rising ramp
-* passes the hold node; above 50% it stays high but for a gap from CLK fall
-* until the falling ramp passes it. The mode is latched at CLK rise from the
-* rising ramp's comparator, so an edge near 50% lands at CLK rise.
-* the low mode sees CLK late, so a change of mode at CLK rise makes no glitch
-xo6 clock_late CLK VDD VSS sg13g2_dlygate4sd3_1
-xo1 low_mode clock_late ca_high VDD VSS sg13g2_nor2_1
-xo2 high_mode CLK cb_high VDD VSS sg13g2_or2_1
-xo3 polarity_b polarity CLK ca_high PDB VDD VSS sg13g2_dfrbp_1
-xo4 selected low_mode high_mode polarity VDD VSS sg13g2_mux2_1
-xo5 PWM selected PDB VDD VSS sg13g2_and2_1
+* While open, the output is the inverse of the mode until the first edge and
+* the mode after it; it opens one and two gates after CLK fall, once the mode
+* copy has closed. A second pass gate keeps it open about 7 ns past CLK rise,
+* so a first edge just before CLK rise still reaches the output: closing at
+* CLK rise lost such edges, and the output then skipped a whole cycle.
+* Pass gates are short, so the keeper cannot hold them off when slow and cold.
+xo1 mode first_done selected VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xo2 mode first_b selected VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xo3 mode_b first_b selected VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xo4 mode_b first_done selected VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xo5 selected clock_b output_store VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xo6 selected clock_bb output_store VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xo7 selected clock_late_b output_store VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xo8 selected clock_late output_store VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xo9 output_b output_store logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xo10 output_b output_store VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* weak keeper
+xo11 output_store output_b logic_rail VDD sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xo12 output_store output_b VSS VSS sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xo13 PWM output_b logic_rail VDD sg13_lv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xo14 PWM output_b VSS VSS sg13_lv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* RISING SERVO
-* The ramp current is set so that the ramp passes the reference at CLK rise.
-* Early, from the crossing to CLK rise, raises the gate; late, from CLK rise
-* to the crossing or the end of RAMP_RESET, lowers it. The latch arms the
-* early side only once the comparator has seen the kicked ramp below the
-* reference, so its state from the reset phase makes no pulse.
-xv1 rising_set cr_high CLK VDD VSS sg13g2_nor2_1
-xv2 rising_armed CLK rising_armed_b VDD VSS sg13g2_nor2_1
-xv3 rising_armed_b rising_set rising_armed VDD VSS sg13g2_nor2_1
-xv4 rising_early cr_high rising_armed VDD VSS sg13g2_and2_1
-xv5 rising_late cr_low CLK RAMP_RESET VDD VSS sg13g2_and3_1
-xv6 rising_early_b rising_early VDD VSS sg13g2_inv_1
-* half a unit, 0.25 uA onto 4 pF, a loop gain near 0.6 a cycle. The
-* switches sit at the sources, so an idle pump is a stack of two off devices:
-* a switch between the source and the gate leaked some 12 nA at 125 C,
-* which the servo met with a standing error of 50 ns.
-xv7 rising_gate bias_p rising_up VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xv8 rising_up rising_early_b source_rail VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xv9 rising_gate bias_n rising_down VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xv10 rising_down rising_late sink_rail VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xv11 rising_gate VDD cap_cmim w=51.6u l=51.6u
-* power-down leaves the ramp fast, and the early side then acquires in
-* about 20 cycles; two devices in series keep the leakage low
-xv12 rising_gate PD rising_stack VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xv25 rising_stack PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* FALLING SERVO
-* as the rising servo, on the NMOS gate of the falling ramp
-xv13 falling_set cf_high CLK VDD VSS sg13g2_nor2_1
-xv14 falling_armed CLK falling_armed_b VDD VSS sg13g2_nor2_1
-xv15 falling_armed_b falling_set falling_armed VDD VSS sg13g2_nor2_1
-xv16 falling_early cf_high falling_armed VDD VSS sg13g2_and2_1
-xv17 falling_late cf_low CLK RAMP_RESET VDD VSS sg13g2_and3_1
-xv18 falling_late_b falling_late VDD VSS sg13g2_inv_1
-xv19 falling_gate bias_p falling_up VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xv20 falling_up falling_late_b source_rail VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xv21 falling_gate bias_n falling_down VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xv22 falling_down falling_early sink_rail VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xv23 falling_gate VSS cap_cmim w=51.6u l=51.6u
-xv24 falling_gate PDB falling_stack VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xv26 falling_stack PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* SERVO
+* Early, from the servo comparator's edge to CLK rise, raises the ramp gate;
+* late, from CLK rise to that edge or the end of RAMP_RESET, lowers it. The
+* switches sit at the rails, so an idle pump is a stack of off devices.
+* 0.3 uA onto 3 pF, a loop gain near 0.5 a cycle; short sources keep the
+* charge that their source node hands over at turn-off small
+xv1 early_1 CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xv2 early_2 servo_fired_b early_1 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xv3 ramp_gate bias_p early_2 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xv4 ramp_gate bias_n late_1 VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xv5 late_1 CLK late_2 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xv6 late_2 RAMP_RESET late_3 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xv7 late_3 servo_fired_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xv8 ramp_gate VDD cap_cmim w=44.7u l=44.7u
+* power-down leaves the ramp fast, and the early side acquires in about 15 cycles
+xv9 ramp_gate PD ramp_stack VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xv10 ramp_stack PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * WIRES
-xw1 RISING VSS cparasitic c=1f
-xw2 FALLING VSS cparasitic c=1f
-xw3 HOLD VSS cparasitic c=1f
-xw4 rising_kick VSS cparasitic c=1f
-xw5 falling_kick VSS cparasitic c=1f
-xw6 reservoir VSS cparasitic c=1f
-xw10 reference VSS cparasitic c=1f
-xw13 reservoir_feed VSS cparasitic c=1f
-xw14 bias_p VSS cparasitic c=1f
-xw15 bias_n VSS cparasitic c=1f
-xw16 follower_p VSS cparasitic c=1f
-xw17 follower_n VSS cparasitic c=1f
-xw18 held VSS cparasitic c=1f
-xw11 rising_source VSS cparasitic c=1f
-xw12 falling_sink VSS cparasitic c=1f
-xw7 rising_gate VSS cparasitic c=1f
-xw8 falling_gate VSS cparasitic c=1f
-xw9 PWM VSS cparasitic c=5f
+xw1 bias_p VSS cparasitic c=1f
+xw2 bias_n VSS cparasitic c=1f
+xw3 reference VSS cparasitic c=1f
+xw4 logic_rail VSS cparasitic c=1f
+xw5 comparator_rail VSS cparasitic c=1f
+xw6 servo_rail VSS cparasitic c=1f
+xw7 ramp_rail VSS cparasitic c=1f
+xw8 clock_b VSS cparasitic c=1f
+xw9 clock_bb VSS cparasitic c=1f
+xw10 reset_b VSS cparasitic c=1f
+xw11 reset_late VSS cparasitic c=1f
+xw12 clock_late VSS cparasitic c=1f
+xw13 clock_late_b VSS cparasitic c=1f
+xw14 hold_switch VSS cparasitic c=1f
+xw15 HOLD VSS cparasitic c=1f
+xw16 hold_follower VSS cparasitic c=1f
+xw17 reference_follower VSS cparasitic c=1f
+xw18 follower VSS cparasitic c=1f
+xw19 offset VSS cparasitic c=1f
+xw20 reference_offset VSS cparasitic c=1f
+xw21 sum VSS cparasitic c=1f
+xw22 zero_switch VSS cparasitic c=1f
+xw23 first VSS cparasitic c=1f
+xw24 second_in VSS cparasitic c=1f
+xw25 second_switch VSS cparasitic c=1f
+xw26 second VSS cparasitic c=1f
+xw27 fired_b VSS cparasitic c=1f
+xw28 fired VSS cparasitic c=1f
+xw29 servo_sum VSS cparasitic c=1f
+xw30 servo_zero_switch VSS cparasitic c=1f
+xw31 servo_first VSS cparasitic c=1f
+xw32 servo_second_in VSS cparasitic c=1f
+xw33 servo_second_switch VSS cparasitic c=1f
+xw34 servo_second VSS cparasitic c=1f
+xw35 servo_fired_b VSS cparasitic c=1f
+xw36 servo_fired VSS cparasitic c=1f
+xw37 servo_late VSS cparasitic c=1f
+xw38 servo_late_b VSS cparasitic c=1f
+xw39 first_b VSS cparasitic c=1f
+xw40 first_pull VSS cparasitic c=1f
+xw41 first_series VSS cparasitic c=1f
+xw42 first_sink VSS cparasitic c=1f
+xw43 first_done VSS cparasitic c=1f
+xw44 mode_store VSS cparasitic c=1f
+xw45 mode_b VSS cparasitic c=1f
+xw46 mode VSS cparasitic c=1f
+xw47 selected VSS cparasitic c=1f
+xw48 output_store VSS cparasitic c=1f
+xw49 output_b VSS cparasitic c=1f
+xw50 early_1 VSS cparasitic c=1f
+xw51 early_2 VSS cparasitic c=1f
+xw52 late_1 VSS cparasitic c=1f
+xw53 late_2 VSS cparasitic c=1f
+xw54 late_3 VSS cparasitic c=1f
+xw55 ramp_gate VSS cparasitic c=1f
+xw56 ramp_stack VSS cparasitic c=1f
+xw57 PWM VSS cparasitic c=5f
 .ends taivar_pwm
