@@ -13,7 +13,8 @@ from taivar import macro, ngspice, sensor  # noqa: E402
 
 TARGET_FF = 320.0
 PD_RELEASE_US = 2.0
-STOP_US = 400.0
+# The integrator is let go at 66 us, and the loop's slow pole of about 85 us settles the windows by here.
+STOP_US = 280.0
 WINDOW_US = 20.0
 # Between the last two windows the cycle-averaged capacitance may move by this much and no more.
 DRIFT_LIMIT_FF = 0.3
@@ -53,6 +54,7 @@ def main():
                                              figures.get("lock_s"), first, DRIFT_LIMIT_FF)
     print(f"code = {code}")
     print(f"cpu_s_per_us = {figures['cpu_s'] / stop:.2f}")
+    print(f"time_reversals = {figures['reversals']}")
     print(f"release_cycles = {macro.cycles_after(figures.get('release_s'), PD_RELEASE_US)}")
     print(f"lock_us = {figures.get('lock_s', math.nan) * 1e6 - PD_RELEASE_US:.3f}")
     print(f"drift_ff = {abs(drift_ff):.4f}")

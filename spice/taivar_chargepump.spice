@@ -14,9 +14,10 @@ xs2 sink_rail PDB VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u p
 * CURRENT SOURCES
 * 2.2 VBP units, 1.1 uA, so the pump gives 1 uA or more at every corner
 xm1 integral_source VBP source_rail VDD sg13_lv_pmos w=4.4u l=4u ng=2 as=1.496p ad=0.748p ps=10.16u pd=5.08u
-* four times the integral current onto a 0.9 pF hold node, so the PI zero
-* sits near 3 kHz: 4 x 12 pF / 0.9 pF is 53, about f_clk / (2 pi 3 kHz)
-xm2 proportional_source VBP source_rail VDD sg13_lv_pmos w=17.6u l=4u ng=8 as=3.74p ad=2.992p ps=25.4u pd=20.32u
+* Twice the integral current onto the 0.85 pF hold node: Kp near 0.55 at
+* 320 fF typical and 1.0 at 355 fF fast. Four times put the crossover near
+* the membrane's resonance. The PI zero sits near 5.5 kHz.
+xm2 proportional_source VBP source_rail VDD sg13_lv_pmos w=8.8u l=4u ng=4 as=2.244p ad=1.496p ps=15.24u pd=10.16u
 xm3 reference VBP source_rail VDD sg13_lv_pmos w=4.4u l=4u ng=2 as=1.496p ad=0.748p ps=10.16u pd=5.08u
 * The sinks copy the pump's own PMOS reference, so up and down match
 * whatever the ratio of the VBP and VBN units is.
@@ -24,8 +25,8 @@ xm3 reference VBP source_rail VDD sg13_lv_pmos w=4.4u l=4u ng=2 as=1.496p ad=0.7
 * and cold, where the diode sits 0.2 V above the sink's drain
 xm4 reference reference sink_rail VSS sg13_lv_nmos w=8u l=16u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
 xm5 integral_sink reference sink_rail VSS sg13_lv_nmos w=8u l=16u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
-* four times the sink
-xm6 proportional_sink reference sink_rail VSS sg13_lv_nmos w=32u l=16u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u
+* twice the sink
+xm6 proportional_sink reference sink_rail VSS sg13_lv_nmos w=16u l=16u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
 
 * INTEGRAL STEERING
 * UP takes charge from the virtual ground, so the integrator output rises.

@@ -55,7 +55,7 @@ xp11 clock_late_b clock_late logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p
 xp12 clock_late_b clock_late VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * HOLD CAPACITOR
-* 0.82 pF, 0.85 pF with the follower's gate, for the 4.4 uA proportional pump
+* 0.82 pF, 0.85 pF with the follower's gate, for the 2.2 uA proportional pump
 xh1 HOLD CONTROL cap_cmim w=23.4u l=23.4u
 * The slow gate ends the short on the CONTROL side, so its charge leaves
 * through CONTROL, and it turns on again at CLK fall without touching HOLD.

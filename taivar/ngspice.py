@@ -12,6 +12,11 @@ CLAMP = ROOT / "build/simulator/osdi_clamp.so"
 CLAMPED = re.compile(r"^osdi_clamp: limiting the terminals of PSP", re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER}|nan|-?inf)\b", re.M | re.I)
+# Icarus cannot step back when ngspice rejects an analog step taken after a digital event, so it stays
+# ahead of the analog time and d_cosim says so. The sequencer samples levels that stand still for hundreds
+# of ns around CLK rise, so a lead under 100 ps changes nothing; a larger one fails the run.
+REVERSAL = re.compile(r"^Error: time reversal \((.*?)->(.*?)\) in Icarus Shim VPI!\s*$", re.M)
+REVERSAL_LIMIT_S = 100e-12
 FAILURE = re.compile(r"^(?:\s*error\b.*|.*(?:simulation\(s\) aborted|timestep too small|no such vector|failed!|could not find|"
                      r"unable to open|undefined parameter|ic on non-existent node).*)$", re.I | re.M)
 
@@ -40,6 +45,7 @@ def check(text, wanted, optional=()):
     """The last value of each wanted figure, and of each optional one that a measure found, after making sure
     that the run went through. Only the measures of optional figures may fail."""
     allowed = [re.compile(rf"\b{re.escape(name)}\b", re.I) for name in optional]
+    text = REVERSAL.sub(lambda match: "" if reversal_s(match) < REVERSAL_LIMIT_S else match[0], text)
     for problem in FAILURE.finditer(text):
         if not any(pattern.search(problem[0]) for pattern in allowed):
             raise SimulationError(f"ngspice reported: {problem[0].strip()}")
@@ -56,6 +62,17 @@ def check(text, wanted, optional=()):
     return result
 
 
+def reversal_s(match):
+    """How far the digital side of d_cosim ran ahead of the analog time, from one reversal message."""
+    try:
+        digital, analog = float(match[1]), float(match[2])
+    except ValueError:
+        raise SimulationError(f"unreadable d_cosim message: {match[0].strip()}") from None
+    if not digital > analog:
+        raise SimulationError(f"a d_cosim time reversal that does not go back: {match[0].strip()}")
+    return digital - analog
+
+
 def clamp_library():
     """The Newton limiting for the kit's OSDI transistors that the whole-circuit benches preload."""
     if not CLAMP.is_file():
@@ -65,7 +82,7 @@ def clamp_library():
 
 def run(deck, folder, name, wanted, optional=(), clamp=False):
     """Write the deck into folder as name.sp, run it and return the wanted figures, with the CPU seconds
-    of the run as cpu_s. The bench's own time-out in signoff bounds the run."""
+    of the run as cpu_s and the count of d_cosim's time reversals as reversals. The bench's own time-out in signoff bounds the run."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -84,6 +101,7 @@ def run(deck, folder, name, wanted, optional=(), clamp=False):
     # ngspice prints a stopped transient on stderr, so both streams are checked.
     figures = check(text, wanted, optional)
     figures["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    figures["reversals"] = len(REVERSAL.findall(text))
     return figures
 
 

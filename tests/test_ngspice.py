@@ -41,6 +41,17 @@ def test_a_run_that_went_wrong_or_lacks_a_figure_fails(text, words):
         ngspice.check(text, ["c_first", "v_first"])
 
 
+def test_a_time_reversal_of_3_ps_passes_and_one_of_150_ps_fails():
+    small = "Error: time reversal (6.5500791e-05->6.550078808e-05) in Icarus Shim VPI!\n"
+    assert ngspice.check(LOG + small + small, ["c_first"])["c_first"] == pytest.approx(3.3e-13)
+    for line, words in [("Error: time reversal (6.5500791e-05->6.5500641e-05) in Icarus Shim VPI!\n", "time reversal"),
+                        ("Error: time reversal (6.5500791e-05->6.55e-05) in Icarus Shim VPI!\n", "time reversal"),
+                        ("Error: time reversal (6.550078808e-05->6.5500791e-05) in Icarus Shim VPI!\n", "does not go back"),
+                        ("Error: time reversal (6.55e-05->six) in Icarus Shim VPI!\n", "unreadable")]:
+        with pytest.raises(ngspice.SimulationError, match=words):
+            ngspice.check(LOG + line, ["c_first"])
+
+
 def test_only_an_optional_measure_may_fail():
     text = LOG + "Error: measure  lock_s  when(WHEN) : out of interval\n meas tran lock_s when v(lock)=0.6 rise=1 failed!\n"
     assert "lock_s" not in ngspice.check(text, ["c_first"], optional=["lock_s"])

@@ -53,7 +53,9 @@ A stopped clock is a documented limitation and is not simulated: the sequencer a
 
 Whole-circuit transients on the kit's PSP103 stop at a Newton run-away inside kit cells, which ngspice 45 cannot recover from with OSDI devices. The whole-circuit benches (`wake`, `hold` and the bad-input runs) therefore preload `build/simulator/osdi_clamp.so`, built by `make` from `simulator/osdi_clamp.c`. It is a simulator workaround, not part of the design: it bounds the kit transistors' terminal voltages in each Newton iterate to -2 to 5.5 V and their change from one iteration to the next to 0.6 V, and it tells ngspice that it limited, so that no limited iterate is taken as converged. Block benches run without it. `tests/test_clamp.py` runs a kit flip-flop with and without it and finds its edges within 10 ppm.
 
-These benches also keep XSPICE's trtol of 1. With ngspice's own 7, one time step held both comparator edges of a race, the race gave no UP or DN pulse, and the loop showed a dead band of several fF that came from the simulator alone (design notes). At trtol 1 the whole circuit costs 16.5 to 20 s of CPU per simulated microsecond (CI run of commit 35d3723), and each whole-circuit bench prints its `cpu_s_per_us`. The wake run needs 400 us, so it does not finish within CI's 30 minutes, and its row stays open until the cost comes down.
+These benches also keep XSPICE's trtol of 1. With ngspice's own 7, one time step held both comparator edges of a race, the race gave no UP or DN pulse, and the loop showed a dead band of several fF that came from the simulator alone, and trtol 2 and 3 still lost races (design notes). Each whole-circuit bench prints its `cpu_s_per_us`. The PWM of its own 98 transistors, in place of 248 devices with 33 kit cells, cut the cost from 24.9 to 14.1 s on a 10 us slice of the wake run. The wake run needs 280 us, because the loop's slow pole lies near 85 us, so it is the longest bench.
+
+d_cosim prints "Error: time reversal" when ngspice rejects an analog step just after the sequencer's output changed, since Icarus cannot step back. The benches accept a lead of the digital side under 100 ps, which changes no level that the sequencer samples, and fail on any larger one; the wake run prints their count as `time_reversals`.
 
 The CI run of commit 35d3723 took 44 minutes on 8 cores. Its longest parts were these.
 
@@ -70,7 +72,7 @@ Two commands do all set-up on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sizing tables, the varactor model, the sequencer and its gate netlist and the Newton limiting for whole-circuit runs, then runs the wake bench, the whole circuit from power-down through lock at the typical corner, and prints its figures; signoff stops it after 30 minutes, because a full run needs about two hours |
+| `make` | builds the sizing tables, the varactor model, the sequencer and its gate netlist and the Newton limiting for whole-circuit runs, then runs the wake bench, the whole circuit from power-down through lock at the typical corner, and prints its figures; the run takes about 70 minutes of one core |
 | `make check` | builds everything and runs the project's tests |
 
 `.ci/run` installs what it needs, runs `make check`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.

@@ -60,7 +60,7 @@ Twenty mismatch samples of the sensor gave balance errors from -10.6 to 6.9 fF, 
 - Comparator input charge moved a 0.2 pF hold node by about 20 mV. The hold node is now 0.9 pF behind a follower, with a 4.4 uA proportional pump, and the bias lines into the PWM have local RC filters against edges coupled through VBP and VBN.
 - The PWM servo's pump switches leaked about 12 nA at 125 C and left a standing 50 ns servo error. The switches now sit at the current sources' sources.
 - The charge pump gave under 1 uA through a w=4u power-down switch and the N-mirror's drain difference. A w=10u switch, 2.2 units and l=16u sinks give 1.04 to 1.10 uA with at most 2.2% mismatch.
-- The PWM bench still stops with "timestep too small" at random times, at nodes on the PD and CLK nets. Gear integration, `itl4`, `cshunt`, `rshunt`, looser `abstol` and `vntol` and a static PD each cured some runs and not others. At slow and fast the duty error near 50% is 1.7 to 2.5%, from 20 to 50 ns of comparator delay at the ramps' 0.3 mV/ns that differs between a ramp's main comparator and its servo comparator. Both are open.
+- The first PWM bench stopped with "timestep too small" at random times, at nodes on the PD and CLK nets, and at slow and fast the duty error near 50% was 1.7 to 2.5%, from 20 to 50 ns of comparator delay that differed between a ramp's main comparator and its servo comparator. The PWM was redrawn (see the note on the PWM of fewer devices).
 
 ## Sensor blocks
 
@@ -110,4 +110,30 @@ signoff writes `.param vdd` and `vddh` once more after `.endc` in each `run.sp`,
 
 ## Coarse time steps hid the race
 
-The first wake run that finished held the first-cut race logic and stopped at 200 us, 52 us after LOCK, with the capacitance still moving by 4.6 fF between its last two windows. A 400 us run with the new race logic (`signoff sim signoff/taivar.toml wake --corner tt`, schematic) read -1.53 fF, but its integrator moved in rare steps of 1.6 to 1.8 mV, about 20 ns of pump current, and stood still for 20 to 30 us between them while the capacitance sat 2 to 5 fF below the target. A run with a fixed 315 fF in place of the varactor, where the trim bench puts the balance at 320 fF, showed why. With `xtrtol=7` one 20 ns time step held both comparators' edges in every cycle, so the race gave no UP or DN pulse and the loop had a dead band of several fF that came from the simulator alone. With XSPICE's trtol of 1 the step fell to 34 ps at the edges, the edges came 2.3 to 2.9 ns apart (2.5 ns is expected at 0.5 ns/fF), and the integrator moved 0.09 to 0.29 mV a cycle. trtol 3, and 7 with `chgtol=1e-16`, did not separate the edges, and trtol 2 did at more cost. The whole-circuit benches therefore keep trtol 1, at 23.6 s of CPU per simulated us against 7.2 s, and the -1.53 fF of the 400 us run is void. The wake run at this cost needs about three hours, so its row stays open until the cost comes down.
+The first wake run that finished held the first-cut race logic and stopped at 200 us, 52 us after LOCK, with the capacitance still moving by 4.6 fF between its last two windows. A 400 us run with the new race logic (`signoff sim signoff/taivar.toml wake --corner tt`, schematic) read -1.53 fF, but its integrator moved in rare steps of 1.6 to 1.8 mV, about 20 ns of pump current, and stood still for 20 to 30 us between them while the capacitance sat 2 to 5 fF below the target. A run with a fixed 315 fF in place of the varactor, where the trim bench puts the balance at 320 fF, showed why. With `xtrtol=7` one 20 ns time step held both comparators' edges in every cycle, so the race gave no UP or DN pulse and the loop had a dead band of several fF that came from the simulator alone. With XSPICE's trtol of 1 the step fell to 34 ps at the edges, the edges came 2.3 to 2.9 ns apart (2.5 ns is expected at 0.5 ns/fF), and the integrator moved 0.09 to 0.29 mV a cycle. trtol 3, and 7 with `chgtol=1e-16`, did not separate the edges. The whole-circuit benches therefore keep trtol 1, at 23.6 s of CPU per simulated us against 7.2 s, and the -1.53 fF of the 400 us run is void. The wake run at this cost needs about three hours, so its row stays open until the cost comes down.
+
+A later check on the new PWM ran the macro with a fixed 315 fF and the integrator released for 14 us at the typical corner (scratch runs of `signoff sim`, schematic) and read the UP less DN time of cycles 6 to 13.
+
+| Options | UP less DN, ns, cycles 6 to 13 | CPU per simulated us |
+|---|---|---|
+| trtol 1, reltol 1e-3 | -2.67 -2.32 -2.43 -2.33 -2.40 -2.53 -3.40 -2.98 | 12.9 s |
+| trtol 2 | -2.25 -6.14 -4.32 0 -2.13 -5.49 0 -3.80 | 9.2 s |
+| trtol 3 | 0 0 -6.75 0 0 0 0 0 | 7.0 s |
+| trtol 1, reltol 2e-3 | 0 0 -2.72 -6.21 0 0 -6.23 -4.00 | 9.2 s |
+| trtol 2, chgtol 1e-13 | 0 in every cycle | 5.3 s |
+
+Only trtol 1 with reltol 1e-3 resolves every race, so the whole-circuit benches keep it, and the cost has to come out of the circuit and the run's length.
+
+## PWM of fewer devices
+
+The first PWM held 248 devices, 33 of them kit cells, and its bench stopped on too small a time step at the typical and slow corners. In the whole circuit it cost 24.9 s of CPU per simulated us on a 10 us slice of the wake run at typical (scratch run, schematic). The PWM is now 98 transistors of its own, with no kit cell: two matched ramp currents into two auto-zeroed inverter comparators, an offset plate that gives both comparators 0.15 V of ramp at CLK fall, a follower step between the hold node and the reference that picks the rising or falling law, and a servo that holds the second comparator's edge at CLK rise. The same slice costs 14.1 s per simulated us. `signoff sim signoff/loopfilter.toml pwm` (schematic, ideal 0.5 uA bias as before) gives a duty error of 0.64, 1.25 and 0.44%, a gap through 50% of 0.077, 0.11 and 0.54%, and a narrowest pulse of 21.3, 29.0 and 22.9 ns at typical, slow and fast. Design failures met on the way are in the comments beside the devices. Scratch decks made while designing, which fed the PWM from `taivar_bias`, showed its servo ringing with a period of two cycles at the fast corner. A version with a slower servo pump (l=2u, 4 pF) missed the bench's rows (gap 1.47% at typical, duty error 3.02% and gap 3.35% at fast), so it was not taken, and the PWM on the macro's own bias is still open.
+
+## The proportional gain sat near the membrane's resonance
+
+The pump's proportional output was four times its integral output onto the 0.85 pF hold node, so Kp was near 1.1 at 320 fF typical and 2.0 at 355 fF fast, and by hand analysis the loop crossed near the membrane's resonance with 33 deg at 355 fF fast. The proportional mirror is now twice the integral one, 2.2 uA, for Kp near 0.55 at 320 fF typical and 1.0 at 355 fF fast. A continuous approximation with 0.75 us of loop delay, evaluated by a scratch script that the project does not keep, gives 51 deg at 355 fF fast with Q 1, and 39 deg with Q 1.2; the loop model is to set the gains over the corners. The chargepump bench gives 2.17 and 2.15 uA for the proportional up and down currents at typical (`signoff sim signoff/loopfilter.toml chargepump`, schematic).
+
+With the proportional path fast, the loop's slow pole sits at Ki / (1 + Kp) a cycle, about 85 us at 320 fF typical, so the last fF after wake-up takes long. A 250 us wake run at typical with code 13 (scratch run of `signoff sim`, schematic) released the integrator 64 cycles after PD release, raised LOCK at 199.5 us, and read 317.7 and 318.4 fF over its last two 20 us windows, still 0.72 fF apart. The integral gain cannot rise much to shorten this, since by the same approximation Ki 1.5 times larger leaves 36 deg at 355 fF fast.
+
+## d_cosim's time reversal
+
+The same run ended with two messages "Error: time reversal (6.5500791e-05->6.550078808e-05) in Icarus Shim VPI!", one at the integrator's release and one at LOCK. ngspice rejected an analog step taken just after the sequencer's output changed, and Icarus, which cannot step back, stayed 2.9 ps ahead of the analog time. The sequencer samples levels that stand still for hundreds of ns around CLK rise, so the whole-circuit benches accept a lead under 100 ps and fail on any larger one or on a message they cannot read (`taivar/ngspice.py`, `tests/test_ngspice.py`). The wake run prints the count as `time_reversals`.
