@@ -17,8 +17,9 @@ TAIL_US = 4.0
 SEQUENCER = ROOT / "build/rtl/sequencer_released.vvp"
 # VTUNE below and above its range, and above the reference ramp's reach at CLK fall
 TUNING_V = {"vtune_low": 0.15, "vtune_high": 0.35, "vtune_unreachable": 0.9}
-# PD rises 20 ns after CLK fall, where DRIVE is high at any duty but the least.
-PD_AGAIN_US = 10.02
+# PD rises 200 ns after CLK rise, in the race. The loop starts at 50% duty and calls for more drive, so DRIVE
+# is high there above 50%; drive_at_pd shows that it is.
+PD_AGAIN_US = 10.7
 PD_STOP_US = 14.0
 
 LOOP = """save v(lock) v(vdd_pin) v(drive) v(vddh_pin)

@@ -43,7 +43,7 @@ Each bad input is one whole-circuit run at the typical corner, in `signoff/misus
 | VTUNE at 0.35 V, above its range | the loop goes to no drive and LOCK stays low | duty 0.2% at the end, LOCK at most 0.002% of VDD |
 | VTUNE at 0.9 V, above the reference ramp's reach | no race is valid and LOCK stays low | LOCK at most 0.002% of VDD |
 | Open SENSE (the varactor unbonded) | the loop saturates at one end with LOCK low | duty 0.2% at the end, LOCK at most 0.002% of VDD |
-| PD in the middle of a run, 20 ns after CLK fall with DRIVE high | DRIVE low within a clock period, every bias off | DRIVE low 6.4 ns after PD, VBN at 0.002 mV and VBP 0.024 mV below VDD after 1 us, 0.013 uA from both supplies |
+| PD in the middle of a run, 200 ns after CLK rise with DRIVE high | DRIVE low within a clock period, every bias off | DRIVE low 6.4 ns after PD, VBN at 0.002 mV and VBP 0.024 mV below VDD after 1 us, 0.013 uA from both supplies |
 | Any TRIM code | the trim bench searches all codes 0 to 31 | codes 13, 1 and 28 chosen at the three corners (trim bench) |
 | Power-up with PD low | the power-on reset clears the sequencer from any state | met at every corner (powerup bench of `signoff/review.toml`) |
 

@@ -90,7 +90,7 @@ The first clamp test ran a kit flip-flop without a reset. With the step limit it
 
 ## The power-down check hit DRIVE low
 
-The first run of PD in the middle of a run raised PD 200 ns after CLK fall, when DRIVE had already ended a short pulse, and DRIVE's last fall came 62 ns before PD. PD now rises 20 ns after CLK fall, where DRIVE is high at any duty above 2%, and the bench prints DRIVE at the PD edge with a row that it be high.
+The first run of PD in the middle of a run raised PD 200 ns after CLK fall, when DRIVE had already ended a short pulse, and DRIVE's last fall came 62 ns before PD. PD then rose 20 ns after CLK fall, where DRIVE is high at any duty from 2 to 50%, and the bench prints DRIVE at the PD edge with a row that it be high. With the new PWM the loop was above 50% there, in its low gap after CLK fall, and the row failed in CI (DRIVE at 0.4 uV). PD now rises 200 ns after CLK rise, in the race, where DRIVE is high above 50%; a scratch run read 3.3 V at the PD edge and DRIVE low 6.5 ns later (typical, schematic).
 
 ## Race logic from kit cells cost time and leakage
 
