@@ -16,7 +16,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The PWM ramp started at the race, so duty wrapped from 1 to 0 at the integrator's reset level and a 280 to 355 fF step parked near 300 fF.
      - serious
      - PWM ramps start at CLK fall, D = (V - 0.1)/0.3, monotonic from 0.1 to 0.4 V.
-     - Bench ``pwm`` of ``signoff/loopfilter.toml`` sweeps the control voltage at every corner. In the CI run of commit 35d3723 (schematic) the PWM bench stopped with "timestep too small" at typical and slow, so R1 has no result there and its rows are on the pending list. At fast the duty error was at most 1.94% and the gap through 50% 1.80% against 1%.
+     - Bench ``pwm`` of ``signoff/loopfilter.toml`` sweeps the control voltage at every corner. In the CI run of commit c471e4b (schematic), with the PWM of 98 transistors, the duty error was at most 0.64, 1.25 and 0.44% at typical, slow and fast, the jump through 50% at most 0.08, 0.11 and 0.54%, and the narrowest pulse 21.3, 29.0 and 22.9 ns; all rows met. The first PWM's bench had stopped with "timestep too small" at typical and slow in the CI run of commit 35d3723.
    * - R2
      - DRIVE edges inside the race coupled 13 fF per fF of DRIVE-to-SENSE capacitance into the balance.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The wake run would take 25 to 35 minutes on one core.
      - minor
      - The wake run targets 320 fF and runs to a fixed stop time that leaves room for LOCK and two settled windows, and a 20 us slice is timed first.
-     - A 20 us slice of the wake run was timed before its first full run (schematic, typical, with the voltage bounds of R14 alone and Gear integration): 22.9 s of CPU per simulated us. Trapezoidal integration and the race logic of 51 transistors brought the whole-circuit benches to 7 to 10 s per us. Each whole-circuit bench prints ``cpu_s_per_us``, and the README records the bench times of the CI run.
+     - A 20 us slice of the wake run was timed before its first full run (schematic, typical, Gear integration, clamp alone): 22.9 s of CPU per simulated us. In the CI run of commit c471e4b (schematic) the wake run cost 12.9 s per simulated us over 280 us and took about 62 minutes, the hold runs 12.3 and 12.6 s, and the whole CI run 70 minutes, over the 60 minutes aimed at. The README records the bench times.
    * - R11
      - A 3 ns window from kit cells is about 4.2 ns at the slow corner.
      - minor
@@ -106,12 +106,12 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Whole-circuit transients stopped with "timestep too small" within 4 us of PD release, at a Newton run-away inside kit cells.
      - serious
      - The whole-circuit benches preload ``build/simulator/osdi_clamp.so`` (``simulator/osdi_clamp.c``), which bounds the kit transistors' terminal voltages in Newton iterates to -2 to 5.5 V and their change per iteration to 0.6 V, and reports the limiting to ngspice. They also use trapezoidal integration, and keep XSPICE's trtol of 1, because at 7 one time step spanned both comparator edges of a race. Block benches run without the clamp.
-     - ``tests/test_clamp.py`` gives a kit flip-flop's edges within 10 ppm with and without the clamp. In the CI run of commit 35d3723 (schematic) every hold and bad-input run reached its stop time, at 16.5 to 20.1 s of CPU per simulated us, which each whole-circuit bench prints as ``cpu_s_per_us``. The wake run needs 400 us and was stopped at its 30-minute limit, so its row is pending.
+     - ``tests/test_clamp.py`` gives a kit flip-flop's edges within 10 ppm with and without the clamp. In the CI run of commit c471e4b (schematic) the wake run and the bad-input runs reached their stop time, and so did the hold runs at typical and fast; at slow the hold run found no operating point with PD high. The cost fell from 24.9 to 14.1 s of CPU per simulated us on a 10 us slice with the PWM of 98 transistors; trtol 2 and 3 lost races on a fixed-capacitance run (design notes), so trtol 1 stays. d_cosim's time reversals under 100 ps pass and larger ones fail (``tests/test_ngspice.py``); the wake run had two of 2.9 ps.
    * - R15
      - The 113 kit cells leak about 2.7 uA at the fast corner, 1.32 V and 125 C, against 2 uA.
      - serious
      - A PD-driven header for the core logic with clamped outputs, the plan's fallback. The race logic no longer uses kit cells and leaks 46 nA there.
-     - Bench ``powerdown`` at every corner. Missed in the CI run of commit 35d3723 (schematic): 2.51 uA at the fast corner, 0.014 uA at typical, and no operating point at the slow corner. On the pending list, since the header is not built yet.
+     - Bench ``powerdown`` at every corner. In the CI run of commit c471e4b (schematic) it read 1.79 uA at fast and 0.010 uA at typical, with the PWM's logic behind its own header, and found no operating point at slow, so the row is pending. The sequencer's kit cells have no header yet.
    * - R16
      - The balance benches held the sensor and race only, on an ideal bias, and stopped before a slow race ends.
      - serious
@@ -125,13 +125,13 @@ The plan was reviewed before any design work by readers who had no part in it an
    * - R18
      - Kp near 1.1 at 320 fF typical and 2.0 at 355 fF fast puts the crossover near the membrane's resonance.
      - serious
-     - Kp about halved and then set from the loop model over the corners.
-     - Not run yet. The loop model is not built.
+     - The pump's proportional mirror is twice its integral one, not four times, for Kp near 0.55 at 320 fF typical and 1.0 at 355 fF fast. Kp and Ki are still to be set from the loop model.
+     - Bench ``chargepump`` in the CI run of commit c471e4b: proportional currents 2.09 to 2.21 uA over the corners (schematic). The wake run at typical settled to -1.30 fF with the new gain. The hold run does not print its ringing yet, and the noise estimate still takes the old bandwidth.
    * - R19
      - The hold run starts with the membrane at rest and judges a loop that has not settled, and the wake run judged 319 fF against 320 fF.
      - serious
      - The wake run takes VTUNE from the tuning law and judges only two settled windows after LOCK. The hold run is to start at the settled state.
-     - The wake run reads nan unless LOCK rose before its first window and the two windows differ by at most 0.3 fF. In the CI run of commit 35d3723 (schematic) the hold runs reached their 100 us stop time, but their windows differed by 7.6, 6.4 and 20.3 fF at typical, slow and fast and LOCK never rose, so the row is pending.
+     - The wake run reads nan unless LOCK rose before its first window and the two windows differ by at most 0.3 fF. In the CI run of commit c471e4b (schematic) it read 318.55 and 318.70 fF and an error of -1.30 fF at typical. The hold run still starts with the membrane at rest, and its windows differed by 26.6 and 33.8 fF at typical and fast, so its row is pending.
    * - R20
      - Loose ends: the bias bench's gate load, SENSE charged past VTH to CLK fall, the PWM follower's stability, the power-up bench's latch start, and R11's row text.
      - minor
@@ -141,4 +141,4 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The wake run held PD high from time zero, so the sequencer never saw a PD edge and released the integrator at PD release.
      - serious
      - Every whole-circuit deck takes its operating point with PD high, then drops PD for 10 ns at 0.2 us, so the sequencer's asynchronous reset sees an edge.
-     - The wake run prints ``release_cycles``, the clock edges from PD release to the integrator's release. It gave 64 at typical in the 200 us and 400 us runs made while designing (schematic).
+     - The wake run prints ``release_cycles``, the clock edges from PD release to the integrator's release: 64 at typical in the CI run of commit c471e4b (schematic).

@@ -15,35 +15,35 @@ CLK --> race logic <-- comparator <-- sense ramp ---- SENSE (MEMS sense electrod
 
 ## Results
 
-The figures below come from the CI run of commit 35d3723 on this machine, a clean clone running `.ci/run`, which ended in SIGNOFF OPEN for the macro and the sensor and loop-filter blocks and in SIGNOFF PASS for the power, review and bad-input configurations. Every figure is from the schematic. None is from an extracted layout, since nothing is drawn yet, and none is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
+The figures below come from the CI run of commit c471e4b on this machine, a clean clone running `.ci/run` (exit 0 in 70 minutes), which ended in SIGNOFF OPEN for the macro and the sensor block and in SIGNOFF PASS for the loop-filter, power, review and bad-input configurations. Every figure is from the schematic. None is from an extracted layout, since nothing is drawn yet, and none is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
 
 | Specification row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | Balance error after trim, 280 / 320 / 355 fF | within 3 fF | -1.58 / 0.70 / 1.50 fF | fast, slow, fast | met on the schematic |
 | Untrimmed balance error, 20 mismatch samples | within 10 fF | -10.63 fF | typical, sample 8 | missed, pending |
-| Settled capacitance after wake-up, whole circuit | within 3 fF | none | typical | stopped at its 30-minute limit in CI, pending |
-| Settled capacitance while holding, whole circuit | within 3 fF | none | every corner | reaches its stop time but has not settled, pending |
-| Active power, from the hold run | 600 uW | 242.9 uW | typical | met on the schematic |
-| Power-down current | 2 uA | 2.51 uA | fast | missed, pending; no operating point at slow |
+| Settled capacitance after wake-up, whole circuit | within 3 fF | -1.30 fF | typical | met on the schematic |
+| Settled capacitance while holding, whole circuit | within 3 fF | none | every corner | has not settled, and no operating point at slow; pending |
+| Active power, from the hold run | 600 uW | 213.5 uW | typical | met on the schematic |
+| Power-down current | 2 uA | 1.79 uA at fast | fast | no operating point at slow, pending |
 | Integrator amplifier phase margin | 45 deg | 60.2 deg | slow | met on the schematic |
 | Bias start-up from PD and from a supply ramp | 50 us | 4.88 us | slow | met on the schematic |
 | Capacitance noise, estimated from .noise (stretch) | 0.5 fF | 0.17 fF | fast | met on the schematic |
 | Step settling, wake-up to lock, linearity, agreement | see the specification | none | | the loop model is not built, pending |
 | Sequencer bench, reset test and flow | see the specification | none | | not built, pending |
 
-The trim picked codes 13 at typical, 1 at slow and 28 at fast. `signoff/pending` lists every row that is not met and every part not yet built, with its reason. The hold runs' last two windows differed by 7.6, 6.4 and 20.3 fF at typical, slow and fast and LOCK never rose, because the run starts with the membrane at rest.
+The wake run released the integrator 64 cycles after PD release, raised LOCK 197.5 us after it, and read 318.55 and 318.70 fF over its last two 20 us windows (280 us run, code 13, 213.1 uW). The trim picked codes 13 at typical, 1 at slow and 28 at fast. `signoff/pending` lists every row that is not met and every part not yet built, with its reason. The hold runs start with the membrane at rest, so their two windows differed by 26.6 fF at typical and 33.8 fF at fast, and at slow the run found no operating point.
 
 ## Bad inputs
 
 Each bad input is one whole-circuit run at the typical corner, in `signoff/misuse.toml`, with the sequencer past its bias wait so that the run stays short.
 
-| Case | Expected | Result in the CI run of commit 35d3723 (schematic, typical) |
+| Case | Expected | Result in the CI run of commit c471e4b (schematic, typical) |
 |---|---|---|
-| VTUNE at 0.15 V, below its range | the loop goes to full drive and LOCK stays low | duty 99.7% at the end, LOCK at most 0.002% of VDD |
-| VTUNE at 0.35 V, above its range | the loop goes to no drive and LOCK stays low | duty 0.2% at the end, LOCK at most 0.002% of VDD |
-| VTUNE at 0.9 V, above the reference ramp's reach | no race is valid and LOCK stays low | LOCK at most 0.002% of VDD |
-| Open SENSE (the varactor unbonded) | the loop saturates at one end with LOCK low | duty 0.2% at the end, LOCK at most 0.002% of VDD |
-| PD in the middle of a run, 200 ns after CLK rise with DRIVE high | DRIVE low within a clock period, every bias off | DRIVE low 6.4 ns after PD, VBN at 0.002 mV and VBP 0.024 mV below VDD after 1 us, 0.013 uA from both supplies |
+| VTUNE at 0.15 V, below its range | the loop goes to full drive and LOCK stays low | duty 99.5% at the end, LOCK at most 0.0005% of VDD |
+| VTUNE at 0.35 V, above its range | the loop goes to no drive and LOCK stays low | duty 1.1% at the end, LOCK at most 0.0006% of VDD |
+| VTUNE at 0.9 V, above the reference ramp's reach | no race is valid and LOCK stays low | LOCK at most 0.0006% of VDD |
+| Open SENSE (the varactor unbonded) | the loop saturates at one end with LOCK low | duty 0.9% at the end, LOCK at most 0.0006% of VDD |
+| PD in the middle of a run, 200 ns after CLK rise with DRIVE high | DRIVE low within a clock period, every bias off | DRIVE at 3.3 V when PD rose and low 6.5 ns later, VBN at 0.002 mV and VBP 0.018 mV below VDD after 1 us, 0.009 uA from both supplies |
 | Any TRIM code | the trim bench searches all codes 0 to 31 | codes 13, 1 and 28 chosen at the three corners (trim bench) |
 | Power-up with PD low | the power-on reset clears the sequencer from any state | met at every corner (powerup bench of `signoff/review.toml`) |
 
@@ -57,14 +57,14 @@ These benches also keep XSPICE's trtol of 1. With ngspice's own 7, one time step
 
 d_cosim prints "Error: time reversal" when ngspice rejects an analog step just after the sequencer's output changed, since Icarus cannot step back. The benches accept a lead of the digital side under 100 ps, which changes no level that the sequencer samples, and fail on any larger one; the wake run prints their count as `time_reversals`.
 
-The CI run of commit 35d3723 took 44 minutes on 8 cores. Its longest parts were these.
+The CI run of commit c471e4b took 70 minutes on 8 cores, over the 60 minutes that the project aims at, because the wake run is one transient of 280 us. Its longest parts were these.
 
 | Bench | Corner | Simulated | CPU per simulated us | Time |
 |---|---|---|---|---|
-| `wake` | typical | stopped at 30 minutes | not printed | 30 min |
-| `hold` | each corner | 100 us | 19.7 to 20.1 s | about 35 min each |
-| bad-input runs | typical | 40 us, 14 us for PD | 16.5 to 20.1 s | 37 min for the five, two at a time |
-| configuration `taivar` | all | | | 39 min |
+| `wake` | typical | 280 us | 12.9 s | about 62 min |
+| `hold` | each corner | 100 us | 12.3 and 12.6 s, none at slow | about 22 min each |
+| configuration `taivar` | all | | | 65 min |
+| bad-input runs | typical | 40 us, 14 us for PD | | 22 min for the five, two at a time |
 
 ## Using it
 

@@ -137,3 +137,7 @@ With the proportional path fast, the loop's slow pole sits at Ki / (1 + Kp) a cy
 ## d_cosim's time reversal
 
 The same run ended with two messages "Error: time reversal (6.5500791e-05->6.550078808e-05) in Icarus Shim VPI!", one at the integrator's release and one at LOCK. ngspice rejected an analog step taken just after the sequencer's output changed, and Icarus, which cannot step back, stayed 2.9 ps ahead of the analog time. The sequencer samples levels that stand still for hundreds of ns around CLK rise, so the whole-circuit benches accept a lead under 100 ps and fail on any larger one or on a message they cannot read (`taivar/ngspice.py`, `tests/test_ngspice.py`). The wake run prints the count as `time_reversals`.
+
+## The hold run at slow found no operating point
+
+With the PWM of 98 transistors, the hold run at the slow corner stopped at its operating point with PD high in the CI run of commit c471e4b ("Transient op failed, timestep too small"), as the powerdown bench at slow already did. At -40 C the powered-down nodes of the new PWM leak too little to fix their levels, which its own bench meets with `rshunt=1e12`. A scratch hold run at slow with the same option reached its 100 us stop time (schematic, 13.1 s of CPU per simulated us, windows 17.8 fF apart since the membrane starts at rest). One teraohm to ground moves the hold and integrator nodes by about 0.25 pA, against 150 pA of leakage budget. The option is not in the benches yet, because it was found after the last CI run.
