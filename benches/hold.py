@@ -18,6 +18,9 @@ WINDOW_US = 40
 # Half a window later the cycle-averaged capacitance may move by this much and no more.
 DRIFT_LIMIT_FF = 0.3
 SEQUENCER = ROOT / "build/rtl/sequencer_released.vvp"
+# Slow and cold, the PWM's powered-down nodes leak too little to fix the operating point with PD high, and
+# one teraohm to ground from every node fixes them. On the hold and integrator nodes it draws about 0.25 pA.
+OPTIONS = macro.OPTIONS + " rshunt=1e12"
 
 CONTROL = """save v(lock) v(vdd_pin) v(xdut.integrator_out) @nvar[c_total] i(vcore) i(vhigh)
 run
@@ -50,7 +53,7 @@ def main():
     parameters = macro.pins(sensor.tuning_voltage(arguments.target_ff), code, arguments.coupling_ff * 1e-15, PD_RELEASE_US)
     initial = f".ic v(xdut.integrator_out)={control_v} v(xdut.control)={control_v}"
     text = macro.deck(f"hold at {arguments.target_ff:.0f} fF, trim code {code}", header, netlist, parameters, stop,
-                      CONTROL.format(first=first, second=second, stop=stop), initial, SEQUENCER)
+                      CONTROL.format(first=first, second=second, stop=stop), initial, SEQUENCER, OPTIONS)
     figures = ngspice.run(text, folder, "hold", ["c_first", "c_second", "v_first", "v_second", "core_a", "high_a"],
                           optional=["lock_s"], clamp=True)
 

@@ -14,10 +14,11 @@ from taivar import macro, ngspice, sensor  # noqa: E402
 TARGET_FF = 320.0
 PD_RELEASE_US = 2.0
 # The integrator is let go at 66 us, and the loop's slow pole of about 85 us settles the windows by here.
-STOP_US = 280.0
-WINDOW_US = 20.0
-# Between the last two windows the cycle-averaged capacitance may move by this much and no more.
-DRIFT_LIMIT_FF = 0.3
+STOP_US = 270.0
+WINDOW_US = 10.0
+# Between the last two windows the cycle-averaged capacitance may move by this much and no more,
+# 0.015 fF per us.
+DRIFT_LIMIT_FF = 0.15
 
 CONTROL = """save v(lock) v(vdd_pin) v(xdut.integrator_reset) v(xdut.integrator_out) v(xdut.control) @nvar[c_total] i(vcore) i(vhigh)
 run

@@ -1,8 +1,3 @@
-Taivar power-down current, whole circuit with the sequencer as kit cells
-.include "$ROOT/spice/taivar.spice"
-.include "$ROOT/spice/taivar_sensor.spice"
-.include "$ROOT/build/rtl/sequencer_gates.spice"
-.param vdd=1.2 vddh=3.3
 .options method=gear reltol=1e-4
 
 * SUPPLIES
@@ -46,4 +41,3 @@ let high_ua = -1e6 * high_current
 print core_ua high_ua
 echo "current_ua = $&total"
 .endc
-.end

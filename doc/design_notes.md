@@ -140,4 +140,33 @@ The same run ended with two messages "Error: time reversal (6.5500791e-05->6.550
 
 ## The hold run at slow found no operating point
 
-With the PWM of 98 transistors, the hold run at the slow corner stopped at its operating point with PD high in the CI run of commit c471e4b ("Transient op failed, timestep too small"), as the powerdown bench at slow already did. At -40 C the powered-down nodes of the new PWM leak too little to fix their levels, which its own bench meets with `rshunt=1e12`. A scratch hold run at slow with the same option reached its 100 us stop time (schematic, 13.1 s of CPU per simulated us, windows 17.8 fF apart since the membrane starts at rest). One teraohm to ground moves the hold and integrator nodes by about 0.25 pA, against 150 pA of leakage budget. The option is not in the benches yet, because it was found after the last CI run.
+With the PWM of 98 transistors, the hold run at the slow corner stopped at its operating point with PD high in the CI run of commit c471e4b ("Transient op failed, timestep too small"), as the powerdown bench at slow already did. At -40 C the powered-down nodes of the new PWM leak too little to fix their levels, which its own bench meets with `rshunt=1e12`. A scratch hold run at slow with the same option reached its 100 us stop time (schematic, 13.1 s of CPU per simulated us, windows 17.8 fF apart since the membrane starts at rest). One teraohm to ground moves the hold and integrator nodes by about 0.25 pA, against 150 pA of leakage budget. The hold bench now runs with it at every corner.
+
+## The power-down run at slow found no operating point
+
+The powerdown bench at the slow corner stopped at its operating point with PD high ("Timestep too small", node values of NaN in the pump and the common-mode buffer), with or without `rshunt=1e12`. The Newton iterates ran away as in the whole-circuit transients, since the bench ran as a plain deck without the project's Newton limiting. The bench is now a command bench, `benches/powerdown.py` with the deck `benches/powerdown.spice`, that preloads the OSDI clamp. Scratch runs of `signoff sim signoff/taivar.toml powerdown` (schematic) read 0.0015 uA at slow, 0.0102 uA at typical and 1.7948 uA at fast. The last two are the figures that the plain deck gave in the CI run of commit c471e4b (0.010 and 1.79 uA), so the workaround leaves a block figure unchanged.
+
+## The CI run took over an hour
+
+The CI run of commit c471e4b took 70 minutes, over the 60 minutes aimed at, because the wake run is one transient of 280 us at 12.9 s of CPU per simulated us. We looked for the cost on one 10 us slice of the wake deck at typical (PD released at 2 us, integrator still held, scratch runs of `signoff sim`, schematic). Counts of Newton iterations do not depend on the machine's load, so they are compared, not seconds.
+
+| Change on the slice | Newton iterations | Accepted and rejected time points |
+|---|---|---|
+| none | 19,365 | 3,194 and 1,138 |
+| no maximum step (20 ns in the benches) | 28,285 | 7,249 and 1,146 |
+| maximum step 50, 10 and 5 ns | 19,947, 20,361 and 23,769 | |
+| Gear integration | 28,144 | 4,899 and 1,897 |
+| abstol 1e-10 | 20,054 | 3,254 and 1,200 |
+| itl4 6 and 30 | 19,365 both | 3,194 and 1,138 both |
+| clamp step 1.0, 1.5 and 3.0 V, not 0.6 V | 20,531, 20,800 and 23,447 | |
+| driver without its gate buffer pair | 19,346 | 3,179 and 1,142 |
+| level shifter input held low (driver idle) | 17,472 | 2,699 and 948 |
+| sensor ramps held in reset | 14,645 | 2,711 and 863 |
+| PWM's clock held low (PWM, level shifter and driver idle) | 12,296 | 2,091 and 669 |
+| race clock held low (no ramp, no race, PWM idle) | 6,270 | 1,361 and 349 |
+
+- No solver option helps. Since itl4 of 6 changes nothing, no time point needs more than 6 iterations, so the rejected points come from the step control, not from Newton failures.
+- The cost lies in the PWM (about 27% of the iterations) and the sensor's ramps and comparators (about 24%), and less in the driver (about 10%). Each comparator's chain of five stages switches twice a cycle. The driver without its buffer pair saved nothing, since other nodes set the time steps at its edges, so it was not taken.
+- The same slice cost 9.9 s of CPU per simulated us alone on the machine and 11.6 s with three or seven like runs beside it.
+
+The wake run now ends at 270 us. Its windows are 10 us long and may differ by 0.15 fF, the same 0.015 fF per us that the 20 us windows allowed. On the trace of the CI run of commit c471e4b, the 10 us windows before 270 us read 318.62 and 318.64 fF. `.ci/run` gives the macro's configuration eight simulations at a time, not five. Signoff starts its runs in the order of the rows in the locked limits, so the trim and mismatch runs come before the wake run, and with five slots the wake run began 3.5 minutes after the configuration. The circuit's own cure is still open: a PWM and sensor comparators with fewer stages that switch each cycle.
