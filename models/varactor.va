@@ -20,6 +20,8 @@ module varactor(drive, sense, gnd);
     parameter real charge_fraction = 0.03 from [0:1);    // final offset over drive voltage
     parameter real charge_tau = 2 from (0:inf);          // seconds
     parameter real charge_speedup = 1 from (0:inf);      // benches shorten the charging time constant
+    parameter integer start_held = 0 from [0:1];         // 1: a transient starts at rest at start_position
+    parameter real start_position = 0 from (-1:inf);     // benches that start at a settled state
 
     real omega, dtemp, stiffness, y, v_drive, v_sense, v_offset;
     real pull, c_sense_now, c_drive_now;
@@ -54,9 +56,18 @@ module varactor(drive, sense, gnd);
                 / ((1 + y) * (1 + y));
 
         // MECHANICS
-        I(position, gnd) <+ scale * (ddt(V(position, gnd)) / omega - V(velocity, gnd));
-        I(velocity, gnd) <+ scale * (ddt(V(velocity, gnd)) / omega
-                                     + V(velocity, gnd) / q + stiffness * y - pull);
+        // The inertial terms stand outside the branch, so the integrator's states carry over when a held
+        // start lets go. A held start pins the membrane for the operating point only, since ngspice takes
+        // no .ic on a model's internal node.
+        I(position, gnd) <+ scale * ddt(V(position, gnd)) / omega;
+        I(velocity, gnd) <+ scale * ddt(V(velocity, gnd)) / omega;
+        if (start_held && (analysis("static") || $abstime <= 0)) begin
+            I(position, gnd) <+ scale * (V(position, gnd) - start_position);
+            I(velocity, gnd) <+ scale * V(velocity, gnd);
+        end else begin
+            I(position, gnd) <+ -scale * V(velocity, gnd);
+            I(velocity, gnd) <+ scale * (V(velocity, gnd) / q + stiffness * y - pull);
+        end
 
         // DIELECTRIC CHARGING
         // The offset starts from zero at the operating point and builds up during a transient.

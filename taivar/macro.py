@@ -39,12 +39,17 @@ def deck(title, header, netlist, parameters, stop_us, control, initial="", seque
 """
 
 
-def pins(vtune_v, code, coupling_f=0.0, pd_release_us=2.0, pd_again_us=1e6):
-    """Deck parameters for the bench's sources: tuning voltage, trim code, coupling, PD release and PD's return."""
+def pins(vtune_v, code, coupling_f=0.0, pd_release_us=2.0, pd_again_us=1e6, start_position=None):
+    """Deck parameters for the bench's sources: tuning voltage, trim code, coupling, PD release and PD's return,
+    and the membrane's position at the start when a run starts from a settled state (at rest when None)."""
     if not pd_release_us < pd_again_us:
         raise ValueError(f"PD returns at {pd_again_us} us, before its release at {pd_release_us} us")
+    if start_position is not None and not (math.isfinite(start_position) and start_position > -1):
+        raise ValueError(f"a start position of {start_position} sense gaps is no position of the membrane")
+    start = {"start_held": 0, "start_position": 0.0} if start_position is None else \
+        {"start_held": 1, "start_position": f"{start_position:.6f}"}
     return {"vtune_target": f"{vtune_v:.6f}", "pd_release": f"{pd_release_us}u", "pd_again": f"{pd_again_us}u",
-            "coupling": coupling_f} | loop.trim_bits(code)
+            "coupling": coupling_f} | start | loop.trim_bits(code)
 
 
 def settled_error(first_f, second_f, target_f, lock_s, window_start_us, drift_limit_ff):

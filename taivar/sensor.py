@@ -23,6 +23,20 @@ SPREAD_FF = 3.0
 SEARCH_ROUNDS = 3
 
 
+# The sense ramp reaches VTH after about 0.5 ns/fF and runs on to CLK fall, 450 ns after its release.
+RAMP_NS_PER_FF = 0.5
+RAMP_NS = 450.0
+PERIOD_NS = 1000.0
+
+
+def sense_rms_v(capacitance_ff, threshold_v=VTH_V):
+    """Rms voltage of the sense electrode over a clock period, a straight ramp from its release to CLK fall."""
+    if not (math.isfinite(capacitance_ff) and capacitance_ff > 0):
+        raise ValueError(f"{capacitance_ff} fF is no sense capacitance")
+    end_v = threshold_v * RAMP_NS / (RAMP_NS_PER_FF * capacitance_ff)
+    return end_v * math.sqrt(RAMP_NS / PERIOD_NS / 3)
+
+
 def tuning_voltage(target_ff):
     """VTUNE in V that balances the race at a sense capacitance of target_ff (pad included)."""
     if not isinstance(target_ff, (int, float)) or not math.isfinite(target_ff):

@@ -72,21 +72,30 @@ class Varactor:
         """Sense capacitance in farads, pad included."""
         return self.c_pad + self.c_sense / (1 + self.displacement(mean_square_v, temp_c, sense_v))
 
-    def duty_capacitance(self, duty, vddh, temp_c):
-        """Sense capacitance under a PWM drive of this duty between 0 and vddh."""
+    def duty_capacitance(self, duty, vddh, temp_c, sense_v=0.0):
+        """Sense capacitance under a PWM drive of this duty between 0 and vddh, with sense_v the rms voltage of
+        the sense electrode."""
         if not 0 <= duty <= 1:
             raise ValueError(f"a duty of {duty} is outside 0 to 1")
-        return self.capacitance(duty * vddh * vddh, temp_c)
+        return self.capacitance(duty * vddh * vddh, temp_c, sense_v)
 
-    def duty(self, capacitance, vddh, temp_c):
+    def duty(self, capacitance, vddh, temp_c, sense_v=0.0):
         """The duty that holds this sense capacitance."""
-        if not self.duty_capacitance(1, vddh, temp_c) <= capacitance <= self.duty_capacitance(0, vddh, temp_c):
+        reach = self.duty_capacitance(1, vddh, temp_c, sense_v), self.duty_capacitance(0, vddh, temp_c, sense_v)
+        if not reach[0] <= capacitance <= reach[1]:
             raise ValueError(f"{capacitance * 1e15:.1f} fF is out of reach at {vddh:g} V and {temp_c:g} C")
         low, high = 0.0, 1.0
         for _ in range(60):
             middle = (low + high) / 2
-            low, high = (middle, high) if self.duty_capacitance(middle, vddh, temp_c) > capacitance else (low, middle)
+            above = self.duty_capacitance(middle, vddh, temp_c, sense_v) > capacitance
+            low, high = (middle, high) if above else (low, middle)
         return (low + high) / 2
+
+    def position(self, capacitance):
+        """Membrane position in sense gaps at which the sense capacitance, pad included, is this."""
+        if not math.isfinite(capacitance) or capacitance <= self.c_pad:
+            raise ValueError(f"{capacitance * 1e15:.1f} fF is no sense capacitance above the pad's")
+        return self.c_sense / (capacitance - self.c_pad) - 1
 
     def plant_gain(self, capacitance, vddh, temp_c):
         """Change of sense capacitance per unit duty at this capacitance, in farads (negative)."""

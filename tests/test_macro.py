@@ -53,3 +53,16 @@ def test_pd_must_return_after_its_release():
     with pytest.raises(ValueError):
         macro.pins(0.25, 13, pd_release_us=10, pd_again_us=5)
     assert macro.pins(0.25, 13)["trim_bit0"] == 1
+
+
+def test_a_held_start_gives_the_membrane_its_position():
+    held = macro.pins(0.25, 13, start_position=0.1957)
+    assert held["start_held"] == 1 and float(held["start_position"]) == pytest.approx(0.1957)
+    free = macro.pins(0.25, 13)
+    assert free["start_held"] == 0
+
+
+@pytest.mark.parametrize("position", [-1.0, -2.0, math.nan])
+def test_a_start_position_at_or_past_the_sense_electrode_fails(position):
+    with pytest.raises(ValueError):
+        macro.pins(0.25, 13, start_position=position)

@@ -217,3 +217,15 @@ def test_stopped_deck_runs_again_with_the_next_setting(monkeypatch, tmp_path):
     errors, _ = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)
     assert calls == ["check_0", "check_1"]
     assert errors == pytest.approx([0.0, 0.0, 0.0], abs=0.005)
+
+
+def test_sense_rms_of_a_ramp_to_clk_fall():
+    # VTH after 160 ns at 320 fF, so 0.703 V at CLK fall, 450 ns after release, and rms 0.703 * sqrt(0.15)
+    assert sensor.sense_rms_v(320) == pytest.approx(0.2723, abs=0.0005)
+    assert sensor.sense_rms_v(280) > sensor.sense_rms_v(355)
+
+
+@pytest.mark.parametrize("capacitance", [0.0, -320.0, math.nan])
+def test_sense_rms_of_no_capacitance_fails(capacitance):
+    with pytest.raises(ValueError):
+        sensor.sense_rms_v(capacitance)

@@ -100,3 +100,26 @@ def test_garbled_parameter_fails(tmp_path):
 def test_missing_source_fails(tmp_path):
     with pytest.raises(OSError):
         Varactor.from_source(tmp_path / "none.va")
+
+
+def test_position_gives_back_its_capacitance(varactor):
+    assert varactor.position(365 * FF) == pytest.approx(0, abs=1e-9)
+    # c_pad + c_sense / 2: the membrane one sense gap away
+    assert varactor.position(227.5 * FF) == pytest.approx(1.0, rel=1e-6)
+    y = varactor.position(320 * FF)
+    assert varactor.c_pad + varactor.c_sense / (1 + y) == pytest.approx(320 * FF, rel=1e-9)
+
+
+@pytest.mark.parametrize("capacitance", [90 * FF, 50 * FF, math.nan])
+def test_position_below_the_pad_fails(varactor, capacitance):
+    with pytest.raises(ValueError):
+        varactor.position(capacitance)
+
+
+def test_the_sense_pull_asks_for_more_duty(varactor):
+    plain = varactor.duty(320 * FF, 3.3, 27)
+    pulled = varactor.duty(320 * FF, 3.3, 27, 0.27)
+    assert pulled > plain
+    assert varactor.duty_capacitance(pulled, 3.3, 27, 0.27) == pytest.approx(320 * FF, abs=0.01 * FF)
+    # 0.27 V on the sense electrode pulls about as hard as 1.6% more duty at 3.3 V
+    assert pulled - plain == pytest.approx(0.016, abs=0.002)
