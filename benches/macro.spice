@@ -7,8 +7,9 @@ rhigh supply_high vddh_pin 0.5
 * INPUTS THROUGH A SOURCE IMPEDANCE
 vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 rclock clock_source clk_pin 1k
-* The operating point needs PD high. A 10 ns dip then gives the sequencer's asynchronous reset its edge.
-vpd pd_source 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 0.21u 0 0.211u {vdd} {pd_release} {vdd} {pd_release + 1n} 0 {pd_again} 0 {pd_again + 1n} {vdd})
+* The operating point needs PD high. A 100 ns dip then gives the sequencer's asynchronous reset its edge
+* through the macro's 20 ns delay of its release.
+vpd pd_source 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 0.3u 0 0.301u {vdd} {pd_release} {vdd} {pd_release + 1n} 0 {pd_again} 0 {pd_again + 1n} {vdd})
 rpd pd_source pd_pin 1k
 * VTH and VTUNE come through 100 kohm, the largest source resistance that the macro is meant to take.
 vthreshold vth_source 0 0.25

@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 from taivar import ngspice  # noqa: E402
 
 GATES = ROOT / "build/rtl/sequencer_gates.spice"
+# Clamped outputs and the logic rail in power-down: RAMP_RESET high, the rest low
+LEVELS = ["lock_v", "integrator_reset_v", "ramp_reset_v", "pwm_v", "drive_v", "logic_supply_v"]
 
 
 def deck(header, netlist):
@@ -34,9 +36,12 @@ def deck(header, netlist):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    found = ngspice.run(deck(header, netlist), folder, "powerdown", ["current_ua", "core_ua", "high_ua"], clamp=True)
+    found = ngspice.run(deck(header, netlist), folder, "powerdown", ["current_ua", "core_ua", "high_ua"] + LEVELS,
+                        clamp=True)
     print(f"core_ua = {found['core_ua']:.5f}")
     print(f"high_ua = {found['high_ua']:.5f}")
+    for name in LEVELS:
+        print(f"{name} = {found[name]:.4f}")
     print(f"current_ua = {found['current_ua']:.5f}")
 
 

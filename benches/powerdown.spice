@@ -40,4 +40,11 @@ let core_ua = -1e6 * core_current
 let high_ua = -1e6 * high_current
 print core_ua high_ua
 echo "current_ua = $&total"
+* CLAMPED OUTPUTS AND THE LOGIC RAIL
+meas tran lock_v avg v(lock) from=10u to=20u
+meas tran integrator_reset_v avg v(xdut.integrator_reset) from=10u to=20u
+meas tran ramp_reset_v avg v(xdut.ramp_reset) from=10u to=20u
+meas tran pwm_v avg v(xdut.pwm) from=10u to=20u
+meas tran drive_v avg v(drive) from=10u to=20u
+meas tran logic_supply_v avg v(xdut.logic_supply) from=10u to=20u
 .endc

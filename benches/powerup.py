@@ -14,6 +14,9 @@ from taivar import ngspice  # noqa: E402
 GATES = ROOT / "build/rtl/sequencer_gates.spice"
 RAMP_US = 10
 RUN_US = 30
+# The supply starts at 0.4 V, where the flip-flops already hold their start state, as after a brown-out.
+# From 0 V their state bled away in the first nanoseconds, before the ramp could meet it.
+START_V = 0.4
 
 
 def flip_flops(text):
@@ -25,15 +28,15 @@ def flip_flops(text):
 
 
 def deck(header, netlist, level):
-    """Each slave latch (net5, which Q follows) starts at level times the final supply, before the ramp."""
+    """Each slave latch (net5, which Q follows) starts at level, 0 V or the starting supply."""
     starts = " ".join(f"v(xsequencer.{name}.net5)={level}" for name in flip_flops(GATES.read_text()))
-    return f"""* supply ramp, slave latches starting at {level} V
+    return f"""* supply ramp from {START_V} V, slave latches starting at {level} V
 .include {header}
 .include {netlist}
 .include {ngspice.standard_cells()}
 .include {GATES}
 .options method=gear reltol=1e-4
-vcore vdd 0 pwl(0 0 1u 0 {1 + RAMP_US}u {{vdd}})
+vcore vdd 0 pwl(0 {START_V} {RAMP_US}u {{vdd}})
 vclock clock_source 0 pulse(0 {{vdd}} 0.5u 1n 1n 499n 1u)
 rclock clock_source clock_in 1k
 xclock_buffer clock clock_in vdd 0 sg13g2_buf_1
@@ -52,8 +55,8 @@ xlock_load lock_load lock vdd 0 sg13g2_buf_1
 .control
 save v(vdd) v(lock) v(integrator_reset)
 run
-meas tran lock_peak max v(lock) from={1 + RAMP_US}u to={RUN_US}u
-meas tran reset_low min v(integrator_reset) from={1 + RAMP_US}u to={RUN_US}u
+meas tran lock_peak max v(lock) from={RAMP_US}u to={RUN_US}u
+meas tran reset_low min v(integrator_reset) from={RAMP_US}u to={RUN_US}u
 .endc
 .end
 """
@@ -64,7 +67,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     lock_peaks, reset_lows = [], []
-    for level in (0.0, vdd):
+    for level in (0.0, START_V):
         found = ngspice.run(deck(header, netlist, level), folder, f"powerup_{level:g}", ["lock_peak", "reset_low"])
         lock_peaks.append(found["lock_peak"] / vdd)
         reset_lows.append(found["reset_low"] / vdd)

@@ -110,8 +110,8 @@ The plan was reviewed before any design work by readers who had no part in it an
    * - R15
      - The 113 kit cells leak about 2.7 uA at the fast corner, 1.32 V and 125 C, against 2 uA.
      - serious
-     - A PD-driven header for the core logic with clamped outputs, the plan's fallback. The race logic no longer uses kit cells and leaks 46 nA there.
-     - Bench ``powerdown`` at every corner. In the CI run of commit c471e4b (schematic) it read 1.79 uA at fast and 0.010 uA at typical, with the PWM's logic behind its own header, and found no operating point at slow, so the row is pending. The sequencer's kit cells have no header yet.
+     - A PD-driven header for the core logic with clamped outputs, the plan's fallback. The race logic no longer uses kit cells and leaks 46 nA there, the PWM's logic has its own headers, and the sequencer's 40 kit cells now sit behind a PMOS header with 2 pF of decoupling. Power-down clamps LOCK and the integrator reset low, and the sequencer's reset lets go about 14 ns after PD, once the rail is up.
+     - Bench ``powerdown`` at every corner, now a command bench with the Newton limiting, prints the current and the clamped levels. Scratch runs of ``signoff sim signoff/taivar.toml powerdown`` (schematic) read 0.0047 uA at typical and 0.795 uA at fast, against 0.010 and 1.79 uA without the sequencer's header, with LOCK, the integrator reset, PWM and DRIVE at 0 V and RAMP_RESET at VDD. Bench ``pd_release`` of ``signoff/review.toml`` releases PD with the sequencer as kit cells behind its header: the rail was up 3.9 to 5.7 ns after PD, the integrator reset stayed above 0.95 of VDD and LOCK at 0 at every corner (scratch runs, schematic).
    * - R16
      - The balance benches held the sensor and race only, on an ideal bias, and stopped before a slow race ends.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Kp near 1.1 at 320 fF typical and 2.0 at 355 fF fast puts the crossover near the membrane's resonance.
      - serious
      - The pump's proportional mirror is twice its integral one, not four times, for Kp near 0.55 at 320 fF typical and 1.0 at 355 fF fast. Kp and Ki are still to be set from the loop model.
-     - Bench ``chargepump`` in the CI run of commit c471e4b: proportional currents 2.09 to 2.21 uA over the corners (schematic). The wake run at typical settled to -1.30 fF with the new gain. The hold run does not print its ringing yet, and the noise estimate still takes the old bandwidth.
+     - Bench ``chargepump`` in the CI run of commit c471e4b: proportional currents 2.09 to 2.21 uA over the corners (schematic). The wake run at typical settled to -1.30 fF with the new gain. The hold run now prints ``ringing_ff``, the spread of the capacitance over its last window. The noise bench takes the loop's noise bandwidth from a continuous approximation of the loop budget, at most 18 kHz at 355 fF fast and 7.9 kHz at 320 fF typical, and uses the widest at every corner: 0.157, 0.122 and 0.213 fF at typical, slow and fast (scratch runs of ``signoff sim signoff/taivar.toml noise``, schematic), against 0.17 fF at most with the 3 kHz crossover before.
    * - R19
      - The hold run starts with the membrane at rest and judges a loop that has not settled, and the wake run judged 319 fF against 320 fF.
      - serious
@@ -135,10 +135,10 @@ The plan was reviewed before any design work by readers who had no part in it an
    * - R20
      - Loose ends: the bias bench's gate load, SENSE charged past VTH to CLK fall, the PWM follower's stability, the power-up bench's latch start, and R11's row text.
      - minor
-     - R11's row now carries its own result. The others are not done yet.
-     - Not run yet, but for R11.
+     - R11's row now carries its own result. The bias bench loads VBP and VBN with the macro's gate area, about 1,400 and 260 um2, counted through the hierarchy of ``taivar.spice``. The power-up bench starts the supply at 0.4 V, where the latches hold their start state, as after a brown-out. SENSE past VTH and the PWM follower's stability are not done yet.
+     - Bench ``bias`` with the macro's gate load (scratch runs of ``signoff sim signoff/power.toml bias``, schematic): start-up from PD release 1.24, 1.44 and 1.03 us at typical, slow and fast, and at most 5.21 us from a supply ramp, against 4.88 us before. Bench ``powerup`` from 0.4 V: LOCK at most 0.02% of VDD and the integrator reset at least 0.998 of VDD at every corner (scratch runs, schematic).
    * - R21
      - The wake run held PD high from time zero, so the sequencer never saw a PD edge and released the integrator at PD release.
      - serious
-     - Every whole-circuit deck takes its operating point with PD high, then drops PD for 10 ns at 0.2 us, so the sequencer's asynchronous reset sees an edge.
+     - Every whole-circuit deck takes its operating point with PD high, then drops PD for 100 ns at 0.2 us, so the sequencer's asynchronous reset sees an edge through the 20 ns delay of its release.
      - The wake run prints ``release_cycles``, the clock edges from PD release to the integrator's release: 64 at typical in the CI run of commit c471e4b (schematic).

@@ -7,17 +7,22 @@ from taivar import loop, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "build/rtl/sequencer.vvp"
+GATES = ROOT / "build/rtl/sequencer_gates.spice"
 # XSPICE's trtol of 1 is kept: at ngspice's own 7 one time step spanned both comparator edges of a
 # race, so races a few ns apart gave no UP or DN pulse at all.
 OPTIONS = "reltol=1e-3 klu"
 
 
 def deck(title, header, netlist, parameters, stop_us, control, initial="", sequencer=SEQUENCER, options=OPTIONS):
-    """A deck of the macro with the sources and loads of benches/macro.spice and the sequencer RTL through d_cosim."""
+    """A deck of the macro with the sources and loads of benches/macro.spice and the sequencer, its RTL through
+    d_cosim or, where sequencer is GATES, its kit-cell gate netlist."""
     if not Path(sequencer).is_file():
         raise ngspice.SimulationError(f"the sequencer is not built at {sequencer}")
-    cosim = ngspice.replace_once((ROOT / "benches/sequencer_cosim.spice").read_text(), "$ROOT/build/rtl/sequencer.vvp",
-                                 str(sequencer))
+    if Path(sequencer) == GATES:
+        cosim = f".include {GATES}"
+    else:
+        cosim = ngspice.replace_once((ROOT / "benches/sequencer_cosim.spice").read_text(),
+                                     "$ROOT/build/rtl/sequencer.vvp", str(sequencer))
     settings = " ".join(f"{name}={value}" for name, value in parameters.items())
     bench = (ROOT / "benches/macro.spice").read_text()
     return f"""* {title}

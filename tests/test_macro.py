@@ -66,3 +66,11 @@ def test_a_held_start_gives_the_membrane_its_position():
 def test_a_start_position_at_or_past_the_sense_electrode_fails(position):
     with pytest.raises(ValueError):
         macro.pins(0.25, 13, start_position=position)
+
+
+def test_the_gate_netlist_stands_in_for_the_rtl():
+    parameters = macro.pins(0.25, 13)
+    rtl = macro.deck("rtl", "header.spice", "cells.spice", parameters, 1.0, "run")
+    gates = macro.deck("gates", "header.spice", "cells.spice", parameters, 1.0, "run", sequencer=macro.GATES)
+    assert "d_cosim" in rtl and str(macro.GATES) not in rtl
+    assert "d_cosim" not in gates and f".include {macro.GATES}" in gates

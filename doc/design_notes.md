@@ -170,3 +170,22 @@ The CI run of commit c471e4b took 70 minutes, over the 60 minutes aimed at, beca
 - The same slice cost 9.9 s of CPU per simulated us alone on the machine and 11.6 s with three or seven like runs beside it.
 
 The wake run now ends at 270 us. Its windows are 10 us long and may differ by 0.15 fF, the same 0.015 fF per us that the 20 us windows allowed. On the trace of the CI run of commit c471e4b, the 10 us windows before 270 us read 318.62 and 318.64 fF. `.ci/run` gives the macro's configuration eight simulations at a time, not five. Signoff starts its runs in the order of the rows in the locked limits, so the trim and mismatch runs come before the wake run, and with five slots the wake run began 3.5 minutes after the configuration. The circuit's own cure is still open: a PWM and sensor comparators with fewer stages that switch each cycle.
+
+## The sequencer's kit cells leaked most of the power-down current
+
+Of the 1.79 uA that the macro drew in power-down at the fast corner, about 1.4 uA was the sequencer's 40 kit cells, eight of them flip-flops. They now sit on a rail behind a PD-driven PMOS header (w=4u) with 2 pF of decoupling, and power-down clamps LOCK and the integrator reset low. A clamp to VDD would have forward-biased the output buffer's PMOS drain into the dead rail and powered the cells from it, so both clamps are NMOS. The flip-flops come up in any state when the rail rises, so the sequencer's reset now lets go about 14 ns after PD, through 100 kohm and 0.2 pF, once the rail is up. The 10 ns dip of PD that the whole-circuit decks use to give the sequencer's asynchronous reset its edge no longer passed that delay, so the dip is now 100 ns. Scratch runs of `signoff sim signoff/taivar.toml powerdown` (schematic) read 0.0047 uA at typical and 0.795 uA at fast, against 0.010 and 1.79 uA before, with LOCK, the integrator reset, PWM and DRIVE at 0 V, RAMP_RESET at VDD and the rail at 15 to 18 mV.
+
+## The power-up bench lost its start state
+
+The power-up bench held VDD at 0 for 1 us with the flip-flops' slave latches set by `uic`, so the state bled away before the ramp began and the power-on reset met flip-flops that were all alike. The supply now starts at 0.4 V, where the latches hold what they are given, as after a brown-out, and ramps to VDD in 10 us.
+
+## Trim at the crossed corners
+
+The fast MOS corner with worst-case passives (ff, 1.32 V, 125 C, res and cap wcs) and the slow MOS corner with best-case passives (ss, 1.08 V, -40 C, res and cap bcs) were run once each through `trim` (scratch runs of `signoff sim` with a configuration holding the two corners, schematic, the balance deck of the sensor and race on an ideal bias).
+
+| Corner | Code | Worst error at 27 C | Error at 280 / 320 / 355 fF |
+|---|---|---|---|
+| fast MOS, wcs passives | 1 | 3.13 fF | -2.53 / 0.95 / 3.85 fF |
+| slow MOS, bcs passives | 28 | 1.56 fF | 1.60 / -0.20 / -2.44 fF |
+
+The fast crossing misses at 355 fF by 0.85 fF, and its code sits one step from the end of the range. Its errors spread over 6.4 fF across the targets, a slope that the trim, which shifts the balance, cannot take out. The hold runs at the crossings are not run yet.
