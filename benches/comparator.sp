@@ -1,18 +1,20 @@
 Comparator delay bench
 * Delay at 1 mV/ns and 0.25 V, and the change of delay in the other comparator's
 * situation at balance: slope ratios 0.88 and 1.15 with thresholds 0.21 and 0.29 V.
+* The tails run on the macro's own unit current at each corner.
+
+.include "$ROOT/benches/macro_bias.spice"
 
 * SUPPLIES AND BIAS
 vdd VDD 0 {vdd}
 vss VSS 0 0
-ibias_p VBP VSS 0.5u
-xbias_p VBP VBP VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-ibias_n VDD VBN 0.5u
-xbias_n VBN VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vpd pd_source 0 0
 rpd pd_source PD 1k
 vpdb pdb_source 0 {vdd}
 rpdb pdb_source PDB 1k
+* Own supply, so that i(vdd) holds the comparators alone
+vdd_bias bias_supply 0 {vdd}
+xbias bias_supply VSS PD PDB VBP VBN macro_bias
 
 * COMPARATORS
 * Each ramp starts at 0 V and crosses its threshold at 260 ns.

@@ -1,6 +1,9 @@
 Race logic bench
 * UP and DN width against the edge difference, both-on overlap, the ramp release
 * delay, and the WINDOW threshold found by bisection on the edge difference.
+* The release delay runs on the macro's own VBN unit, not on 0.5 uA.
+
+.include "$ROOT/benches/macro_bias.spice"
 
 .param search=0
 .param separation=2n
@@ -10,12 +13,11 @@ Race logic bench
 * SUPPLIES AND BIAS
 vdd VDD 0 {vdd}
 vss VSS 0 0
-ibias_n VDD VBN 0.5u
-xbias_n VBN VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-ibias_p VBP VSS 0.5u
-xbias_p VBP VBP VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vpd pd_source 0 0
 rpd pd_source PD 1k
+vpdb pdb_source 0 {vdd}
+rpdb pdb_source PDB 1k
+xbias VDD VSS PD PDB VBP VBN macro_bias
 
 * STIMULI
 * Main run, one period each: reference 20 ns ahead, sense 20 ns ahead,

@@ -1,7 +1,9 @@
 Ramp race time bench
-* Time from ramp release to the sense comparator's edge with 400 fF on SENSE.
+* Time from ramp release to the sense comparator's edge with 400 fF on SENSE. The ramp
+* carries the macro's own unit current at each corner, not 0.5 uA.
 
 .include spice/taivar_sensor.spice
+.include "$ROOT/benches/macro_bias.spice"
 
 * A 1 Tohm shunt on every node lets the operating point converge at -40 C.
 .options method=gear reltol=1e-4 rshunt=1e12
@@ -9,13 +11,7 @@ Ramp race time bench
 * SUPPLIES AND BIAS
 vdd VDD 0 {vdd}
 vss VSS 0 0
-ibias_p VBP VSS 0.5u
-xbias_p VBP VBP VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-ibias_n VDD VBN 0.5u
-xbias_n VBN VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Bias lines carry the gates of every block in the macro
-xdecouple_p VBP VDD cap_cmim w=30u l=30u
-xdecouple_n VBN VSS cap_cmim w=30u l=30u
+xbias VDD VSS PD PDB VBP VBN macro_bias
 
 * PINS
 vpd pd_source 0 0

@@ -1,11 +1,16 @@
 Ramp current match bench
 * Currents of the two ramps out of reset into 0.15 V. With mismatch this is one
-* sample of their difference.
+* sample of their difference, on the macro's own unit current.
+
+.include "$ROOT/benches/macro_bias.spice"
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
-ibias_p VBP VSS 0.5u
-xbias_p VBP VBP VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vpd pd_source 0 0
+rpd pd_source PD 1k
+vpdb pdb_source 0 {vdd}
+rpdb pdb_source PDB 1k
+xbias VDD VSS PD PDB VBP VBN macro_bias
 vhold hold 0 0
 xsense VDD VSS VBP hold sense taivar_ramp
 xreference VDD VSS VBP hold reference taivar_ramp
