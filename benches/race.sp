@@ -56,7 +56,8 @@ boverlap overlap 0 v = (v(UP) > hv && v(DN) > hv) ? 1 : 0
 
 .control
 save v(VDD) v(CLK) v(RAMP_RESET) v(UP) v(DN) v(VALID) v(WINDOW) v(SENSE_FIRED) v(REFERENCE_FIRED) v(overlap)
-tran 50p 3700n 0 10n
+* A 10 ns step moved the release delay by up to 4 ns, as the timing node falls slowly.
+tran 50p 3700n 0 1n
 let half = v(VDD)[0]/2
 
 * RELEASE DELAY
