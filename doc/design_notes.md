@@ -189,3 +189,19 @@ The fast MOS corner with worst-case passives (ff, 1.32 V, 125 C, res and cap wcs
 | slow MOS, bcs passives | 28 | 1.56 fF | 1.60 / -0.20 / -2.44 fF |
 
 The fast crossing misses at 355 fF by 0.85 fF, and its code sits one step from the end of the range. Its errors spread over 6.4 fF across the targets, a slope that the trim, which shifts the balance, cannot take out. The hold runs at the crossings are not run yet.
+
+## The sensor's block benches on the macro's own bias
+
+The sensor's block benches took an ideal 0.5 uA bias. They now take `macro_bias` (`benches/macro_bias.spice`), which is `taivar_bias` with the macro's whole gate load, and the race bench steps its main run at 1 ns, since 10 ns moved the release delay by up to 4 ns. The macro's unit is 0.51, 0.32 and 0.85 uA at typical, slow and fast. Scratch runs of `signoff sim signoff/sensor.toml` (schematic) read these figures, with the misses in bold.
+
+| Row | Ideal bias, tt / slow / fast | Macro's bias, tt / slow / fast |
+|---|---|---|
+| ramp race time, ns (300) | 239.9 / 243.8 / 241.6 | 235.9 / **371.6** / 149.0 |
+| ramp match sigma, % (0.4) | 0.306 / 0.353 / 0.286 | 0.387 / **0.520** / 0.295 |
+| comparator delay, ns (5) | 4.04 / 4.64 / 4.76 | 3.96 / **5.40** / 3.31 |
+| comparator delay difference, ns (0.3) | 0.196 / 0.227 / 0.187 | 0.171 / 0.165 / 0.201 |
+| comparator offset sigma, mV (0.8) | **1.44 / 1.35 / 1.96** | **1.71 / 1.67 / 2.23** |
+| release delay, ns (35 to 80), 1 ns step | 51.0 / 51.6 / 51.4 | 52.9 / **81.75 / 33.8** |
+| window, ns (1.5 to 3) | 2.07 / 2.39 / 2.32 | 2.07 / 2.39 / 2.32 |
+
+The common cause is the constant-gm bias, whose unit spreads 2.7 times over the corners. In a scratch copy of the blocks, three changes met every row but the offset at all three corners: a ramp source of 1.5 units (w=18u l=24u ng=6), a third comparator inverter of half the width (xp3 w=0.15u, xn3 w=0.75u), and in the race a wider, longer trip inverter (w=3u l=0.5u) with a smaller timing capacitor (2.5 um square). They are not in the blocks yet. The larger ramp current changes K_s, the loop's gains and the sense electrode's voltage, so it waits for the loop to be set again, and the rows stand on the pending list.
