@@ -19,6 +19,8 @@ TRIM_TEMP_C = 27
 TRIM_VDD_V = 1.2
 # Two sense capacitances this far either side of the expected balance
 SPREAD_FF = 3.0
+# Balance step a code at 320 fF, from the trim benches
+STEP_FF = 2.0
 # Largest number of codes that the search simulates after the nominal one
 SEARCH_ROUNDS = 3
 
@@ -47,10 +49,10 @@ def tuning_voltage(target_ff):
 
 
 def balance_capacitance(points):
-    """Sense capacitance at which UP and DN are equally wide, from (capacitance_ff, up_less_dn_s) pairs.
+    """Sense capacitance at which a race leaves the integrator where it was, from (capacitance_ff, change) pairs.
 
-    The difference grows linearly with the sense capacitance (VTH / I_ramp per farad), so a least-squares
-    line through two or three points gives its zero."""
+    Near the balance the change grows linearly with the sense capacitance (VTH / I_ramp per farad, times
+    the pump current), so a least-squares line through two or three points gives its zero."""
     points = [(float(c), float(d)) for c, d in points]
     if len(points) < 2:
         raise ValueError("a balance needs at least two simulated capacitances")
@@ -63,7 +65,7 @@ def balance_capacitance(points):
         raise ValueError("the capacitances are all equal")
     slope = sum((c - mean_c) * (d - mean_d) for c, d in points) / spread
     if slope <= 0:
-        raise ValueError(f"UP less DN falls with capacitance ({slope:.3g} s/fF): an edge or sign is swapped")
+        raise ValueError(f"the change falls with capacitance ({slope:.3g} a fF): an edge or sign is swapped")
     return mean_c - mean_d / slope
 
 
@@ -102,79 +104,125 @@ def check_code(code):
 
 # SIMULATION
 
-BENCH = """* sensor race, {name}
+# The blocks of taivar.spice that a race drives, without the sequencer, the power-on reset, the PWM and
+# the actuator drive. The bench releases the integrator's reset itself.
+DROPPED = ("xpwm", "xlevelshift", "xdriver", "xpoweron", "xreset_gate", "xsequencer", "xlock_buffer")
+PORTS = "VDD VSS CLK PD VTH VTUNE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE integrator_reset"
+# The PWM's hold node on the proportional pump, 0.85 pF shorted to CONTROL for 25 ns each cycle
+HOLD = """chold proportional control 0.85p
+rhold proportional control 1meg"""
+
+
+def balance_circuit(text):
+    """The subcircuit taivar_balance: the instances of taivar in text but those of DROPPED, and the wire loads
+    on the nets that they still reach, with the PWM's hold node in place of the PWM."""
+    lines = text.split("\n")
+    starts = [number for number, line in enumerate(lines) if line.split()[:2] == [".subckt", "taivar"]]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} subcircuits named taivar, not one")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.strip().lower().startswith(".ends"):
+            break
+        body.append(line)
+    else:
+        raise ValueError("the subcircuit taivar has no .ends")
+    instances = [line for line in body if line.strip() and not line.strip().startswith("*")]
+    names = {line.split()[0].lower() for line in instances}
+    missing = [name for name in DROPPED + ("xintegrator", "xpump", "xcommon", "xbias", "xsensor", "xrace")
+               if name not in names]
+    if missing:
+        raise ValueError(f"taivar has no instance {', '.join(missing)}")
+    wire = re.compile(r"^xw\d+\s", re.I)
+    kept = [line for line in instances if line.split()[0].lower() not in DROPPED and not wire.match(line)]
+    nets = {word.lower() for line in kept for word in line.split()[1:-1] if "=" not in word}
+    nets |= {word.lower() for word in PORTS.split()}
+    wires = [line for line in instances if wire.match(line) and line.split()[1].lower() in nets]
+    if "integrator_reset" not in nets or "proportional" not in nets:
+        raise ValueError("taivar's integrator reset or proportional pump output is not wired")
+    return "\n".join([f".subckt taivar_balance {PORTS}", *kept, HOLD, *wires, ".ends taivar_balance"])
+
+
+BENCH = """* sensor balance through the loop filter, {name}
 .include {header}
 .include {netlist}
+.include {cells}
 .include {root}/spice/taivar_sensor.spice
+{circuit}
 .options {options}
-.param cmems=200f vtune=0.25 trim0=1 trim1=0 trim2=1 trim3=1 trim4=0
+.param {code}
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 vdd VDD 0 {{vdd}}
 vss VSS 0 0
-ibias_p VBP VSS 0.5u
-xbias_p VBP VBP VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-ibias_n VDD VBN 0.5u
-xbias_n VBN VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Bias lines carry the gates of every block in the macro
-xdecouple_p VBP VDD cap_cmim w=30u l=30u
-xdecouple_n VBN VSS cap_cmim w=30u l=30u
 
 * PINS
 vpd pd_source 0 0
 rpd pd_source PD 1k
-vpdb pdb_source 0 {{vdd}}
-rpdb pdb_source PDB 1k
-vclock clock_source 0 pulse(0 {{vdd}} 20n 0.2n 0.2n 479.8n 1u)
+vclock clock_source 0 pulse(0 {{vdd}} {clock}n 0.2n 0.2n {high}n {period}n)
 rclock clock_source CLK 1k
 vth threshold_source 0 {vth}
 rth threshold_source VTH 1k
-vtune tune_source 0 {{vtune}}
+vtune tune_source 0 0.25
 rtune tune_source VTUNE 1k
 {trims}
+* The sequencer's reset, released before the first race
+vreset reset_source 0 pwl(0 {{vdd}} {release}n {{vdd}} {release_end}n 0)
+rreset reset_source integrator_reset 1k
+
 * Off-die MEMS and the pad
-cmems SENSE VSS {{cmems}}
+cmems SENSE VSS 200f
 xpad SENSE VSS cparasitic c={pad}f
 * Pad scale of the corner, read by the script
 vpad_scale pad_scale 0 {{cap_cpara}}
 rpad_scale pad_scale 0 1meg
 
-xsensor VDD VSS VBP VBN PD PDB RAMP_RESET VTH VTUNE SENSE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE_FIRED REFERENCE_FIRED taivar_sensor
-xrace VDD VSS VBN PD CLK SENSE_FIRED REFERENCE_FIRED RAMP_RESET UP DN VALID WINDOW taivar_race
-xload_up up_load UP VDD VSS sg13g2_inv_1
-xload_dn dn_load DN VDD VSS sg13g2_inv_1
-xload_valid valid_load VALID VDD VSS sg13g2_inv_1
-xload_window window_load WINDOW VDD VSS sg13g2_inv_1
+xdut VDD VSS CLK PD VTH VTUNE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE integrator_reset taivar_balance
 
-* The operating point at -40 C needs the reset state as a start.
-.nodeset v(RAMP_RESET)=1.1 v(SENSE)=0 v(xsensor.reference)=0 v(SENSE_FIRED)=0 v(REFERENCE_FIRED)=0
+* The operating point at -40 C needs the reset state as a start. The bias lines and the
+* loop filter's levels spare it the gmin stepping, which took 900 iterations.
+.nodeset v(xdut.ramp_reset)={{vdd}} v(SENSE)=0 v(xdut.xsensor.reference)=0
+.nodeset v(xdut.sense_fired)=0 v(xdut.reference_fired)=0
+.nodeset v(xdut.vbp)={{vdd-0.48}} v(xdut.vbn)=0.31 v(xdut.pdb)={{vdd}} v(xdut.pd_buffered)=0 v(xdut.clock)=0
+.nodeset v(xdut.common)={vth} v(xdut.integral)={vth} v(xdut.integrator_out)={vth}
+.nodeset v(xdut.control)={vth} v(xdut.proportional)={vth}
 
 .control
-save v(VDD) v(UP) v(DN) v(SENSE_FIRED) v(REFERENCE_FIRED) v(pad_scale)
+save v(VDD) v(xdut.integrator_out) v(xdut.integral) v(xdut.sense_fired) v(xdut.reference_fired) v(pad_scale)
 {jobs}
 .endc
 .end
 """
 
-JOB = """alterparam cmems={cmems}f
-alterparam vtune={vtune:.6f}
-{trims}
-reset
-tran 0.1n {stop}n 0 0.5n
+JOB = """alter cmems = {cmems}f
+alter vtune = {vtune:.6f}
+tran 0.1n {stop}n 0 {step}n
 meas tran supply find v(VDD) at=1n
-meas tran up_area integ v(UP) from=0 to={stop}n
-meas tran dn_area integ v(DN) from=0 to={stop}n
-meas tran sense_high max v(SENSE_FIRED) from=0 to={stop}n
-meas tran reference_high max v(REFERENCE_FIRED) from=0 to={stop}n
+let held = v(xdut.integrator_out) - v(xdut.integral)
+meas tran before find held at={before}n
+meas tran after find held at={after}n
+meas tran sense_high max v(xdut.sense_fired) from={before}n to={after}n
+meas tran reference_high max v(xdut.reference_fired) from={before}n to={after}n
 meas tran scale find v(pad_scale) at=1n
-let difference = (up_area - dn_area) / supply
+let change = after - before
 let fired = (sense_high gt supply/2) * (reference_high gt supply/2)
-echo "difference{index} = $&difference"
+echo "change{index} = $&change"
 echo "fired{index} = $&fired"
 echo "pad_scale{index} = $&scale"
 """
 
-STOP_NS = 420
+# TIMING
+# The integrator's reset is released at the start. Its output less its virtual ground, the voltage on
+# the integrating capacitor, is read before the ramps' release and again once the ringing that CLK fall
+# starts in the amplifiers has settled, 130 ns after it. Readings nearer the edges moved the balance
+# by up to 0.15 fF.
+RELEASE_NS = 2.0
+CLOCK_NS = 20.0
+BEFORE_NS = CLOCK_NS + 45.0
+AFTER_NS = CLOCK_NS + PERIOD_NS / 2 + 130.0
+STOP_NS = AFTER_NS + 2.0
+# Steps of at most 3 ns put the balance within 0.02 fF of 0.5 ns steps. reltol of 3e-4 moved it by 0.2 fF.
+STEP_NS = 3.0
 # A 1 Tohm shunt on every node lets the operating point converge at -40 C; it draws 0.3 pA at 0.3 V.
 SOLVER_OPTIONS = ("reltol=1e-4 rshunt=1e12", "reltol=1e-4 rshunt=1e12 xmu=0.4", "method=gear reltol=1e-4 rshunt=1e12",
                   "method=gear rshunt=1e12")
@@ -186,27 +234,31 @@ def trim_parameters(code):
     return {f"trim{bit}": code >> bit & 1 for bit in range(TRIM_BITS)}
 
 
-def race_deck(name, header, netlist, jobs, options=None):
-    """A deck that runs one race per job (cmems_ff, vtune_v, code) and prints UP less DN for each."""
+def race_deck(name, header, netlist, code, jobs, options=None):
+    """A deck that runs one race per job (cmems_ff, vtune_v) at one trim code through the loop filter, and
+    prints the integrator output's change over each."""
     trims = "\n".join(f"vtrim{bit} trim{bit}_source 0 {{trim{bit}*vdd}}\nrtrim{bit} trim{bit}_source TRIM{bit} 1k"
                       for bit in range(TRIM_BITS))
-    runs = []
-    for index, (cmems_ff, vtune_v, code) in enumerate(jobs):
-        settings = "\n".join(f"alterparam {key}={value}" for key, value in trim_parameters(code).items())
-        runs.append(JOB.format(cmems=f"{cmems_ff:.4f}", vtune=vtune_v, trims=settings, stop=STOP_NS, index=index))
-    return BENCH.format(name=name, header=header, netlist=netlist, root=ROOT, vth=VTH_V, pad=PAD_FF, trims=trims,
-                        jobs="\n".join(runs), options=options or SOLVER_OPTIONS[0])
+    settings = " ".join(f"{key}={value}" for key, value in trim_parameters(code).items())
+    runs = [JOB.format(cmems=f"{cmems_ff:.4f}", vtune=vtune_v, stop=f"{STOP_NS:g}", step=f"{STEP_NS:g}",
+                       before=f"{BEFORE_NS:g}", after=f"{AFTER_NS:g}", index=index)
+            for index, (cmems_ff, vtune_v) in enumerate(jobs)]
+    circuit = balance_circuit((ROOT / "spice/taivar.spice").read_text())
+    return BENCH.format(name=name, header=header, netlist=netlist, cells=ngspice.standard_cells(), root=ROOT,
+                        circuit=circuit, code=settings, vth=VTH_V, pad=PAD_FF, trims=trims, clock=f"{CLOCK_NS:g}",
+                        high=f"{PERIOD_NS / 2 - 0.2:g}", period=f"{PERIOD_NS:g}", release=f"{RELEASE_NS:g}",
+                        release_end=f"{RELEASE_NS + 0.2:g}", jobs="\n".join(runs), options=options or SOLVER_OPTIONS[0])
 
 
-def race_differences(folder, name, header, netlist, jobs):
-    """UP less DN in seconds, and the pad in fF, for each job."""
-    wanted = [f"{kind}{index}" for index in range(len(jobs)) for kind in ("difference", "fired", "pad_scale")]
-    # Steps of at most 0.5 ns carry the comparators through their edges. A deck that still stops
-    # with "timestep too small" is run again with the next integration method.
+def race_differences(folder, name, header, netlist, code, jobs):
+    """The integrator output's change over the race in V, and the pad in fF, for each job."""
+    wanted = [f"{kind}{index}" for index in range(len(jobs)) for kind in ("change", "fired", "pad_scale")]
+    # A deck that stops with "timestep too small" is run again with the next integration method.
     problems = []
     for attempt, options in enumerate(SOLVER_OPTIONS):
         try:
-            figures = ngspice.run(race_deck(name, header, netlist, jobs, options), folder, f"{name}_{attempt}", wanted)
+            deck = race_deck(name, header, netlist, code, jobs, options)
+            figures = ngspice.run(deck, folder, f"{name}_{attempt}", wanted)
         except ngspice.SimulationError as error:
             problems.append(str(error))
             continue
@@ -221,60 +273,110 @@ def race_differences(folder, name, header, netlist, jobs):
     for index, job in enumerate(jobs):
         if figures[f"fired{index}"] != 1:
             raise ngspice.SimulationError(f"{name}: a comparator did not fire in race {index} {job}")
-        results.append((figures[f"difference{index}"], PAD_FF * figures[f"pad_scale{index}"]))
+        results.append((figures[f"change{index}"], PAD_FF * figures[f"pad_scale{index}"]))
     return results
 
 
 def balance_errors(folder, name, header, netlist, code, centres_ff=None, slopes=None, targets=TARGETS_FF):
-    """Balance capacitance less target in fF for each target at one code, and UP less DN per fF.
+    """Balance capacitance less target in fF for each target at one code, and the integrator's change per fF.
 
-    Without slopes each target gets two races SPREAD_FF either side of its centre. With slopes (s/fF,
-    from two races at another code) one race at the centre is enough, the difference being linear
-    in the sense capacitance."""
-    centres_ff = list(centres_ff or targets)
-    offsets = (0.0,) if slopes else (-SPREAD_FF, SPREAD_FF)
-    jobs = [(centre - PAD_FF + offset, tuning_voltage(target), code)
-            for target, centre in zip(targets, centres_ff) for offset in offsets]
-    results = race_differences(folder, name, header, netlist, jobs)
-    errors, found = [], []
-    for number, target in enumerate(targets):
-        races = [(jobs[index][0] + pad_ff, difference) for index, (difference, pad_ff)
-                 in enumerate(results) if index // len(offsets) == number]
-        if slopes:
-            capacitance, difference = races[0]
-            races.append((capacitance + 1.0, difference + slopes[number]))
-        errors.append(balance_capacitance(races) - target)
-        found.append((races[-1][1] - races[0][1]) / (races[-1][0] - races[0][0]))
-    return errors, found
+    With slopes (V/fF, from races at another code) one race a target at its centre is enough, the change
+    being linear in the sense capacitance near the balance. Without them the middle target is raced
+    SPREAD_FF either side of its centre, and its balance and slope move the other centres, which then get
+    one race each. The middle target gets a third race at its balance when that lies more than SPREAD_FF
+    beyond the first two."""
+    return balances(folder, name, header, netlist, code, centres_ff, slopes, targets)[:2]
+
+
+def balances(folder, name, header, netlist, code, centres_ff=None, slopes=None, targets=TARGETS_FF, pad_ff=PAD_FF):
+    """balance_errors with the pad in fF as the races found it, given the pad that the centres assume."""
+    centres_ff = [float(centre) for centre in (centres_ff or targets)]
+    if len(centres_ff) != len(targets):
+        raise ValueError(f"{len(centres_ff)} centres for {len(targets)} targets")
+    if slopes:
+        jobs = [(centre - pad_ff, tuning_voltage(target)) for target, centre in zip(targets, centres_ff)]
+        results = race_differences(folder, name, header, netlist, code, jobs)
+        errors = [extrapolated(cmems + pad, change, slope) - target for (cmems, _), (change, pad), slope, target
+                  in zip(jobs, results, slopes, targets)]
+        return errors, list(slopes), results[0][1]
+    middle = len(targets) // 2
+    jobs = [(centres_ff[middle] + offset - pad_ff, tuning_voltage(targets[middle]))
+            for offset in (-SPREAD_FF, SPREAD_FF)]
+    first = race_differences(folder, name, header, netlist, code, jobs)
+    pad_ff = first[0][1]
+    races = [(cmems + pad, change) for (cmems, _), (change, pad) in zip(jobs, first)]
+    balance = balance_capacitance(races)
+    slope = (races[1][1] - races[0][1]) / (races[1][0] - races[0][0])
+    shift = (balance - centres_ff[middle]) / tuning_voltage(targets[middle])
+    others = [number for number in range(len(targets)) if number != middle]
+    jobs = [(centres_ff[number] + shift * tuning_voltage(targets[number]) - pad_ff, tuning_voltage(targets[number]))
+            for number in others]
+    far = not races[0][0] - SPREAD_FF <= balance <= races[1][0] + SPREAD_FF
+    if far:
+        jobs.append((balance - pad_ff, tuning_voltage(targets[middle])))
+    results = race_differences(folder, f"{name}_more", header, netlist, code, jobs) if jobs else []
+    errors = [0.0] * len(targets)
+    for number, (cmems, _), (change, pad) in zip(others, jobs, results):
+        errors[number] = extrapolated(cmems + pad, change, slope) - targets[number]
+    if far:
+        (cmems, _), (change, pad) = jobs[-1], results[-1]
+        nearest = min(races, key=lambda race: abs(race[0] - cmems - pad))
+        balance = balance_capacitance([nearest, (cmems + pad, change)])
+    errors[middle] = balance - targets[middle]
+    return errors, [slope] * len(targets), pad_ff
+
+
+def extrapolated(capacitance_ff, change, slope):
+    """Balance capacitance from one race and the change per fF."""
+    return balance_capacitance([(capacitance_ff, change), (capacitance_ff + 1.0, change + slope)])
 
 
 def trim_search(folder, header, netlist):
     """The trim code and its errors, searched at 27 C and nominal supply on the corner's process.
 
-    Two races a target at code 13 give the errors and the slopes, one race at code 21 gives the
-    balance step a code, a straight-line model picks the code whose worst error is least, and that
-    code is raced once a target; at most SEARCH_ROUNDS codes follow code 13."""
+    Four or five races at code 13 give its errors and the slope, and one race at code 21 the balance
+    step a code. Each round then races the best code of a straight-line model at 320 fF alone, the
+    other targets following the errors of code 13 in proportion to VTUNE, until the model's best code
+    has been raced; at most SEARCH_ROUNDS codes follow code 13. The code picked is raced at the other
+    two targets last."""
     folder = Path(folder)
     trim_header = folder / "trim_header.spice"
     trim_header.write_text(ngspice.header(header, temp=TRIM_TEMP_C, vdd=TRIM_VDD_V))
-    errors, slopes = balance_errors(folder, f"trim{NOMINAL_CODE}", trim_header, netlist, NOMINAL_CODE)
-    simulated = {NOMINAL_CODE: errors}
+    nominal, slopes, pad_ff = balances(folder, f"trim{NOMINAL_CODE}", trim_header, netlist, NOMINAL_CODE)
+    middle = len(TARGETS_FF) // 2
+
+    def modelled(error):
+        return [nominal[number] + (error - nominal[middle]) * tuning_voltage(target) / tuning_voltage(320.0)
+                for number, target in enumerate(TARGETS_FF)]
+
+    def race(code, centre):
+        return balances(folder, f"trim{code}", trim_header, netlist, code, [centre], slopes[middle:middle + 1],
+                        (320.0,), pad_ff)[0][0]
+
     probe = NOMINAL_CODE + 8
-    probe_error = balance_errors(folder, f"trim{probe}", trim_header, netlist, probe, [320.0], slopes[1:2],
-                                 targets=(320.0,))[0][0]
-    step_ff = (probe_error - errors[1]) / (probe - NOMINAL_CODE)
+    # The probe races near its expected balance, since the change per fF is only linear near it.
+    raced = {NOMINAL_CODE: nominal[middle], probe: race(probe, 320.0 + nominal[middle] + 8 * STEP_FF)}
+    step_ff = (raced[probe] - raced[NOMINAL_CODE]) / (probe - NOMINAL_CODE)
     if step_ff <= 0:
         raise ngspice.SimulationError(f"a trim code moves the balance by {step_ff:.3g} fF, not upward")
     for _ in range(SEARCH_ROUNDS):
-        anchor = best_code(simulated)
-        predicted = predicted_errors(simulated[anchor], anchor, step_ff)
-        guess = best_code(predicted)
-        if guess in simulated:
+        anchor = best_code({code: modelled(error) for code, error in raced.items()})
+        guess = best_code(predicted_errors(modelled(raced[anchor]), anchor, step_ff))
+        if guess in raced:
             break
-        centres = [target + error for target, error in zip(TARGETS_FF, predicted[guess])]
-        simulated[guess] = balance_errors(folder, f"trim{guess}", trim_header, netlist, guess, centres, slopes)[0]
-    code = best_code(simulated)
-    return code, simulated[code]
+        raced[guess] = race(guess, 320.0 + predicted_errors(modelled(raced[anchor]), anchor, step_ff)[guess][middle])
+    code = best_code({code: modelled(error) for code, error in raced.items()})
+    if code == NOMINAL_CODE:
+        return code, nominal
+    others = [number for number in range(len(TARGETS_FF)) if number != middle]
+    targets = [TARGETS_FF[number] for number in others]
+    centres = [TARGETS_FF[number] + modelled(raced[code])[number] for number in others]
+    found = balances(folder, f"trim{code}_targets", trim_header, netlist, code, centres,
+                     [slopes[number] for number in others], targets, pad_ff)[0]
+    errors = [raced[code]] * len(TARGETS_FF)
+    for number, error in zip(others, found):
+        errors[number] = error
+    return code, errors
 
 
 def trim_code(header, netlist, folder):

@@ -98,29 +98,38 @@ def test_trim_parameters_lsb_first():
 
 # SEARCH ON A MODEL OF THE SENSOR
 
-class Model:
-    """Races of a sensor whose reference is short by some fF at code 13, with an LSB of 2.3 fF."""
+SLOPE_V = 39e-6
 
-    def __init__(self, short_ff, pad_scale=1.0, fired=1, log="No. of Data Rows : 4000\n"):
-        self.short_ff, self.pad_scale, self.fired, self.log, self.decks = short_ff, pad_scale, fired, log, []
+
+class Model:
+    """Races of a sensor whose reference is short by some fF at code 13, with an LSB of 2.3 fF, read as the
+    integrator's change of 39 uV per fF, with bend as the share by which the change per fF grows 5 fF out."""
+
+    def __init__(self, short_ff, pad_scale=1.0, fired=1, log="No. of Data Rows : 4000\n", bend=0.0):
+        self.short_ff, self.pad_scale, self.fired, self.log, self.bend = short_ff, pad_scale, fired, log, bend
+        self.decks, self.jobs = [], []
 
     def balance(self, vtune, code):
         reference = sensor.REFERENCE_FF - self.short_ff + 2.3 * (code - 13)
         return (reference + sensor.PARASITIC_FF) * vtune / sensor.VTH_V - sensor.PARASITIC_FF
 
+    def change(self, offset_ff):
+        return SLOPE_V * offset_ff * (1 + self.bend * min(abs(offset_ff), 5.0) / 5.0)
+
     def run(self, deck, folder, name, wanted):
-        jobs = [(float(line.split("=")[1][:-1]), None, None) for line in deck.splitlines()
-                if line.startswith("alterparam cmems=")]
-        vtunes = [float(line.split("=")[1]) for line in deck.splitlines() if line.startswith("alterparam vtune=")]
-        codes = [sum(int(line.split("=")[1]) << bit for bit, line in enumerate(group))
-                 for group in zip(*[[line for line in deck.splitlines() if line.startswith(f"alterparam trim{bit}=")]
-                                    for bit in range(5)])]
+        lines = deck.splitlines()
+        cmems = [float(line.split("=")[1].strip()[:-1]) for line in lines if line.startswith("alter cmems =")]
+        vtunes = [float(line.split("=")[1]) for line in lines if line.startswith("alter vtune =")]
+        (settings,) = [line for line in lines if line.startswith(".param trim0=")]
+        bits = dict(word.split("=") for word in settings.split()[1:])
+        code = sum(int(bits[f"trim{bit}"]) << bit for bit in range(5))
         self.decks.append(name)
+        self.jobs.append(len(cmems))
         (Path(folder) / f"{name}.log").write_text(self.log)
         figures = {}
-        for index, ((cmems, _, _), vtune, code) in enumerate(zip(jobs, vtunes, codes)):
+        for index, (capacitance, vtune) in enumerate(zip(cmems, vtunes)):
             pad = sensor.PAD_FF * self.pad_scale
-            figures[f"difference{index}"] = 0.45e-9 * (cmems + pad - self.balance(vtune, code))
+            figures[f"change{index}"] = self.change(capacitance + pad - self.balance(vtune, code))
             figures[f"fired{index}"] = self.fired
             figures[f"pad_scale{index}"] = self.pad_scale
         return {key: figures[key] for key in wanted}
@@ -133,6 +142,11 @@ def header(tmp_path):
     return path
 
 
+@pytest.fixture(autouse=True)
+def cells(monkeypatch, tmp_path):
+    monkeypatch.setattr(sensor.ngspice, "standard_cells", lambda: tmp_path / "cells.spice")
+
+
 def test_balance_errors_with_pad_scale(monkeypatch, tmp_path):
     model = Model(short_ff=0.0, pad_scale=0.9)
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
@@ -140,9 +154,31 @@ def test_balance_errors_with_pad_scale(monkeypatch, tmp_path):
     assert errors == pytest.approx([0.0, 0.0, 0.0], abs=0.005)
     model.short_ff = 4.0
     errors, slopes = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)
-    assert slopes == pytest.approx([0.45e-9] * 3)
+    assert slopes == pytest.approx([SLOPE_V] * 3)
     assert errors[1] == pytest.approx(-4.0 * sensor.tuning_voltage(320.0) / sensor.VTH_V, abs=0.005)
     assert errors[0] > errors[1] > errors[2]
+
+
+def test_balance_errors_race_four_times_near_the_balance(monkeypatch, tmp_path):
+    model = Model(short_ff=1.0, bend=0.1)
+    monkeypatch.setattr(sensor.ngspice, "run", model.run)
+    errors = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)[0]
+    assert model.jobs == [2, 2]
+    expected = [(model.balance(sensor.tuning_voltage(target), 13) - target) for target in sensor.TARGETS_FF]
+    assert errors == pytest.approx(expected, abs=0.06)
+
+
+def test_far_balance_gets_a_third_race(monkeypatch, tmp_path):
+    model = Model(short_ff=9.0, bend=0.1)
+    monkeypatch.setattr(sensor.ngspice, "run", model.run)
+    errors = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)[0]
+    assert model.jobs == [2, 3]
+    expected = [(model.balance(sensor.tuning_voltage(target), 13) - target) for target in sensor.TARGETS_FF]
+    assert errors[1] == pytest.approx(expected[1], abs=0.02)
+    assert errors == pytest.approx(expected, abs=0.1)
+    model.short_ff = -9.0
+    assert sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)[0][1] == pytest.approx(-expected[1],
+                                                                                                   abs=0.3)
 
 
 def test_trim_search_finds_the_code(monkeypatch, tmp_path, header):
@@ -151,9 +187,27 @@ def test_trim_search_finds_the_code(monkeypatch, tmp_path, header):
     code, errors = sensor.trim_search(tmp_path, header, "netlist")
     assert code == 16
     assert max(map(abs, errors)) < 0.01
-    assert len(model.decks) <= 2 + sensor.SEARCH_ROUNDS
+    assert model.decks[:3] == ["trim13_0", "trim13_more_0", "trim21_0"] and model.decks[-1] == "trim16_targets_0"
+    assert sum(model.jobs) <= 5 + 1 + sensor.SEARCH_ROUNDS + 2
     written = (tmp_path / "trim_header.spice").read_text()
     assert ".temp 27" in written and ".param vdd=1.2" in written and "mos_ss" in written
+
+
+def test_trim_search_with_a_large_pad_and_a_bend(monkeypatch, tmp_path, header):
+    model = Model(short_ff=-20.0, pad_scale=1.1, bend=0.1)
+    monkeypatch.setattr(sensor.ngspice, "run", model.run)
+    code, errors = sensor.trim_search(tmp_path, header, "netlist")
+    assert code == 4
+    expected = [model.balance(sensor.tuning_voltage(target), code) - target for target in sensor.TARGETS_FF]
+    assert errors == pytest.approx(expected, abs=0.1)
+
+
+def test_trim_search_keeps_code_13_when_it_is_best(monkeypatch, tmp_path, header):
+    model = Model(short_ff=0.3)
+    monkeypatch.setattr(sensor.ngspice, "run", model.run)
+    code, errors = sensor.trim_search(tmp_path, header, "netlist")
+    assert code == 13 and model.decks == ["trim13_0", "trim13_more_0", "trim21_0"]
+    assert errors[1] == pytest.approx(-0.3 * sensor.tuning_voltage(320.0) / sensor.VTH_V, abs=0.005)
 
 
 def test_trim_search_downward(monkeypatch, tmp_path, header):
@@ -184,23 +238,44 @@ def test_header_without_temperature_fails(monkeypatch, tmp_path):
 
 
 def test_race_deck_lists_every_job():
-    deck = sensor.race_deck("check", "header", "netlist", [(230.0, 0.23, 13), (236.0, 0.23, 13), (300.0, 0.27, 31)])
-    assert deck.count("tran 0.1n") == 3
-    assert "echo \"difference2 = $&difference\"" in deck
-    assert "alterparam trim4=1" in deck
-    assert not math.isnan(sensor.STOP_NS)
+    deck = sensor.race_deck("check", "header", "netlist", 31, [(230.0, 0.23), (236.0, 0.23), (300.0, 0.27)])
+    assert deck.count("\ntran 0.1n") == 3
+    assert "echo \"change2 = $&change\"" in deck
+    assert ".param trim0=1 trim1=1 trim2=1 trim3=1 trim4=1" in deck
+    assert "alter cmems = 300.0000f" in deck and "alter vtune = 0.270000" in deck
+    assert "\nreset\n" not in deck and "alterparam" not in deck
+    assert "xdut VDD VSS CLK PD VTH VTUNE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE integrator_reset taivar_balance" in deck
+
+
+def test_race_reads_the_integrating_capacitor_around_the_race():
+    deck = sensor.race_deck("check", "header", "netlist", 13, [(270.0, 0.25)])
+    assert "let held = v(xdut.integrator_out) - v(xdut.integral)" in deck
+    assert "let change = after - before" in deck
+    release_ns, fall_ns = sensor.CLOCK_NS + 50, sensor.CLOCK_NS + sensor.PERIOD_NS / 2
+    assert sensor.RELEASE_NS < sensor.CLOCK_NS < sensor.BEFORE_NS < release_ns
+    assert fall_ns + 100 < sensor.AFTER_NS < sensor.STOP_NS < sensor.CLOCK_NS + sensor.PERIOD_NS
+    assert f"at={sensor.AFTER_NS:g}n" in deck and f"tran 0.1n {sensor.STOP_NS:g}n 0 {sensor.STEP_NS:g}n" in deck
 
 
 def test_one_race_a_target_with_known_slopes(monkeypatch, tmp_path):
     model = Model(short_ff=2.0)
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
     centres = [283.0, 318.0, 350.0]
-    errors, _ = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13, centres, [0.45e-9] * 3)
+    errors, _ = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13, centres, [SLOPE_V] * 3)
+    assert model.jobs == [3]
     assert errors[1] == pytest.approx(-2.0 * sensor.tuning_voltage(320.0) / sensor.VTH_V, abs=0.005)
-    deck = sensor.race_deck("check", "header", "netlist", [(centre - sensor.PAD_FF, 0.25, 13) for centre in centres])
-    assert deck.count("\nreset\n") == 3
     with pytest.raises(ValueError, match="swapped"):
-        sensor.balance_errors(tmp_path, "check", "header", "netlist", 13, centres, [-0.45e-9] * 3)
+        sensor.balance_errors(tmp_path, "check", "header", "netlist", 13, centres, [-SLOPE_V] * 3)
+    with pytest.raises(ValueError):
+        sensor.balance_errors(tmp_path, "check", "header", "netlist", 13, centres[:2], [SLOPE_V] * 3)
+
+
+def test_swapped_sign_of_the_change_fails(monkeypatch, tmp_path):
+    model = Model(short_ff=0.0)
+    model.change = lambda offset_ff: -SLOPE_V * offset_ff
+    monkeypatch.setattr(sensor.ngspice, "run", model.run)
+    with pytest.raises(ValueError, match="swapped"):
+        sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)
 
 
 def test_stopped_deck_runs_again_with_the_next_setting(monkeypatch, tmp_path):
@@ -215,8 +290,37 @@ def test_stopped_deck_runs_again_with_the_next_setting(monkeypatch, tmp_path):
 
     monkeypatch.setattr(sensor.ngspice, "run", run)
     errors, _ = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)
-    assert calls == ["check_0", "check_1"]
+    assert calls == ["check_0", "check_1", "check_more_0"]
     assert errors == pytest.approx([0.0, 0.0, 0.0], abs=0.005)
+
+
+# BALANCE CIRCUIT
+
+def test_balance_circuit_keeps_the_loop_filter():
+    circuit = sensor.balance_circuit((sensor.ROOT / "spice/taivar.spice").read_text())
+    lines = circuit.splitlines()
+    assert lines[0] == f".subckt taivar_balance {sensor.PORTS}" and lines[-1] == ".ends taivar_balance"
+    names = [line.split()[0] for line in lines[1:-1]]
+    for kept in ("xbias", "xcommon", "xsensor", "xrace", "xpump", "xintegrator", "xlowpass", "xclock_gate", "xw16"):
+        assert kept in names
+    for dropped in ("xpwm", "xsequencer", "xpoweron", "xlevelshift", "xdriver", "xw11", "xw19"):
+        assert dropped not in names
+    assert "chold proportional control 0.85p" in lines
+
+
+TOP = """.subckt taivar VDD VSS CLK
+xbias VDD VSS pd pdb vbp vbn taivar_bias
+{body}
+.ends taivar
+"""
+
+
+@pytest.mark.parametrize("text", ["", ".subckt other A\n.ends other\n", TOP.format(body=""),
+                                  TOP.format(body="xintegrator a b taivar_integrator").replace(".ends taivar\n", ""),
+                                  TOP + TOP])
+def test_balance_circuit_refuses_garbled_netlists(text):
+    with pytest.raises(ValueError):
+        sensor.balance_circuit(text)
 
 
 def test_sense_rms_of_a_ramp_to_clk_fall():
