@@ -116,7 +116,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The balance benches held the sensor and race only, on an ideal bias, and stopped before a slow race ends.
      - serious
      - The balance deck is to hold the bias, sensor, race, pump, integrator and common-mode buffer as in ``taivar.spice``, each race running to CLK fall.
-     - Not run yet. The trim and mismatch benches still use the first deck.
+     - The trim and mismatch benches take the new deck (design notes, "The balance deck holds the loop filter"). In scratch runs (``signoff sim signoff/taivar.toml trim --corner C`` and ``mismatch --corner tt``, schematic) the trim picked codes 13, 1 and 28 as before and read -0.15 / 0.21 / 0.22 fF at typical, 3.08 / 0.74 / -1.88 fF at slow and -4.45 / 0.22 / 4.76 fF at fast, against -0.22 / 0.06 / -0.22, 1.41 / 0.70 / -0.62 and -1.58 / 0.25 / 1.50 fF with the first deck. The 280 fF row misses at slow and both outer rows at fast, from a tilt with VTUNE that the macro's bias brings. The 20 mismatch samples read -5.90 to 5.14 fF, sigma 3.16 fF, against -10.63 to 6.79 fF and 4.25 fF. The deck also shows a dead band of about 1 fF in the race and pump.
    * - R17
      - Block benches take an ideal 0.5 uA bias, while the macro's own unit runs from 0.32 to 0.86 uA.
      - serious

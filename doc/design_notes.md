@@ -170,3 +170,29 @@ The CI run of commit c471e4b took 70 minutes, over the 60 minutes aimed at, beca
 - The same slice cost 9.9 s of CPU per simulated us alone on the machine and 11.6 s with three or seven like runs beside it.
 
 The wake run now ends at 270 us. Its windows are 10 us long and may differ by 0.15 fF, the same 0.015 fF per us that the 20 us windows allowed. On the trace of the CI run of commit c471e4b, the 10 us windows before 270 us read 318.62 and 318.64 fF. `.ci/run` gives the macro's configuration eight simulations at a time, not five. Signoff starts its runs in the order of the rows in the locked limits, so the trim and mismatch runs come before the wake run, and with five slots the wake run began 3.5 minutes after the configuration. The circuit's own cure is still open: a PWM and sensor comparators with fewer stages that switch each cycle.
+
+## The balance deck holds the loop filter
+
+The trim and mismatch benches build their deck from the `taivar` subcircuit itself: every instance but the PWM, the level shifter and driver, the power-on reset and the sequencer, with the wire loads of the nets that remain. The bias is `taivar_bias` loaded by the blocks it feeds in the macro, SENSE carries a fixed capacitor and the pad, and the bench releases the integrator's reset at 2 ns. A 0.85 pF capacitor on 1 Mohm to CONTROL stands in for the PWM's hold node on the proportional pump. Each race runs from the operating point through CLK fall. The deck reads the voltage on the 12 pF integrating capacitor, the integrator output less its virtual ground, 45 ns after CLK rise and 130 ns after CLK fall, and the balance is where that change is zero.
+
+- The virtual ground moves by up to 0.5 mV at the CLK edges while COMMON and the amplifiers ring, so the output alone moved the balance by several fF. The capacitor's own voltage stands within about 1 uV outside the race.
+- Readings nearer the edges moved the balance by up to 0.15 fF. Leakage over the rest of the period moved the integrator by 1.2 uV at the fast corner, 0.03 fF, and is left out.
+- Steps of 3 ns agree with 0.5 ns within 0.02 fF, and reltol 5e-5 with 1e-4 within 0.03 fF. At 1.5e-4 the balance moved by 0.3 fF, so reltol stays at 1e-4.
+- Nodesets on the bias lines and the loop filter find the operating point in about 60 iterations, against 900 with gmin stepping.
+- A race costs 6 to 9 s of CPU. To stay near the benches' cost, only the middle target is raced twice, 3 fF either side of its centre. Its balance and slope place one race for each other target, and a third race goes to the middle one when its balance lies more than 3 fF beyond the pair. The trim search races one target a code, and the other two only at the code it picks.
+
+Trim at each corner (`signoff sim signoff/taivar.toml trim --corner C`, schematic), first deck and new deck. Errors are in fF, CPU in s for the whole bench.
+
+| Corner | Code | Worst at 27 C | 280 fF | 320 fF | 355 fF | CPU |
+|---|---|---|---|---|---|---|
+| typical, first deck | 13 | 0.24 | -0.22 | 0.06 | -0.22 | 95 (wall) |
+| typical, new deck | 13 | 0.25 | -0.15 | 0.21 | 0.22 | 76 |
+| slow, first deck | 1 | 0.79 | 1.41 | 0.70 | -0.62 | 115 (wall) |
+| slow, new deck | 1 | 1.70 | 3.08 | 0.74 | -1.88 | 130 |
+| fast, first deck | 28 | 0.27 | -1.58 | 0.25 | 1.50 | 124 (wall) |
+| fast, new deck | 28 | 2.15 | -4.45 | 0.22 | 4.76 | 129 |
+
+The 20 mismatch samples at typical (`signoff sim signoff/taivar.toml mismatch --corner tt`) read -10.63 to 6.79 fF, sigma 4.25 fF, at 43 s of CPU a sample with the first deck, and -5.90 to 5.14 fF, sigma 3.16 fF, at 34 s with the new one. The new deck holds more devices, so a sample's draws differ from the first deck's and only the spread compares.
+
+- The macro's own bias tilts the balance with VTUNE. At the fast corner and code 28, pairs of races read -1.40 and 1.81 fF at 280 and 355 fF with the first deck's ideal 0.5 uA bias in the new deck, and -4.92 and 5.25 fF with `taivar_bias`. The error at 320 fF stays small, so this is a gain error that a trim at 27 C cannot take out, and it grows with the unit current. The 280 fF row misses at slow and both outer rows at fast. The fix is still open: comparators whose delay moves less with the ramp current and the input slope, or a second trim for the gain.
+- The race and pump have a dead band of about 1 fF. At typical, 280 fF and code 13, every race from 229.0 to 229.8 fF (with the 50 fF pad) moved the integrator by the same 0.2 uV, with 0.5 ns steps and trtol 1 as well, while 0.5 fF below the band the change was -50 uV. At the fast corner, 320 fF and code 28, the band runs from about 275.0 to 276.0 fF at -6.2 uV. Edges less than about 0.5 ns apart give no pump charge, and the loop rests at the edge of the band that the sign of the background picks. The benches' figures can sit anywhere in the band, so they carry about 0.5 fF of this. The first deck saw it too: its mismatch samples 5, 13 and 20 read -3.00, -3.00 and 3.00 fF, where one race of the pair fell in the band. A race logic that raises UP and DN together for a short fixed time in every race, as a phase detector's reset delay does, would make the pump linear through zero.
