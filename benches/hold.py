@@ -13,8 +13,11 @@ from taivar import loop, macro, ngspice, sensor  # noqa: E402
 from taivar.varactor import Varactor  # noqa: E402
 
 PD_RELEASE_US = 1.0
-# The start misses the settled state by the trim's balance error and the PWM's duty error, a few fF that
-# the loop's slow pole of about 85 us takes away.
+# The membrane is held at the target until the PWM's servo and the loop filter have settled around it,
+# since with the membrane free from the start the servo's acquisition swung it by 15 fF.
+MEMBRANE_RELEASE_US = 30
+# The start still misses the settled state by the trim's balance error and the PWM's duty error, a few
+# fF that the loop's slow pole of about 85 us takes away.
 SETTLE_US = 140
 WINDOW_US = 40
 # Half a window later the cycle-averaged capacitance may move by this much and no more.
@@ -57,7 +60,8 @@ def main():
     stop = SETTLE_US + 2 * WINDOW_US
     first, second = SETTLE_US, SETTLE_US + WINDOW_US
     parameters = macro.pins(sensor.tuning_voltage(arguments.target_ff), code, arguments.coupling_ff * 1e-15,
-                            PD_RELEASE_US, start_position=varactor.position(target))
+                            PD_RELEASE_US, start_position=varactor.position(target),
+                            start_release_us=MEMBRANE_RELEASE_US)
     initial = (f".ic v(xdut.integrator_out)={control_v} v(xdut.control)={control_v} "
                f"v(xdut.integral)={sensor.VTH_V}")
     text = macro.deck(f"hold at {arguments.target_ff:.0f} fF, trim code {code}", header, netlist, parameters, stop,

@@ -32,5 +32,5 @@ rtrim4 trim4_source trim4 1k
 * MACRO AND ITS LOADS
 xdut vdd_pin 0 vddh_pin clk_pin pd_pin vth_pin vtune_pin trim0 trim1 trim2 trim3 trim4 sense drive lock taivar
 nvar drive sense 0 varactor_model
-.model varactor_model varactor c_couple={coupling} start_held={start_held} start_position={start_position}
+.model varactor_model varactor c_couple={coupling} start_held={start_held} start_position={start_position} start_release={start_release}
 xlock_load lock_load lock vdd_pin 0 sg13g2_buf_1

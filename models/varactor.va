@@ -22,6 +22,7 @@ module varactor(drive, sense, gnd);
     parameter real charge_speedup = 1 from (0:inf);      // benches shorten the charging time constant
     parameter integer start_held = 0 from [0:1];         // 1: a transient starts at rest at start_position
     parameter real start_position = 0 from (-1:inf);     // benches that start at a settled state
+    parameter real start_release = 0 from [0:inf);       // seconds the membrane stays there in a transient
 
     real omega, dtemp, stiffness, y, v_drive, v_sense, v_offset;
     real pull, c_sense_now, c_drive_now;
@@ -57,11 +58,11 @@ module varactor(drive, sense, gnd);
 
         // MECHANICS
         // The inertial terms stand outside the branch, so the integrator's states carry over when a held
-        // start lets go. A held start pins the membrane for the operating point only, since ngspice takes
-        // no .ic on a model's internal node.
+        // start lets go. A held start pins the membrane for the operating point and until start_release,
+        // since ngspice takes no .ic on a model's internal node.
         I(position, gnd) <+ scale * ddt(V(position, gnd)) / omega;
         I(velocity, gnd) <+ scale * ddt(V(velocity, gnd)) / omega;
-        if (start_held && (analysis("static") || $abstime <= 0)) begin
+        if (start_held && (analysis("static") || $abstime <= start_release)) begin
             I(position, gnd) <+ scale * (V(position, gnd) - start_position);
             I(velocity, gnd) <+ scale * V(velocity, gnd);
         end else begin

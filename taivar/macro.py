@@ -44,15 +44,18 @@ def deck(title, header, netlist, parameters, stop_us, control, initial="", seque
 """
 
 
-def pins(vtune_v, code, coupling_f=0.0, pd_release_us=2.0, pd_again_us=1e6, start_position=None):
+def pins(vtune_v, code, coupling_f=0.0, pd_release_us=2.0, pd_again_us=1e6, start_position=None, start_release_us=0.0):
     """Deck parameters for the bench's sources: tuning voltage, trim code, coupling, PD release and PD's return,
-    and the membrane's position at the start when a run starts from a settled state (at rest when None)."""
+    and, when a run starts from a settled state, the membrane's position and the time it is let go (at rest
+    and free when start_position is None)."""
     if not pd_release_us < pd_again_us:
         raise ValueError(f"PD returns at {pd_again_us} us, before its release at {pd_release_us} us")
     if start_position is not None and not (math.isfinite(start_position) and start_position > -1):
         raise ValueError(f"a start position of {start_position} sense gaps is no position of the membrane")
-    start = {"start_held": 0, "start_position": 0.0} if start_position is None else \
-        {"start_held": 1, "start_position": f"{start_position:.6f}"}
+    if not (math.isfinite(start_release_us) and start_release_us >= 0):
+        raise ValueError(f"the membrane cannot be let go at {start_release_us} us")
+    start = {"start_held": 0, "start_position": 0.0, "start_release": 0.0} if start_position is None else \
+        {"start_held": 1, "start_position": f"{start_position:.6f}", "start_release": f"{start_release_us}u"}
     return {"vtune_target": f"{vtune_v:.6f}", "pd_release": f"{pd_release_us}u", "pd_again": f"{pd_again_us}u",
             "coupling": coupling_f} | start | loop.trim_bits(code)
 

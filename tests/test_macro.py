@@ -56,10 +56,17 @@ def test_pd_must_return_after_its_release():
 
 
 def test_a_held_start_gives_the_membrane_its_position():
-    held = macro.pins(0.25, 13, start_position=0.1957)
+    held = macro.pins(0.25, 13, start_position=0.1957, start_release_us=30)
     assert held["start_held"] == 1 and float(held["start_position"]) == pytest.approx(0.1957)
+    assert held["start_release"] == "30u"
     free = macro.pins(0.25, 13)
-    assert free["start_held"] == 0
+    assert free["start_held"] == 0 and free["start_release"] == 0.0
+
+
+@pytest.mark.parametrize("release", [-1.0, math.inf, math.nan])
+def test_a_membrane_let_go_before_the_start_or_never_fails(release):
+    with pytest.raises(ValueError):
+        macro.pins(0.25, 13, start_position=0.2, start_release_us=release)
 
 
 @pytest.mark.parametrize("position", [-1.0, -2.0, math.nan])

@@ -231,3 +231,10 @@ The 20 mismatch samples at typical (`signoff sim signoff/taivar.toml mismatch --
 
 - The macro's own bias tilts the balance with VTUNE. At the fast corner and code 28, pairs of races read -1.40 and 1.81 fF at 280 and 355 fF with the first deck's ideal 0.5 uA bias in the new deck, and -4.92 and 5.25 fF with `taivar_bias`. The error at 320 fF stays small, so this is a gain error that a trim at 27 C cannot take out, and it grows with the unit current. The 280 fF row misses at slow and both outer rows at fast. The fix is still open: comparators whose delay moves less with the ramp current and the input slope, or a second trim for the gain.
 - The race and pump have a dead band of about 1 fF. At typical, 280 fF and code 13, every race from 229.0 to 229.8 fF (with the 50 fF pad) moved the integrator by the same 0.2 uV, with 0.5 ns steps and trtol 1 as well, while 0.5 fF below the band the change was -50 uV. At the fast corner, 320 fF and code 28, the band runs from about 275.0 to 276.0 fF at -6.2 uV. Edges less than about 0.5 ns apart give no pump charge, and the loop rests at the edge of the band that the sign of the background picks. The benches' figures can sit anywhere in the band, so they carry about 0.5 fF of this. The first deck saw it too: its mismatch samples 5, 13 and 20 read -3.00, -3.00 and 3.00 fF, where one race of the pair fell in the band. A race logic that raises UP and DN together for a short fixed time in every race, as a phase detector's reset delay does, would make the pump linear through zero.
+
+## The hold run did not settle
+
+The hold row asks for the capacitance while the loop holds 320 fF, read once two 40 us windows agree within 0.3 fF. These are the attempts so far (schematic).
+
+1. The CI run of commit c471e4b started the integrator at the control voltage of the static equations, with the membrane at rest. The windows from 20 to 100 us differed by 26.6 fF at typical and 33.8 fF at fast, and slow found no operating point.
+2. The varactor model now takes `start_held`, `start_position` and `start_release`, which pin the membrane for the operating point, since ngspice takes no `.ic` on a model's internal node. The hold run started with the membrane at the target, the integrator at the control voltage that holds it against the drive and the sense electrode's pull (`sensor.sense_rms_v`), the virtual ground at VTH, and windows from 140 to 220 us (scratch runs of `signoff sim signoff/taivar.toml hold`). The membrane was free from the start, and the PWM's servo, which acquires in about 15 cycles after power-down, swung it to 335 to 340 fF within 25 us. The loop then rang at about 10 kHz with a decay time near 50 us, and the windows differed by 0.77 fF at typical and 0.65 fF at slow, so those two read nothing. Fast read 1.01 fF with the windows 0.07 fF apart. LOCK rose 103.5, 106.5 and 52.5 us after the start.
