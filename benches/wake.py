@@ -24,7 +24,7 @@ CONTROL = """save v(lock) v(vdd_pin) v(xdut.integrator_reset) v(xdut.integrator_
 run
 wrdata wake_trace.txt @nvar[c_total] v(xdut.integrator_out) v(xdut.control) v(lock)
 let half = v(vdd_pin)[0] / 2
-meas tran release_s when v(xdut.integrator_reset)=$&half fall=1
+meas tran release_s when v(xdut.integrator_reset)=$&half fall=1 from={release}u
 meas tran lock_s when v(lock)=$&half rise=1
 meas tran c_first avg @nvar[c_total] from={first}u to={second}u
 meas tran c_second avg @nvar[c_total] from={second}u to={stop}u
@@ -46,7 +46,8 @@ def main():
     stop = arguments.stop_us
     first, second = stop - 2 * WINDOW_US, stop - WINDOW_US
     parameters = macro.pins(sensor.tuning_voltage(TARGET_FF), code, pd_release_us=PD_RELEASE_US)
-    control = CONTROL.format(first=first, second=second, stop=stop)
+    # Power-down clamps the integrator reset low, so it falls once after the 100 ns dip of PD.
+    control = CONTROL.format(first=first, second=second, stop=stop, release=PD_RELEASE_US)
     text = macro.deck(f"wake-up at {TARGET_FF:.0f} fF, trim code {code}", header, netlist, parameters, stop, control)
     figures = ngspice.run(text, folder, "wake", ["c_first", "c_second", "core_a", "high_a"],
                           optional=["release_s", "lock_s"], clamp=True)
