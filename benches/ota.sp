@@ -10,10 +10,8 @@ vpd pd_source 0 0
 rpd pd_source pd_in 1k
 xpd pd pd_in vdd 0 sg13g2_buf_1
 xpdb pdb pd vdd 0 sg13g2_inv_1
-ibp vbp 0 0.5u
-xbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-ibn vdd vbn 0.5u
-xbn vbn vbn 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.include "$ROOT/benches/macro_bias.spice"
+xbias vdd 0 pd pdb vbp vbn macro_bias
 
 * COMMON MODE
 vvth vth_source 0 0.25

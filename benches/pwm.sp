@@ -16,10 +16,8 @@ vdd vdd 0 {vdd}
 * small time step at random points of the run, always naming a node of that net.
 vpd pd 0 0
 vpdb pdb 0 {vdd}
-ibp vbp 0 0.5u
-xbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-ibn vdd vbn 0.5u
-xbn vbn vbn 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.include "$ROOT/benches/macro_bias.spice"
+xbias vdd 0 pd pdb vbp vbn macro_bias
 
 * CLOCK AND RAMP RESET
 * RAMP_RESET is high from CLK fall to 50 ns after CLK rise
