@@ -238,3 +238,21 @@ The hold row asks for the capacitance while the loop holds 320 fF, read once two
 
 1. The CI run of commit c471e4b started the integrator at the control voltage of the static equations, with the membrane at rest. The windows from 20 to 100 us differed by 26.6 fF at typical and 33.8 fF at fast, and slow found no operating point.
 2. The varactor model now takes `start_held`, `start_position` and `start_release`, which pin the membrane for the operating point, since ngspice takes no `.ic` on a model's internal node. The hold run started with the membrane at the target, the integrator at the control voltage that holds it against the drive and the sense electrode's pull (`sensor.sense_rms_v`), the virtual ground at VTH, and windows from 140 to 220 us (scratch runs of `signoff sim signoff/taivar.toml hold`). The membrane was free from the start, and the PWM's servo, which acquires in about 15 cycles after power-down, swung it to 335 to 340 fF within 25 us. The loop then rang at about 10 kHz with a decay time near 50 us, and the windows differed by 0.77 fF at typical and 0.65 fF at slow, so those two read nothing. Fast read 1.01 fF with the windows 0.07 fF apart. LOCK rose 103.5, 106.5 and 52.5 us after the start.
+
+## The loop filter's block benches on the macro's own bias
+
+The loop filter's benches (`ota`, `common`, `chargepump`, `pwm`) now take `macro_bias` too; the low-pass takes no bias. Scratch runs of `signoff sim signoff/loopfilter.toml` (schematic) read these changes, with the misses in bold; every other row keeps its figure within a few percent.
+
+| Row | Ideal bias, tt / slow / fast | Macro's bias, tt / slow / fast |
+|---|---|---|
+| amplifier gain-bandwidth, MHz (5) | 6.36 / 7.04 / 5.50 | 6.48 / **4.999** / 8.31 |
+| pump up and down current, uA (1) | 1.08 / 1.05 / 1.11 | 1.09 / **0.67** / 1.83 |
+| PWM duty error, % (2) | 0.64 / 1.25 / 0.44 | 0.66 / **8.58** / **19.45** |
+| PWM gap through 50%, % (1) | 0.08 / 0.11 / 0.54 | 0.08 / **8.23** / **20.41** |
+
+- The amplifier's tail carries 3.2 uA at slow. 1.0 pF of compensation in place of 1.15 pF gave 5.71 to 9.49 MHz and at least 53.5 deg in a scratch copy.
+- 2.2 units cannot give 1 uA on a 0.32 uA unit. Ki and Kp depend on the pump current over the ramp current, so 3.6 integral units with a 19.6 pF integrating capacitor keep them and gave 1.09 uA at slow.
+- The PWM's servo pumps run from the bias lines, so their gain is 0.16 a cycle at slow, where the servo has not acquired by 30 us, and near 0.9 at fast, where it rings with a period of two cycles: the servo edge alternates between -5 and +8.5 ns around CLK rise, the duty moves by 1% each cycle, and near 50% the mode flips. Pumps fed from a copy of the ramp current, which the servo holds steady, acquired in about 8 cycles at slow and held the edge within 0.3 mV of gate at fast, and with the two changes above met every row at all three corners in a scratch copy.
+- Near 50% the mode can flip between two cycles even on the ideal bias, one window reading about 70% and the next 30%. The bench reads the second period of each step, so its figure there depends on where a flip falls.
+
+These changes move the loop's gains, the PWM's start and the whole-circuit runs, so they are not in the blocks yet, and the rows stand on the pending list.
