@@ -110,8 +110,8 @@ The plan was reviewed before any design work by readers who had no part in it an
    * - R15
      - The 113 kit cells leak about 2.7 uA at the fast corner, 1.32 V and 125 C, against 2 uA.
      - serious
-     - A PD-driven header for the core logic with clamped outputs, the plan's fallback. The race logic no longer uses kit cells and leaks 46 nA there, the PWM's logic has its own headers, and the sequencer's 40 kit cells now sit behind a PMOS header with 2 pF of decoupling. Power-down clamps LOCK and the integrator reset low, and the sequencer's reset lets go about 14 ns after PD, once the rail is up.
-     - Bench ``powerdown`` at every corner, now a command bench with the Newton limiting, prints the current and the clamped levels. Scratch runs of ``signoff sim signoff/taivar.toml powerdown`` (schematic) read 0.0047 uA at typical and 0.795 uA at fast, against 0.010 and 1.79 uA without the sequencer's header, with LOCK, the integrator reset, PWM and DRIVE at 0 V and RAMP_RESET at VDD. Bench ``pd_release`` of ``signoff/review.toml`` releases PD with the sequencer as kit cells behind its header: the rail was up 3.9 to 5.7 ns after PD, the integrator reset stayed above 0.95 of VDD and LOCK at 0 at every corner (scratch runs, schematic).
+     - A PD-driven header for the core logic with clamped outputs, the plan's fallback. The race logic no longer uses kit cells and leaks 46 nA there, the PWM's logic has its own headers, and the sequencer's 40 kit cells now sit behind a PMOS header with 2 pF of decoupling, on a rail that power-down grounds. Power-down clamps LOCK and the integrator reset low, and the sequencer's reset lets go about 14 ns after PD, once the rail is up.
+     - Bench ``powerdown`` at every corner, now a command bench with the Newton limiting, prints the current and the clamped levels. Scratch runs of ``signoff sim signoff/taivar.toml powerdown`` (schematic) read 0.0047, 0.00094 and 0.796 uA at typical, slow and fast, against 0.010 and 1.79 uA at typical and fast without the sequencer's header, with LOCK, the integrator reset, PWM and DRIVE at 0 V and RAMP_RESET at VDD. Bench ``pd_release`` of ``signoff/review.toml`` releases PD with the sequencer as kit cells behind its header: the rail was up 3.9 to 8.0 ns after PD, the integrator reset stayed above 0.94 of VDD and LOCK at 0 at every corner (scratch runs, schematic, steps of at most 2 ns).
    * - R16
      - The balance benches held the sensor and race only, on an ideal bias, and stopped before a slow race ends.
      - serious

@@ -28,6 +28,9 @@ xdriver VDDH VSS shifted shifted_b DRIVE taivar_driver
 * Its 40 kit cells sit behind a PD-driven header, since they leak about 1.4 uA at the fast corner.
 xlogic_header logic_supply pd_buffered VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ about 500 ohm
 xlogic_decoupling logic_supply VSS cap_cmim w=36.5u l=36.5u  $ 2 pF, 20 mV at a clock edge of eight flip-flops
+* Power-down grounds the rail. Left floating, it gave the operating point with PD high no solution at the
+* slow corner, and the flip-flops would wake from whatever it held.
+xlogic_discharge logic_supply pd_buffered VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpoweron VDD VSS poweron_reset taivar_poweron
 * The reset lets go about 14 ns after PD, once the header has brought the rail up; the flip-flops come up
 * in any state, and a reset that ended with the rail still rising would leave them there.

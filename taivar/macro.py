@@ -13,7 +13,8 @@ GATES = ROOT / "build/rtl/sequencer_gates.spice"
 OPTIONS = "reltol=1e-3 klu"
 
 
-def deck(title, header, netlist, parameters, stop_us, control, initial="", sequencer=SEQUENCER, options=OPTIONS):
+def deck(title, header, netlist, parameters, stop_us, control, initial="", sequencer=SEQUENCER, options=OPTIONS,
+         maximum_step_ns=20):
     """A deck of the macro with the sources and loads of benches/macro.spice and the sequencer, its RTL through
     d_cosim or, where sequencer is GATES, its kit-cell gate netlist."""
     if not Path(sequencer).is_file():
@@ -36,7 +37,7 @@ def deck(title, header, netlist, parameters, stop_us, control, initial="", seque
 .options {options}
 {bench}
 {initial}
-.tran 2n {stop_us}u 0 20n
+.tran 2n {stop_us}u 0 {maximum_step_ns}n
 .control
 {control}
 .endc

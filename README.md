@@ -51,9 +51,11 @@ A stopped clock is a documented limitation and is not simulated: the sequencer a
 
 ## Simulating the whole circuit
 
-Whole-circuit transients on the kit's PSP103 stop at a Newton run-away inside kit cells, which ngspice 45 cannot recover from with OSDI devices. The whole-circuit benches (`wake`, `hold` and the bad-input runs) therefore preload `build/simulator/osdi_clamp.so`, built by `make` from `simulator/osdi_clamp.c`. It is a simulator workaround, not part of the design: it bounds the kit transistors' terminal voltages in each Newton iterate to -2 to 5.5 V and their change from one iteration to the next to 0.6 V, and it tells ngspice that it limited, so that no limited iterate is taken as converged. Block benches run without it. `tests/test_clamp.py` runs a kit flip-flop with and without it and finds its edges within 10 ppm.
+Whole-circuit transients on the kit's PSP103 stop at a Newton run-away inside kit cells, which ngspice 45 cannot recover from with OSDI devices. The whole-circuit benches (`wake`, `hold`, `powerdown`, `pd_release` and the bad-input runs) therefore preload `build/simulator/osdi_clamp.so`, built by `make` from `simulator/osdi_clamp.c`. It is a simulator workaround, not part of the design: it bounds the kit transistors' terminal voltages in each Newton iterate to -2 to 5.5 V and their change from one iteration to the next to 0.6 V, and it tells ngspice that it limited, so that no limited iterate is taken as converged. Block benches run without it. `tests/test_clamp.py` runs a kit flip-flop with and without it and finds its edges within 10 ppm, and the power-down run gives the same current with and without it at typical and fast (design notes).
 
-These benches also keep XSPICE's trtol of 1. With ngspice's own 7, one time step held both comparator edges of a race, the race gave no UP or DN pulse, and the loop showed a dead band of several fF that came from the simulator alone, and trtol 2 and 3 still lost races (design notes). Each whole-circuit bench prints its `cpu_s_per_us`. The PWM of its own 98 transistors, in place of 248 devices with 33 kit cells, cut the cost from 24.9 to 14.1 s on a 10 us slice of the wake run. The wake run needs 280 us, because the loop's slow pole lies near 85 us, so it is the longest bench.
+These benches also keep XSPICE's trtol of 1. With ngspice's own 7, one time step held both comparator edges of a race, the race gave no UP or DN pulse, and the loop showed a dead band of several fF that came from the simulator alone, and trtol 2 and 3 still lost races (design notes). Each whole-circuit bench prints its `cpu_s_per_us`. On one slice of the wake run no solver option lowered the cost, and most of it lies in the PWM and the sensor's ramps (design notes, "The CI run took over an hour"). The wake run needs 270 us, because the loop's slow pole lies near 85 us, so it is the longest bench.
+
+The hold run starts at the settled state of the static equations: the varactor model pins the membrane at the target for the operating point and the first 30 us, while the PWM's servo and the loop filter settle, and the integrator starts at the control voltage that holds that position against the drive and the sense electrode's pull.
 
 d_cosim prints "Error: time reversal" when ngspice rejects an analog step just after the sequencer's output changed, since Icarus cannot step back. The benches accept a lead of the digital side under 100 ps, which changes no level that the sequencer samples, and fail on any larger one; the wake run prints their count as `time_reversals`.
 

@@ -173,7 +173,7 @@ The wake run now ends at 270 us. Its windows are 10 us long and may differ by 0.
 
 ## The sequencer's kit cells leaked most of the power-down current
 
-Of the 1.79 uA that the macro drew in power-down at the fast corner, about 1.4 uA was the sequencer's 40 kit cells, eight of them flip-flops. They now sit on a rail behind a PD-driven PMOS header (w=4u) with 2 pF of decoupling, and power-down clamps LOCK and the integrator reset low. A clamp to VDD would have forward-biased the output buffer's PMOS drain into the dead rail and powered the cells from it, so both clamps are NMOS. The flip-flops come up in any state when the rail rises, so the sequencer's reset now lets go about 14 ns after PD, through 100 kohm and 0.2 pF, once the rail is up. The 10 ns dip of PD that the whole-circuit decks use to give the sequencer's asynchronous reset its edge no longer passed that delay, so the dip is now 100 ns. Scratch runs of `signoff sim signoff/taivar.toml powerdown` (schematic) read 0.0047 uA at typical and 0.795 uA at fast, against 0.010 and 1.79 uA before, with LOCK, the integrator reset, PWM and DRIVE at 0 V, RAMP_RESET at VDD and the rail at 15 to 18 mV.
+Of the 1.79 uA that the macro drew in power-down at the fast corner, about 1.4 uA was the sequencer's 40 kit cells, eight of them flip-flops. They now sit on a rail behind a PD-driven PMOS header (w=4u) with 2 pF of decoupling, and power-down clamps LOCK and the integrator reset low. A clamp to VDD would have forward-biased the output buffer's PMOS drain into the dead rail and powered the cells from it, so both clamps are NMOS. The flip-flops come up in any state when the rail rises, so the sequencer's reset now lets go about 14 ns after PD, through 100 kohm and 0.2 pF, once the rail is up. The 10 ns dip of PD that the whole-circuit decks use to give the sequencer's asynchronous reset its edge no longer passed that delay, so the dip is now 100 ns. With the rail left floating in power-down, the hold run at slow found no operating point with PD high (NaN iterates in the first CI run of this design, which was stopped), while the same deck without the header converged in 10 s, so power-down now grounds the rail through a small NMOS, and the operating point converged in 2.4 s. Scratch runs then read 0.0047, 0.00094 and 0.796 uA at typical, slow and fast. In the `pd_release` run at slow with 20 ns steps, a kit flip-flop's latch flipped 260 ns after a clock edge, with no edge to flip it, and the integrator's release came 63 cycles early. Steps of at most 2 ns keep it, so that run steps at 2 ns; the wake, hold and bad-input runs take the sequencer through d_cosim and have no kit flip-flop. Scratch runs of `signoff sim signoff/taivar.toml powerdown` (schematic) read 0.0047 uA at typical and 0.795 uA at fast, against 0.010 and 1.79 uA before, with LOCK, the integrator reset, PWM and DRIVE at 0 V, RAMP_RESET at VDD and the rail at 15 to 18 mV.
 
 ## The power-up bench lost its start state
 
