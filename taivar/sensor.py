@@ -104,9 +104,11 @@ def check_code(code):
 
 # SIMULATION
 
-# The blocks of taivar.spice that a race drives, without the sequencer, the power-on reset, the PWM and
-# the actuator drive. The bench releases the integrator's reset itself.
-DROPPED = ("xpwm", "xlevelshift", "xdriver", "xpoweron", "xreset_gate", "xsequencer", "xlock_buffer")
+# The blocks of taivar.spice that a race drives, without the sequencer with its supply and clamps, the
+# power-on reset, the PWM and the actuator drive. The bench releases the integrator's reset itself.
+DROPPED = ("xpwm", "xlevelshift", "xdriver", "xpoweron", "xreset_gate", "xsequencer", "xlock_buffer",
+           "xlogic_header", "xlogic_decoupling", "xlogic_discharge", "xreset_delay", "xreset_delay_capacitor",
+           "xlock_clamp", "xreset_clamp")
 PORTS = "VDD VSS CLK PD VTH VTUNE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE integrator_reset"
 # The PWM's hold node on the proportional pump, 0.85 pF shorted to CONTROL for 25 ns each cycle
 HOLD = """chold proportional control 0.85p
