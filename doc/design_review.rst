@@ -46,7 +46,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Twenty flip-flops and their gates leak past 2 uA at the fast corner.
      - serious
      - One shared 6-bit counter, CLK gated by PD at the input, and every analog current path cut by a short-channel or HV switch.
-     - Bench ``powerdown`` with the sequencer as its gate netlist, at every corner. Missed: 3.06 uA at the fast corner in one run of the schematic and 395 uA in the CI run of the same circuit, against 2 uA, and no operating point at the slow corner. On the pending list.
+     - Bench ``powerdown`` with the sequencer as its gate netlist, at every corner. Met in the CI run of commit e9b3d7f (schematic): 0.0047, 0.00094 and 0.796 uA at typical, slow and fast, with the sequencer's cells behind their header (R15). The first cut had read 395 uA at fast and found no operating point at slow.
    * - R8
      - With no race possible, LOCK rose after 16 cycles of zero difference.
      - minor
@@ -56,12 +56,12 @@ The plan was reviewed before any design work by readers who had no part in it an
      - A mismatch sigma of 3.5 fF fails 20 samples about 8% of the time.
      - minor
      - Sigma within 2.5 fF and untrimmed mean within 1 fF.
-     - Bench ``mismatch``, 20 samples at typical. Missed in the CI run of commit 35d3723 (schematic): -10.63 fF in one of 20 samples, from a comparator offset sigma of 1.44 mV. On the pending list.
+     - Bench ``mismatch``, 20 samples at typical. Met in the CI run of commit e9b3d7f (schematic) on the balance deck through the loop filter (R16): -5.90 to 5.14 fF, sigma 3.16 fF. The first deck had read -10.63 fF in one sample. The comparator's offset, sigma 1.71 mV on the macro's own bias, is still above its 0.8 mV row.
    * - R10
      - The wake run would take 25 to 35 minutes on one core.
      - minor
      - The wake run targets 320 fF and runs to a fixed stop time that leaves room for LOCK and two settled windows, and a 20 us slice is timed first.
-     - A 20 us slice of the wake run was timed before its first full run (schematic, typical, Gear integration, clamp alone): 22.9 s of CPU per simulated us. In the CI run of commit c471e4b (schematic) the wake run cost 12.9 s per simulated us over 280 us and took about 62 minutes, the hold runs 12.3 and 12.6 s, and the whole CI run 70 minutes, over the 60 minutes aimed at. The README records the bench times.
+     - A 20 us slice of the wake run was timed before its first full run (schematic, typical, Gear integration, clamp alone): 22.9 s of CPU per simulated us. In the CI run of commit c471e4b (schematic) the wake run cost 12.9 s per simulated us over 280 us and took about 62 minutes, and the whole CI run 70 minutes. In the CI run of commit e9b3d7f the wake run of 270 us, at the nominal code, began 2 minutes after the start and cost 11.7 s per simulated us, and the whole run took 55.5 minutes. The README records the bench times.
    * - R11
      - A 3 ns window from kit cells is about 4.2 ns at the slow corner.
      - minor
@@ -106,12 +106,12 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Whole-circuit transients stopped with "timestep too small" within 4 us of PD release, at a Newton run-away inside kit cells.
      - serious
      - The whole-circuit benches preload ``build/simulator/osdi_clamp.so`` (``simulator/osdi_clamp.c``), which bounds the kit transistors' terminal voltages in Newton iterates to -2 to 5.5 V and their change per iteration to 0.6 V, and reports the limiting to ngspice. They also use trapezoidal integration, and keep XSPICE's trtol of 1, because at 7 one time step spanned both comparator edges of a race. Block benches run without the clamp.
-     - ``tests/test_clamp.py`` gives a kit flip-flop's edges within 10 ppm with and without the clamp. In the CI run of commit c471e4b (schematic) the wake run and the bad-input runs reached their stop time, and so did the hold runs at typical and fast; at slow the hold run found no operating point with PD high. The cost fell from 24.9 to 14.1 s of CPU per simulated us on a 10 us slice with the PWM of 98 transistors; trtol 2 and 3 lost races on a fixed-capacitance run (design notes), so trtol 1 stays. d_cosim's time reversals under 100 ps pass and larger ones fail (``tests/test_ngspice.py``); the wake run had two of 2.9 ps.
+     - ``tests/test_clamp.py`` gives a kit flip-flop's edges within 10 ppm with and without the clamp. In the CI run of commit e9b3d7f (schematic) the wake, hold, power-down, PD release and bad-input runs reached their stop time at every corner they run at. The hold runs take ``rshunt=1e12``, and the power-down run is now a command bench with the Newton limiting, since at slow its operating point ran to NaN without it; at typical and fast it gives the figures of the plain deck. The cost fell from 24.9 to 14.1 s of CPU per simulated us on a 10 us slice with the PWM of 98 transistors; trtol 2 and 3 lost races on a fixed-capacitance run (design notes), so trtol 1 stays. d_cosim's time reversals under 100 ps pass and larger ones fail (``tests/test_ngspice.py``); the wake run had two of 2.9 ps.
    * - R15
      - The 113 kit cells leak about 2.7 uA at the fast corner, 1.32 V and 125 C, against 2 uA.
      - serious
      - A PD-driven header for the core logic with clamped outputs, the plan's fallback. The race logic no longer uses kit cells and leaks 46 nA there, the PWM's logic has its own headers, and the sequencer's 40 kit cells now sit behind a PMOS header with 2 pF of decoupling, on a rail that power-down grounds. Power-down clamps LOCK and the integrator reset low, and the sequencer's reset lets go about 14 ns after PD, once the rail is up.
-     - Bench ``powerdown`` at every corner, now a command bench with the Newton limiting, prints the current and the clamped levels. Scratch runs of ``signoff sim signoff/taivar.toml powerdown`` (schematic) read 0.0047, 0.00094 and 0.796 uA at typical, slow and fast, against 0.010 and 1.79 uA at typical and fast without the sequencer's header, with LOCK, the integrator reset, PWM and DRIVE at 0 V and RAMP_RESET at VDD. Bench ``pd_release`` of ``signoff/review.toml`` releases PD with the sequencer as kit cells behind its header: the rail was up 3.9 to 8.0 ns after PD, the integrator reset stayed above 0.94 of VDD and LOCK at 0 at every corner (scratch runs, schematic, steps of at most 2 ns).
+     - Bench ``powerdown`` at every corner, now a command bench with the Newton limiting, prints the current and the clamped levels. The CI run of commit e9b3d7f (schematic) read 0.0047, 0.00094 and 0.796 uA at typical, slow and fast, against 0.010 and 1.79 uA at typical and fast without the sequencer's header, with LOCK, the integrator reset, PWM and DRIVE at 0 V and RAMP_RESET at VDD. Bench ``pd_release`` of ``signoff/review.toml`` releases PD with the sequencer as kit cells behind its header: the rail was up 3.9 to 8.0 ns after PD in scratch runs, and in the CI run of commit e9b3d7f the integrator reset stayed above 0.948 of VDD and LOCK at 0 at every corner (schematic, steps of at most 2 ns).
    * - R16
      - The balance benches held the sensor and race only, on an ideal bias, and stopped before a slow race ends.
      - serious
@@ -130,8 +130,8 @@ The plan was reviewed before any design work by readers who had no part in it an
    * - R19
      - The hold run starts with the membrane at rest and judges a loop that has not settled, and the wake run judged 319 fF against 320 fF.
      - serious
-     - The wake run takes VTUNE from the tuning law and judges only two settled windows after LOCK. The hold run is to start at the settled state.
-     - The wake run reads nan unless LOCK rose before its first window and the two windows differ by at most 0.3 fF. In the CI run of commit c471e4b (schematic) it read 318.55 and 318.70 fF and an error of -1.30 fF at typical. The hold run still starts with the membrane at rest, and its windows differed by 26.6 and 33.8 fF at typical and fast, so its row is pending.
+     - The wake run takes VTUNE from the tuning law and judges only two settled windows after LOCK. The hold run starts at the settled state of the static equations.
+     - The wake run reads nan unless LOCK rose before its first window and the two 10 us windows differ by at most 0.15 fF. In the CI run of commit e9b3d7f (schematic) it read 318.42 and 318.51 fF and an error of -1.49 fF at typical. The hold run starts with the membrane held at the target by the varactor model for 30 us, the integrator at the control voltage of the static equations and the virtual ground at VTH. In the same CI run its windows from 140 to 220 us differed by 0.37, 0.02 and 0.83 fF at typical, slow and fast, so only slow gave a figure, 0.76 fF. The loop hunts by about 0.5 fF, as the race's dead band explains; three attempts are in the design notes, and the row is pending.
    * - R20
      - Loose ends: the bias bench's gate load, SENSE charged past VTH to CLK fall, the PWM follower's stability, the power-up bench's latch start, and R11's row text.
      - minor

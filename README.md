@@ -15,37 +15,46 @@ CLK --> race logic <-- comparator <-- sense ramp ---- SENSE (MEMS sense electrod
 
 ## Results
 
-The figures below come from the CI run of commit c471e4b on this machine, a clean clone running `.ci/run` (exit 0 in 70 minutes), which ended in SIGNOFF OPEN for the macro and the sensor block and in SIGNOFF PASS for the loop-filter, power, review and bad-input configurations. Every figure is from the schematic. None is from an extracted layout, since nothing is drawn yet, and none is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
+The figures below come from the CI run of commit e9b3d7f on this machine, a clean clone running `.ci/run` (exit 0 in 55.5 minutes on 8 cores). It ended in SIGNOFF OPEN for the macro, the sensor block and the loop-filter blocks, and in SIGNOFF PASS for the power, review and bad-input configurations. Every figure is from the schematic. None is from an extracted layout, since nothing is drawn yet, and none is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
 
 | Specification row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Balance error after trim, 280 / 320 / 355 fF | within 3 fF | -1.58 / 0.70 / 1.50 fF | fast, slow, fast | met on the schematic |
-| Untrimmed balance error, 20 mismatch samples | within 10 fF | -10.63 fF | typical, sample 8 | missed, pending |
-| Settled capacitance after wake-up, whole circuit | within 3 fF | -1.30 fF | typical | met on the schematic |
-| Settled capacitance while holding, whole circuit | within 3 fF | none | every corner | has not settled, and no operating point at slow; pending |
-| Active power, from the hold run | 600 uW | 213.5 uW | typical | met on the schematic |
-| Power-down current | 2 uA | 1.79 uA at fast | fast | no operating point at slow, pending |
-| Integrator amplifier phase margin | 45 deg | 60.2 deg | slow | met on the schematic |
-| Bias start-up from PD and from a supply ramp | 50 us | 4.88 us | slow | met on the schematic |
-| Capacitance noise, estimated from .noise (stretch) | 0.5 fF | 0.17 fF | fast | met on the schematic |
+| Balance error after trim, 280 fF | within 3 fF | -4.45 fF | fast | missed, pending |
+| Balance error after trim, 320 fF | within 3 fF | 0.74 fF | slow | met on the schematic |
+| Balance error after trim, 355 fF | within 3 fF | 4.76 fF | fast | missed, pending |
+| Untrimmed balance error, 20 mismatch samples | within 10 fF | -5.90 fF | typical, sample 6 | met on the schematic |
+| Settled capacitance after wake-up, whole circuit | within 3 fF | -1.49 fF | typical | met on the schematic |
+| Settled capacitance while holding, whole circuit | within 3 fF | 0.76 fF at slow | every corner | not settled at typical and fast, pending |
+| Active power, from the hold run | 600 uW | 213.0 uW | typical | met on the schematic |
+| Power-down current | 2 uA | 0.796 uA | fast | met on the schematic |
+| Integrator amplifier phase margin | 45 deg | 57.6 deg | slow | met on the schematic |
+| Bias start-up from PD and from a supply ramp | 50 us | 5.21 us | slow | met on the schematic |
+| Capacitance noise, estimated from .noise (stretch) | 0.5 fF | 0.21 fF | fast | met on the schematic |
 | Step settling, wake-up to lock, linearity, agreement | see the specification | none | | the loop model is not built, pending |
 | Sequencer bench, reset test and flow | see the specification | none | | not built, pending |
 
-The wake run released the integrator 64 cycles after PD release, raised LOCK 197.5 us after it, and read 318.55 and 318.70 fF over its last two 20 us windows (280 us run, code 13, 213.1 uW). The trim picked codes 13 at typical, 1 at slow and 28 at fast. `signoff/pending` lists every row that is not met and every part not yet built, with its reason. The hold runs start with the membrane at rest, so their two windows differed by 26.6 fF at typical and 33.8 fF at fast, and at slow the run found no operating point.
+- The balance rows now come from a deck that holds the bias, sensor, race, pump, integrator and common-mode buffer as wired in the macro. The macro's own bias tilts the balance with VTUNE, a gain error that the trim at 27 C cannot take out, so the outer targets miss at fast and 280 fF at slow (3.08 fF). The same deck brought the mismatch samples within 5.9 fF.
+- The wake run released the integrator 64 cycles after PD release, raised LOCK 185.5 us after it, and read 318.42 and 318.51 fF over its last two 10 us windows (270 us run, code 13, 213.1 uW, 11.7 s of CPU per simulated us).
+- The hold runs hold the membrane at the target for 30 us while the PWM settles. Their 40 us windows from 140 to 220 us differed by 0.37, 0.02 and 0.83 fF at typical, slow and fast, so only slow gave a figure. The capacitance hunts by about 0.5 fF with a period near 70 us, which the race's dead band of about 1 fF explains (design notes).
+- The trim picked codes 13 at typical, 1 at slow and 28 at fast.
+- Block benches now take the macro's own bias. On it, rows of the sensor (ramp race time, comparator delay, release delay) and of the loop filter (amplifier bandwidth, pump current, PWM duty error and gap) miss at slow or fast. Fixes that met them in scratch copies are in the design notes.
+
+`signoff/pending` lists every row that is not met and every part not yet built, with its reason.
 
 ## Bad inputs
 
 Each bad input is one whole-circuit run at the typical corner, in `signoff/misuse.toml`, with the sequencer past its bias wait so that the run stays short.
 
-| Case | Expected | Result in the CI run of commit c471e4b (schematic, typical) |
+| Case | Expected | Result in the CI run of commit e9b3d7f (schematic, typical) |
 |---|---|---|
-| VTUNE at 0.15 V, below its range | the loop goes to full drive and LOCK stays low | duty 99.5% at the end, LOCK at most 0.0005% of VDD |
-| VTUNE at 0.35 V, above its range | the loop goes to no drive and LOCK stays low | duty 1.1% at the end, LOCK at most 0.0006% of VDD |
-| VTUNE at 0.9 V, above the reference ramp's reach | no race is valid and LOCK stays low | LOCK at most 0.0006% of VDD |
-| Open SENSE (the varactor unbonded) | the loop saturates at one end with LOCK low | duty 0.9% at the end, LOCK at most 0.0006% of VDD |
-| PD in the middle of a run, 200 ns after CLK rise with DRIVE high | DRIVE low within a clock period, every bias off | DRIVE at 3.3 V when PD rose and low 6.5 ns later, VBN at 0.002 mV and VBP 0.018 mV below VDD after 1 us, 0.009 uA from both supplies |
+| VTUNE at 0.15 V, below its range | the loop goes to full drive and LOCK stays low | duty 99.5% at the end, LOCK at most 0.002% of VDD |
+| VTUNE at 0.35 V, above its range | the loop goes to no drive and LOCK stays low | duty 1.1% at the end, LOCK at most 0.002% of VDD |
+| VTUNE at 0.9 V, above the reference ramp's reach | no race is valid and LOCK stays low | LOCK at most 0.002% of VDD |
+| Open SENSE (the varactor unbonded) | the loop saturates at one end with LOCK low | duty 0.9% at the end, LOCK at most 0.002% of VDD |
+| PD in the middle of a run, 200 ns after CLK rise with DRIVE high | DRIVE low within a clock period, every bias off | DRIVE at 3.3 V when PD rose and low 6.4 ns later, VBN at 0.0015 mV and VBP 0.018 mV below VDD after 1 us, 0.009 uA from both supplies |
 | Any TRIM code | the trim bench searches all codes 0 to 31 | codes 13, 1 and 28 chosen at the three corners (trim bench) |
-| Power-up with PD low | the power-on reset clears the sequencer from any state | met at every corner (powerup bench of `signoff/review.toml`) |
+| Power-up with PD low | the power-on reset clears the sequencer from any state | from a supply at 0.4 V with the flip-flops high and low, LOCK at most 0.02% of VDD and the integrator reset at least 0.998 of VDD at every corner (powerup bench of `signoff/review.toml`) |
+| PD release with the sequencer's cells behind their header | the reset outlasts the rail's rise | the integrator reset at least 0.949 of VDD and LOCK at 0 at every corner (pd_release bench of `signoff/review.toml`, kit-cell gates) |
 
 A stopped clock is a documented limitation and is not simulated: the sequencer and DRIVE hold their state, and the varactor has no pull-in at 3.63 V and 125 C.
 
@@ -59,14 +68,15 @@ The hold run starts at the settled state of the static equations: the varactor m
 
 d_cosim prints "Error: time reversal" when ngspice rejects an analog step just after the sequencer's output changed, since Icarus cannot step back. The benches accept a lead of the digital side under 100 ps, which changes no level that the sequencer samples, and fail on any larger one; the wake run prints their count as `time_reversals`.
 
-The CI run of commit c471e4b took 70 minutes on 8 cores, over the 60 minutes that the project aims at, because the wake run is one transient of 280 us. Its longest parts were these.
+The CI run of commit e9b3d7f took 55.5 minutes on 8 cores. `.ci/run` runs the configurations side by side and gives the macro's eight simulations at a time, so its wake run began 2 minutes after the start. Its longest parts were these.
 
 | Bench | Corner | Simulated | CPU per simulated us | Time |
 |---|---|---|---|---|
-| `wake` | typical | 280 us | 12.9 s | about 62 min |
-| `hold` | each corner | 100 us | 12.3 and 12.6 s, none at slow | about 22 min each |
-| configuration `taivar` | all | | | 65 min |
-| bad-input runs | typical | 40 us, 14 us for PD | | 22 min for the five, two at a time |
+| `wake` | typical | 270 us | 11.7 s | 53.6 min |
+| `hold` | each corner | 220 us | 11.8, 11.8 and 12.3 s | 44.6 to 47.3 min each |
+| configuration `taivar` | all | | | 55.1 min |
+| bad-input runs | typical | 40 us, 14 us for PD | | 21.8 min for the five, two at a time |
+| configuration `review` | all | | | 29.5 min |
 
 ## Using it
 
@@ -74,7 +84,7 @@ Two commands do all set-up on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sizing tables, the varactor model, the sequencer and its gate netlist and the Newton limiting for whole-circuit runs, then runs the wake bench, the whole circuit from power-down through lock at the typical corner, and prints its figures; the run takes about 70 minutes of one core |
+| `make` | builds the sizing tables, the varactor model, the sequencer and its gate netlist and the Newton limiting for whole-circuit runs, then runs the wake bench, the whole circuit from power-down through lock at the typical corner, and prints its figures; the run takes about 55 minutes of one core |
 | `make check` | builds everything and runs the project's tests |
 
 `.ci/run` installs what it needs, runs `make check`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.

@@ -169,7 +169,7 @@ The CI run of commit c471e4b took 70 minutes, over the 60 minutes aimed at, beca
 - The cost lies in the PWM (about 27% of the iterations) and the sensor's ramps and comparators (about 24%), and less in the driver (about 10%). Each comparator's chain of five stages switches twice a cycle. The driver without its buffer pair saved nothing, since other nodes set the time steps at its edges, so it was not taken.
 - The same slice cost 9.9 s of CPU per simulated us alone on the machine and 11.6 s with three or seven like runs beside it.
 
-The wake run now ends at 270 us. Its windows are 10 us long and may differ by 0.15 fF, the same 0.015 fF per us that the 20 us windows allowed. On the trace of the CI run of commit c471e4b, the 10 us windows before 270 us read 318.62 and 318.64 fF. `.ci/run` gives the macro's configuration eight simulations at a time, not five. Signoff starts its runs in the order of the rows in the locked limits, so the trim and mismatch runs come before the wake run, and with five slots the wake run began 3.5 minutes after the configuration. The circuit's own cure is still open: a PWM and sensor comparators with fewer stages that switch each cycle.
+The wake run now ends at 270 us, and it runs at the nominal trim code 13, which the trim bench picks at typical, since its own trim search cost a minute at the start of the longest bench. Its windows are 10 us long and may differ by 0.15 fF, the same 0.015 fF per us that the 20 us windows allowed. On the trace of the CI run of commit c471e4b, the 10 us windows before 270 us read 318.62 and 318.64 fF. `.ci/run` gives the macro's configuration eight simulations at a time, not five. Signoff starts its runs in the order of the rows in the locked limits, so the trim and mismatch runs come before the wake run, and with five slots the wake run began 3.5 minutes after the configuration. The circuit's own cure is still open: a PWM and sensor comparators with fewer stages that switch each cycle.
 
 ## The sequencer's kit cells leaked most of the power-down current
 
@@ -238,6 +238,9 @@ The hold row asks for the capacitance while the loop holds 320 fF, read once two
 
 1. The CI run of commit c471e4b started the integrator at the control voltage of the static equations, with the membrane at rest. The windows from 20 to 100 us differed by 26.6 fF at typical and 33.8 fF at fast, and slow found no operating point.
 2. The varactor model now takes `start_held`, `start_position` and `start_release`, which pin the membrane for the operating point, since ngspice takes no `.ic` on a model's internal node. The hold run started with the membrane at the target, the integrator at the control voltage that holds it against the drive and the sense electrode's pull (`sensor.sense_rms_v`), the virtual ground at VTH, and windows from 140 to 220 us (scratch runs of `signoff sim signoff/taivar.toml hold`). The membrane was free from the start, and the PWM's servo, which acquires in about 15 cycles after power-down, swung it to 335 to 340 fF within 25 us. The loop then rang at about 10 kHz with a decay time near 50 us, and the windows differed by 0.77 fF at typical and 0.65 fF at slow, so those two read nothing. Fast read 1.01 fF with the windows 0.07 fF apart. LOCK rose 103.5, 106.5 and 52.5 us after the start.
+3. The varactor model holds the membrane at the target until `start_release`, 30 us into the run, while the PWM's servo and the loop filter settle around it. In the CI run of commit e9b3d7f (schematic) the capacitance stood at 320.00 fF until then, rose to 322.4, 321.4 and 324.2 fF at typical, slow and fast within 40 us of the release, and then hunted by about 0.5 fF with a period near 70 us. The windows from 140 to 220 us differed by 0.37, 0.02 and 0.83 fF, so only slow gave a figure, 0.76 fF. LOCK rose 17.5, 33.5 and 17.5 us after the start.
+
+The rise after the release is the PWM's and the driver's error against the ideal duty law that sets the start, and the loop takes it out with its slow pole. The hunting that remains is as large as the dead band of about 1 fF that the balance deck found in the race and pump, where edges less than about 0.5 ns apart give no charge. An integral loop with a dead band hunts across it, so the drift between windows comes from the race logic, not from the start. The next attempt is a race logic that raises UP and DN together for a short fixed time in every race, so the pump is linear through zero.
 
 ## The loop filter's block benches on the macro's own bias
 
@@ -256,3 +259,7 @@ The loop filter's benches (`ota`, `common`, `chargepump`, `pwm`) now take `macro
 - Near 50% the mode can flip between two cycles even on the ideal bias, one window reading about 70% and the next 30%. The bench reads the second period of each step, so its figure there depends on where a flip falls.
 
 These changes move the loop's gains, the PWM's start and the whole-circuit runs, so they are not in the blocks yet, and the rows stand on the pending list.
+
+## The CI run is under an hour
+
+The CI run of commit e9b3d7f took 55.5 minutes on 8 cores, against 70 for commit c471e4b. The wake run began 2 minutes after the start, against 3.5, ran 270 us at 11.7 s of CPU per simulated us and took 53.6 minutes. The hold runs of 220 us took 44.6 to 47.3 minutes each beside it.
