@@ -34,8 +34,8 @@ def main():
     parameters = macro.pins(sensor.tuning_voltage(320.0), sensor.NOMINAL_CODE, pd_release_us=PD_RELEASE_US)
     # The reset is read from 100 ns after PD release, when the rail is up.
     control = CONTROL.format(start=PD_RELEASE_US + 0.1, stop=STOP_US, release=PD_RELEASE_US, rail=0.9 * vdd)
-    # Steps of 20 ns let a kit flip-flop's latch settle into its other state between clock edges at slow,
-    # a simulator artefact of the Newton limiting, so this run steps at 2 ns at most.
+    # With steps of 20 ns a kit flip-flop's latch flipped between clock edges at slow, with no edge to flip it,
+    # and with steps of at most 2 ns it held, so this run steps at 2 ns.
     text = macro.deck("release from power-down, sequencer as kit cells", header, netlist, parameters, STOP_US,
                       control, sequencer=macro.GATES, maximum_step_ns=2)
     found = ngspice.run(text, folder, "pd_release", ["reset_low_fraction", "lock_peak_fraction", "rail_up_ns"],
