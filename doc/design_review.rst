@@ -121,7 +121,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Block benches take an ideal 0.5 uA bias, while the macro's own unit runs from 0.32 to 0.86 uA.
      - serious
      - Every block bench is to take its bias from ``taivar_bias`` with the macro's gate load, ``benches/macro_bias.spice``.
-     - The sensor's benches take it. On it the ramp race time, the ramp match and the comparator delay miss at slow, and the release delay at slow and fast (scratch runs of ``signoff sim signoff/sensor.toml``, schematic, figures in the design notes); fixes that met them in a scratch copy wait for the loop to be set again, and the rows are on the pending list. The loop filter's benches take it too. There the amplifier's gain-bandwidth and the pump currents miss at slow, and the PWM's duty error and gap at slow and fast, where its servo acquires too slowly and rings with a period of two cycles. The whole-circuit benches take the macro's own bias.
+     - The sensor's benches take it. On it the ramp race time, the ramp match and the comparator delay miss at slow, and the release delay at slow and fast (scratch runs of ``signoff sim signoff/sensor.toml``, schematic, figures in the design notes); fixes that met them in a scratch copy wait for the loop to be set again, and the rows are on the pending list. The loop filter's benches take it too. There the amplifier's gain-bandwidth and the pump currents miss at slow, and the PWM's duty error and gap at slow and fast, where its servo acquires too slowly and rings with a period of two cycles. The noise bench now takes it as well, after the CI run of commit e9b3d7f, and reads 0.157, 0.122 and 0.214 fF at typical, slow and fast, against 0.157, 0.122 and 0.213 fF on ``taivar_bias`` without the gate load (scratch runs, schematic). The whole-circuit benches take the macro's own bias.
    * - R18
      - Kp near 1.1 at 320 fF typical and 2.0 at 355 fF fast puts the crossover near the membrane's resonance.
      - serious
@@ -131,7 +131,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The hold run starts with the membrane at rest and judges a loop that has not settled, and the wake run judged 319 fF against 320 fF.
      - serious
      - The wake run takes VTUNE from the tuning law and judges only two settled windows after LOCK. The hold run starts at the settled state of the static equations.
-     - The wake run reads nan unless LOCK rose before its first window and the two 10 us windows differ by at most 0.15 fF. In the CI run of commit e9b3d7f (schematic) it read 318.42 and 318.51 fF and an error of -1.49 fF at typical. The hold run starts with the membrane held at the target by the varactor model for 30 us, the integrator at the control voltage of the static equations and the virtual ground at VTH. In the same CI run its windows from 140 to 220 us differed by 0.37, 0.02 and 0.83 fF at typical, slow and fast, so only slow gave a figure, 0.76 fF. The loop hunts by about 0.5 fF, as the race's dead band explains; three attempts are in the design notes, and the row is pending.
+     - The wake run reads nan unless LOCK rose before its first window and the two 10 us windows differ by at most 0.15 fF. In the CI run of commit e9b3d7f (schematic) it read 318.42 and 318.51 fF and an error of -1.49 fF at typical. The hold run starts with the membrane held at the target by the varactor model for 30 us, the integrator at the control voltage of the static equations and the virtual ground at VTH. In the same CI run its windows from 140 to 220 us differed by 0.37, 0.02 and 0.83 fF at typical, slow and fast, so only slow gave a figure, 0.76 fF. The loop hunts by about 0.5 fF, as large as the race's dead band; three attempts are in the design notes, and the row is pending.
    * - R20
      - Loose ends: the bias bench's gate load, SENSE charged past VTH to CLK fall, the PWM follower's stability, the power-up bench's latch start, and R11's row text.
      - minor

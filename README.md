@@ -35,7 +35,7 @@ The figures below come from the CI run of commit e9b3d7f on this machine, a clea
 
 - The balance rows now come from a deck that holds the bias, sensor, race, pump, integrator and common-mode buffer as wired in the macro. The macro's own bias tilts the balance with VTUNE, a gain error that the trim at 27 C cannot take out, so the outer targets miss at fast and 280 fF at slow (3.08 fF). The same deck brought the mismatch samples within 5.9 fF.
 - The wake run released the integrator 64 cycles after PD release, raised LOCK 185.5 us after it, and read 318.42 and 318.51 fF over its last two 10 us windows (270 us run, code 13, 213.1 uW, 11.7 s of CPU per simulated us).
-- The hold runs hold the membrane at the target for 30 us while the PWM settles. Their 40 us windows from 140 to 220 us differed by 0.37, 0.02 and 0.83 fF at typical, slow and fast, so only slow gave a figure. The capacitance hunts by about 0.5 fF with a period near 70 us, which the race's dead band of about 1 fF explains (design notes).
+- The hold runs hold the membrane at the target for 30 us while the PWM settles. Their 40 us windows from 140 to 220 us differed by 0.37, 0.02 and 0.83 fF at typical, slow and fast, so only slow gave a figure. The capacitance hunts by about 0.5 fF with a period near 70 us, as large as the race's dead band of about 1 fF that the balance deck found (design notes).
 - The trim picked codes 13 at typical, 1 at slow and 28 at fast.
 - Block benches now take the macro's own bias. On it, rows of the sensor (ramp race time, comparator delay, release delay) and of the loop filter (amplifier bandwidth, pump current, PWM duty error and gap) miss at slow or fast. Fixes that met them in scratch copies are in the design notes.
 

@@ -240,7 +240,7 @@ The hold row asks for the capacitance while the loop holds 320 fF, read once two
 2. The varactor model now takes `start_held`, `start_position` and `start_release`, which pin the membrane for the operating point, since ngspice takes no `.ic` on a model's internal node. The hold run started with the membrane at the target, the integrator at the control voltage that holds it against the drive and the sense electrode's pull (`sensor.sense_rms_v`), the virtual ground at VTH, and windows from 140 to 220 us (scratch runs of `signoff sim signoff/taivar.toml hold`). The membrane was free from the start, and the PWM's servo, which acquires in about 15 cycles after power-down, swung it to 335 to 340 fF within 25 us. The loop then rang at about 10 kHz with a decay time near 50 us, and the windows differed by 0.77 fF at typical and 0.65 fF at slow, so those two read nothing. Fast read 1.01 fF with the windows 0.07 fF apart. LOCK rose 103.5, 106.5 and 52.5 us after the start.
 3. The varactor model holds the membrane at the target until `start_release`, 30 us into the run, while the PWM's servo and the loop filter settle around it. In the CI run of commit e9b3d7f (schematic) the capacitance stood at 320.00 fF until then, rose to 322.4, 321.4 and 324.2 fF at typical, slow and fast within 40 us of the release, and then hunted by about 0.5 fF with a period near 70 us. The windows from 140 to 220 us differed by 0.37, 0.02 and 0.83 fF, so only slow gave a figure, 0.76 fF. LOCK rose 17.5, 33.5 and 17.5 us after the start.
 
-The rise after the release is the PWM's and the driver's error against the ideal duty law that sets the start, and the loop takes it out with its slow pole. The hunting that remains is as large as the dead band of about 1 fF that the balance deck found in the race and pump, where edges less than about 0.5 ns apart give no charge. An integral loop with a dead band hunts across it, so the drift between windows comes from the race logic, not from the start. The next attempt is a race logic that raises UP and DN together for a short fixed time in every race, so the pump is linear through zero.
+The rise after the release is the PWM's and the driver's error against the ideal duty law that sets the start, and the loop takes it out with its slow pole. The hunting that remains is as large as the dead band of about 1 fF that the balance deck found in the race and pump, where edges less than about 0.5 ns apart give no charge. An integral loop with a dead band hunts across it, so the drift between windows likely comes from the race logic, not from the start, though no run has shown that yet. The next attempt is a race logic that raises UP and DN together for a short fixed time in every race, so the pump is linear through zero.
 
 ## The loop filter's block benches on the macro's own bias
 
