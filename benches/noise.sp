@@ -6,11 +6,10 @@ Taivar capacitance noise, an estimate from .noise of one ramp and one comparator
 .options method=gear reltol=1e-4
 
 * BIAS
-.include "$ROOT/benches/macro_bias.spice"
 vcore vdd 0 {vdd}
 vpd pd 0 0
 vpdb pdb 0 {vdd}
-xbias vdd 0 pd pdb vbp vbn macro_bias
+xbias vdd 0 pd pdb vbp vbn taivar_bias
 
 * COMPARATOR AT ITS TRIP POINT
 vthreshold vth 0 0.25

@@ -121,7 +121,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Block benches take an ideal 0.5 uA bias, while the macro's own unit runs from 0.32 to 0.86 uA.
      - serious
      - Every block bench is to take its bias from ``taivar_bias`` with the macro's gate load, ``benches/macro_bias.spice``.
-     - The sensor's benches take it. On it the ramp race time, the ramp match and the comparator delay miss at slow, and the release delay at slow and fast (scratch runs of ``signoff sim signoff/sensor.toml``, schematic, figures in the design notes); fixes that met them in a scratch copy wait for the loop to be set again, and the rows are on the pending list. The loop filter's benches take it too. There the amplifier's gain-bandwidth and the pump currents miss at slow, and the PWM's duty error and gap at slow and fast, where its servo acquires too slowly and rings with a period of two cycles. The noise bench now takes it as well, after the CI run of commit e9b3d7f, and reads 0.157, 0.122 and 0.214 fF at typical, slow and fast, against 0.157, 0.122 and 0.213 fF on ``taivar_bias`` without the gate load (scratch runs, schematic). The whole-circuit benches take the macro's own bias.
+     - The sensor's benches take it. On it the ramp race time, the ramp match and the comparator delay miss at slow, and the release delay at slow and fast (scratch runs of ``signoff sim signoff/sensor.toml``, schematic, figures in the design notes); fixes that met them in a scratch copy wait for the loop to be set again, and the rows are on the pending list. The loop filter's benches take it too. There the amplifier's gain-bandwidth and the pump currents miss at slow, and the PWM's duty error and gap at slow and fast, where its servo acquires too slowly and rings with a period of two cycles. The noise bench still takes ``taivar_bias`` without the gate load; a scratch copy on ``macro_bias`` read 0.157, 0.122 and 0.214 fF at typical, slow and fast, against 0.157, 0.122 and 0.213 fF (schematic), and is to replace it. The whole-circuit benches take the macro's own bias.
    * - R18
      - Kp near 1.1 at 320 fF typical and 2.0 at 355 fF fast puts the crossover near the membrane's resonance.
      - serious
