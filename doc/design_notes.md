@@ -263,3 +263,14 @@ These changes move the loop's gains, the PWM's start and the whole-circuit runs,
 ## The CI run is under an hour
 
 The CI run of commit e9b3d7f took 55.5 minutes on 8 cores, against 70 for commit c471e4b. The wake run began 2 minutes after the start, against 3.5, ran 270 us at 11.7 s of CPU per simulated us and took 53.6 minutes. The hold runs of 220 us took 44.6 to 47.3 minutes each beside it.
+
+## A race logic without the dead band
+
+After the CI run of commit e9b3d7f we swept one race of the balance deck through the 280 fF balance at typical and code 13, in steps of 0.2 fF of the fixed sense capacitor, with the race logic as it is and with a scratch copy in which UP and DN end at a delayed AND of both comparators, not at the other comparator (a NAND and three inverters, two of them l=1u). So each race now raises both for a short time, and only their difference is left on the integrator (scratch runs of `signoff sim` with a configuration whose cells came from the two copies, schematic).
+
+| Fixed capacitor, fF | 228.6 | 228.8 | 229.0 | 229.4 | 229.8 | 230.0 | 230.2 | 230.4 |
+|---|---|---|---|---|---|---|---|---|
+| Change a race, present logic, uV | -37.1 | -22.4 | 0.22 | 0.22 | 0.23 | 0.23 | 7.5 | 16.7 |
+| Change a race, delayed AND, uV | -51.3 | -43.3 | -32.2 | -15.4 | 3.8 | 13.0 | 23.1 | 30.4 |
+
+The present logic leaves 1.2 fF where a race moves the integrator by nothing, and the delayed AND makes the change a straight line of about 47 uV per fF through zero. It is not in the block yet. The window's timing node discharges while UP or DN is high, so the time both are high would lower the window's threshold, and the race and window rows have to be run again with it.
