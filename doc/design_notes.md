@@ -273,4 +273,12 @@ After the CI run of commit e9b3d7f we swept one race of the balance deck through
 | Change a race, present logic, uV | -37.1 | -22.4 | 0.22 | 0.22 | 0.23 | 0.23 | 7.5 | 16.7 |
 | Change a race, delayed AND, uV | -51.3 | -43.3 | -32.2 | -15.4 | 3.8 | 13.0 | 23.1 | 30.4 |
 
-The present logic leaves 1.2 fF where a race moves the integrator by nothing, and the delayed AND makes the change a straight line of about 47 uV per fF through zero. It is not in the block yet. The window's timing node discharges while UP or DN is high, so the time both are high would lower the window's threshold, and the race and window rows have to be run again with it.
+The present logic leaves 1.2 fF where a race moves the integrator by nothing, and the delayed AND makes the change a straight line of about 47 uV per fF through zero. It is not in the block yet. The race bench on the scratch copy (`signoff sim` of the sensor configuration with its cells, schematic) shows what it costs there.
+
+| Race row (limit) | Present logic, tt / slow / fast | Delayed AND, tt / slow / fast |
+|---|---|---|
+| both high when the edges come together, ns (1) | 0 / 0 / 0 | 0.84 / 1.08 / 0.91 |
+| UP and DN width less the edge difference, ns (0.3) | 0.08 / 0.13 / 0.06 | 0.94 / 1.07 / 0.89 |
+| window threshold, ns (1.5 to 3) | 2.07 / 2.39 / 2.32 | 1.05 / 1.23 / 1.25 |
+
+The time both are high has to come down below about 0.5 ns, and the window's timing node, which discharges while UP or DN is high, has to count the difference only, or take the time both are high into its capacitor. The width row would then read the difference of UP and DN, which is what reaches the integrator.
