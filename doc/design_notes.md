@@ -188,7 +188,16 @@ The fast MOS corner with worst-case passives (ff, 1.32 V, 125 C, res and cap wcs
 | fast MOS, wcs passives | 1 | 3.13 fF | -2.53 / 0.95 / 3.85 fF |
 | slow MOS, bcs passives | 28 | 1.56 fF | 1.60 / -0.20 / -2.44 fF |
 
-The fast crossing misses at 355 fF by 0.85 fF, and its code sits one step from the end of the range. Its errors spread over 6.4 fF across the targets, a slope that the trim, which shifts the balance, cannot take out. The hold runs at the crossings are not run yet.
+The fast crossing misses at 355 fF by 0.85 fF, and its code sits one step from the end of the range. Its errors spread over 6.4 fF across the targets, a slope that the trim, which shifts the balance, cannot take out.
+
+After the CI run of commit e9b3d7f both crossings were run once more, through the balance deck that holds the loop filter, and through `hold` (scratch runs of `signoff sim`, schematic).
+
+| Corner | Code | Worst error at 27 C | Error at 280 / 320 / 355 fF | Hold: windows apart, error, power |
+|---|---|---|---|---|
+| fast MOS, wcs passives | 1 | 2.42 fF | -3.93 / 1.42 / 5.32 fF | 0.27 fF, 1.42 fF, 336.5 uW |
+| slow MOS, bcs passives | 29 | 2.11 fF | 4.03 / 2.00 / 0.11 fF | 0.34 fF, no figure, 138.4 uW |
+
+Both crossings miss the outer balance rows by the tilt that the macro's bias brings. The hold run settled at the fast crossing, and at the slow crossing its windows differed by just over 0.3 fF.
 
 ## The sensor's block benches on the macro's own bias
 
