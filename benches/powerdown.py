@@ -10,9 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from taivar import ngspice  # noqa: E402
+from taivar import macro, ngspice  # noqa: E402
 
-GATES = ROOT / "build/rtl/sequencer_gates.spice"
+GATES = macro.GATES
 # Clamped outputs and the logic rail in power-down: RAMP_RESET high, the rest low
 LEVELS = ["lock_v", "integrator_reset_v", "ramp_reset_v", "pwm_v", "drive_v", "logic_supply_v"]
 

@@ -9,9 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from taivar import ngspice  # noqa: E402
+from taivar import macro, ngspice  # noqa: E402
 
-GATES = ROOT / "build/rtl/sequencer_gates.spice"
+GATES = macro.GATES
 RAMP_US = 10
 RUN_US = 30
 # The supply starts at 0.4 V, where the flip-flops already hold their start state, as after a brown-out.
