@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from taivar import loop, ngspice
+from taivar import loop, netlist, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "build/rtl/sequencer.vvp"
@@ -83,3 +83,127 @@ def cycles_after(edge_s, start_us, period_us=1.0):
     if elapsed < 0:
         raise ValueError(f"the edge at {edge_s * 1e6:.3f} us comes before the start at {start_us} us")
     return math.ceil(elapsed / period_us - 1e-9)
+
+
+# DRIVE MAP
+# The PWM, level shifter and driver as wired in taivar, with the bias, common-mode buffer, clock gate and race
+# that time them, and without the sensor, the pump, the integrator and the sequencer. The bench feeds the
+# low-pass from a source and pins the membrane, so the drive that a control voltage gives is read alone.
+DRIVE_KEPT = ("xpd_buffer", "xpd_inverter", "xclock_gate", "xbias", "xcommon", "xrace", "xpwm", "xlevelshift",
+              "xdriver")
+DRIVE_PORTS = "VDD VSS VDDH CLK PD VTH DRIVE sense_fired reference_fired control"
+
+DRIVE_BENCH = """* drive against control voltage, {title}
+.include {header}
+.include {netlist}
+.include {cells}
+{circuit}
+.options {options}
+
+* SUPPLIES
+vcore supply_core 0 {{vdd}}
+rcore supply_core vdd_pin 0.5
+vhigh supply_high 0 {{vddh}}
+rhigh supply_high vddh_pin 0.5
+
+* PINS
+vclock clock_source 0 pulse(0 {{vdd}} 0.5u 1n 1n 499n 1u)
+rclock clock_source clk_pin 1k
+vpd pd_source 0 pwl(0 {{vdd}} {release}u {{vdd}} {release_end}u 0)
+rpd pd_source pd_pin 1k
+vthreshold vth_source 0 0.25
+rthreshold vth_source vth_pin 100k
+cthreshold vth_pin 0 100p
+* No race is run: both comparators stay low, as before their ramps cross.
+vfired fired_source 0 0
+rsense_fired fired_source sense_fired 1k
+rreference_fired fired_source reference_fired 1k
+* The low-pass of the macro, fed from a stepped source in place of the integrator
+vlevel level 0 pwl({steps})
+xlowpass 0 level control taivar_lowpass
+
+xdut vdd_pin 0 vddh_pin clk_pin pd_pin vth_pin drive sense_fired reference_fired control taivar_drive
+* The membrane is pinned at the target, so the driver sees the bias electrode's own capacitance there.
+nvar drive sense_pinned 0 varactor_model
+vsense_pinned sense_pinned 0 0
+.model varactor_model varactor start_held=1 start_position={position} start_release=1
+
+.tran 2n {stop}u 0 {step}n
+.control
+save v(drive) v(vddh_pin)
+run
+let square = v(drive) * v(drive)
+{measures}
+.endc
+.end
+"""
+DRIVE_MEASURE = """meas tran square{index} avg square from={begin}u to={end}u
+meas tran high{index} avg v(vddh_pin) from={begin}u to={end}u
+let fraction{index} = square{index} / (high{index} * high{index})
+echo "drive_square{index} = $&fraction{index}"
+"""
+DRIVE_RELEASE_US = 1.0
+# The PWM's ramp servo acquires from its power-down state before the first level is read.
+DRIVE_ACQUIRE_US = 30.0
+# Each level stands this long, and its last cycles are read once the low-pass has settled.
+DRIVE_LEVEL_US = 4.0
+DRIVE_READ_US = 3.0
+DRIVE_SPREAD_V = 0.02
+
+
+def drive_circuit(text):
+    """The subcircuit taivar_drive: the blocks of taivar in text that turn a control voltage into DRIVE."""
+    dropped = []
+    for statement in netlist.statements(text):
+        words = statement.split()
+        if words[0].lower().startswith("x") and not netlist.WIRE.match(statement):
+            dropped.append(words[0].lower())
+    dropped = tuple(name for name in dict.fromkeys(dropped) if name not in DRIVE_KEPT)
+    circuit, nets = netlist.part(text, "taivar", "taivar_drive", dropped, DRIVE_PORTS, DRIVE_KEPT)
+    if "control" not in nets or "ramp_reset" not in nets:
+        raise ValueError("taivar's PWM has no control input or ramp reset")
+    return circuit
+
+
+def drive_levels(guess_v, spread_v=DRIVE_SPREAD_V):
+    """Three control voltages around a guess, below, at and above it."""
+    if not (math.isfinite(guess_v) and loop.PWM_FOOT_V <= guess_v <= loop.PWM_FOOT_V + loop.PWM_SPAN_V):
+        raise ValueError(f"a control voltage of {guess_v} V is outside the PWM's range")
+    return [guess_v - spread_v, guess_v, guess_v + spread_v]
+
+
+def drive_deck(title, header, netlist_path, position, levels, options=OPTIONS):
+    """A deck that steps the low-pass input through levels and prints the mean square of DRIVE over VDDH
+    squared for each, drive_square0 to drive_squareN."""
+    times, measures, edges = [], [], []
+    start = DRIVE_ACQUIRE_US - DRIVE_LEVEL_US
+    for index, level in enumerate(levels):
+        begin = start + index * DRIVE_LEVEL_US
+        edges.append(f"{begin:g}u {level:.6f} {begin + 0.001:g}u {level:.6f}" if index == 0 else
+                     f"{begin:g}u {levels[index - 1]:.6f} {begin + 0.001:g}u {level:.6f}")
+        end = begin + DRIVE_LEVEL_US
+        measures.append(DRIVE_MEASURE.format(index=index, begin=f"{end - DRIVE_READ_US:g}", end=f"{end:g}"))
+    steps = f"0 {levels[0]:.6f} " + " ".join(edges)
+    stop = start + len(levels) * DRIVE_LEVEL_US
+    circuit = drive_circuit((ROOT / "spice/taivar.spice").read_text())
+    return DRIVE_BENCH.format(title=title, header=header, netlist=netlist_path, cells=ngspice.standard_cells(),
+                              circuit=circuit, options=options,
+                              release=DRIVE_RELEASE_US, release_end=f"{DRIVE_RELEASE_US + 0.001:g}", steps=steps,
+                              position=f"{position:.6f}", stop=f"{stop:g}", step=20, measures="".join(measures)), stop
+
+
+def control_for(levels, squares, wanted):
+    """The control voltage whose drive has the wanted mean square over VDDH squared, by straight lines between
+    the measured levels. The drive must grow with the control voltage and the wanted value lie between two
+    measured levels."""
+    points = sorted(zip(levels, squares))
+    if len(points) < 2 or not all(math.isfinite(value) for point in points for value in point):
+        raise ValueError(f"levels {levels} and drives {squares} are no drive map")
+    if not 0 <= wanted <= 1:
+        raise ValueError(f"a drive of {wanted} of VDDH squared is outside 0 to 1")
+    if any(later[1] <= earlier[1] for earlier, later in zip(points, points[1:])):
+        raise ValueError(f"the drive does not grow with the control voltage: {points}")
+    for (low_v, low), (high_v, high) in zip(points, points[1:]):
+        if low <= wanted <= high:
+            return low_v + (wanted - low) * (high_v - low_v) / (high - low)
+    raise ValueError(f"a drive of {wanted:.4f} lies outside the measured {points[0][1]:.4f} to {points[-1][1]:.4f}")

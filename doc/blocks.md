@@ -16,15 +16,14 @@ Every block is one subcircuit in `spice/<name>.spice`. The macro's parents are `
 |---|---|---|
 | `CLK` | macro input, gated by PD | first half of the period (sensor) |
 | `RAMP_RESET` | `taivar_race` | from CLK fall to 50 ns after CLK rise, and in power-down |
-| `UP` | `taivar_race` | from the reference comparator's edge to the sense comparator's edge, or to CLK fall |
-| `DN` | `taivar_race` | from the sense comparator's edge to the reference comparator's edge, or to CLK fall |
+| `UP` | `taivar_race` | from the reference comparator's edge to a short reset delay after the later edge, or to CLK fall |
+| `DN` | `taivar_race` | from the sense comparator's edge to a short reset delay after the later edge, or to CLK fall |
 | `VALID` | `taivar_race` | both comparators fired before CLK fall; held from CLK fall to the next ramp release |
 | `WINDOW` | `taivar_race` | the two edges were closer than the window (1.5 to 3 ns); held like VALID |
-| `INTEGRATOR_RESET` | `taivar_poweron` | VDD VSS RESET |
-| `taivar_sequencer` | integrator held at the common mode |
+| `INTEGRATOR_RESET` | `taivar_sequencer` | the integrator is held at the common mode, through the bias wait after PD release or a power-on reset |
 | `PWM` | `taivar_pwm` | DRIVE is to be high, core level |
 
-A sense capacitance above its target makes the sense ramp late, so `UP` fires. `UP` raises the control voltage, which raises the duty cycle, which pulls the membrane towards the bias electrode and lowers the sense capacitance.
+A sense capacitance above its target makes the sense ramp late, so `UP` is the longer pulse. `UP` raises the control voltage, which raises the duty cycle, which pulls the membrane towards the bias electrode and lowers the sense capacitance.
 
 ## Ports
 
