@@ -21,8 +21,8 @@ xcommon vdd 0 vbp vbn pd pdb vth common taivar_common
 * AMPLIFIER IN THE INTEGRATOR NETWORK
 xdut vdd 0 vbp vbn pd pdb common amplifier_input out taivar_ota
 * integrating capacitor and reset switches as in the integrator
-xcint virtual out cap_cmim w=89.4u l=89.4u
-xwcint out 0 cparasitic c=60f
+xcint virtual out cap_cmim w=93.4u l=93.4u
+xwcint out 0 cparasitic c=65f
 xs1 virtual 0 middle 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs2 middle 0 out 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs3 middle vdd common 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -6,8 +6,10 @@ PWM duty against the control voltage, through the 50% point and to both ends
 * 20 ns of the first period's low half into the read window, which near 50%
 * belongs to the other mode, and moved the control while the PWM measured
 * its ramp. The first 30 us are the ramp servo's acquisition from its
-* power-down state. The control is fed through 1 kohm onto a capacitor of
-* the low-pass's size, standing in for its output.
+* power-down state. The last 22 us hold the control at the 50% point, and
+* the last 20 of them must give one duty, or the mode flips between cycles.
+* The control is fed through 1 kohm onto a capacitor of the low-pass's size,
+* standing in for its output.
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -40,7 +42,8 @@ vdrive drive 0 pwl(0 0.25 30.2u 0.25 30.201u 0.106 32.2u 0.106 32.201u 0.125 34.
 + 34.201u 0.15 36.2u 0.15 36.201u 0.175 38.2u 0.175 38.201u 0.2 40.2u 0.2 40.201u 0.225
 + 42.2u 0.225 42.201u 0.247 44.2u 0.247 44.201u 0.249 46.2u 0.249 46.201u 0.251 48.2u 0.251
 + 48.201u 0.253 50.2u 0.253 50.201u 0.275 52.2u 0.275 52.201u 0.3 54.2u 0.3 54.201u 0.325
-+ 56.2u 0.325 56.201u 0.35 58.2u 0.35 58.201u 0.375 60.2u 0.375 60.201u 0.394 62.2u 0.394)
++ 56.2u 0.325 56.201u 0.35 58.2u 0.35 58.201u 0.375 60.2u 0.375 60.201u 0.394 62.2u 0.394
++ 62.201u 0.25 84.2u 0.25)
 rdrive drive control 1k
 xlowpass_cap control 0 cap_cmim w=55u l=55u
 
@@ -62,7 +65,7 @@ xwload pwm_b 0 cparasitic c=5f
 .ic v(xdut.ramp_gate)=0
 .control
 save v(pwm) v(control) v(drive)
-tran 10n 62.2u 0 1n
+tran 10n 84.2u 0 1n
 wrdata pwm.txt v(pwm) v(control) v(drive)
 .endc
 .end

@@ -9,23 +9,24 @@ xinv4 down_late DN_B VDD VSS sg13g2_inv_1
 
 * POWER-DOWN SWITCHES
 xs1 source_rail PD VDD VDD sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xs2 sink_rail PDB VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 13 units of sink current in all
+xs2 sink_rail PDB VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * CURRENT SOURCES
-* 2.2 VBP units, 1.1 uA, so the pump gives 1 uA or more at every corner
-xm1 integral_source VBP source_rail VDD sg13_lv_pmos w=4.4u l=4u ng=2 as=1.496p ad=0.748p ps=10.16u pd=5.08u
-* Twice the integral current onto the 0.85 pF hold node: Kp near 0.55 at
-* 320 fF typical and 1.0 at 355 fF fast. Four times put the crossover near
-* the membrane's resonance. The PI zero sits near 5.5 kHz.
-xm2 proportional_source VBP source_rail VDD sg13_lv_pmos w=8.8u l=4u ng=4 as=2.244p ad=1.496p ps=15.24u pd=10.16u
-xm3 reference VBP source_rail VDD sg13_lv_pmos w=4.4u l=4u ng=2 as=1.496p ad=0.748p ps=10.16u pd=5.08u
+* 3.6 VBP units, so the pump gives 1 uA or more on the slow corner's 0.32 uA unit
+xm1 integral_source VBP source_rail VDD sg13_lv_pmos w=7.2u l=4u ng=4 as=1.836p ad=1.224p ps=12.84u pd=8.56u
+* 5.8 units, 3.85 times the sensor's 1.5-unit ramp, onto the 0.85 pF hold
+* node: Kp near 0.48 at 320 fF typical and below 0.9 at 355 fF fast. Four
+* times the integral current put the crossover near the membrane's resonance.
+xm2 proportional_source VBP source_rail VDD sg13_lv_pmos w=11.6u l=4u ng=6 as=2.629p ad=1.972p ps=18.19u pd=13.64u
+xm3 reference VBP source_rail VDD sg13_lv_pmos w=7.2u l=4u ng=4 as=1.836p ad=1.224p ps=12.84u pd=8.56u
 * The sinks copy the pump's own PMOS reference, so up and down match
 * whatever the ratio of the VBP and VBN units is.
 * l=16u, so the sinks' Early voltage keeps the match within 2.5% when slow
 * and cold, where the diode sits 0.2 V above the sink's drain
-xm4 reference reference sink_rail VSS sg13_lv_nmos w=8u l=16u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
-xm5 integral_sink reference sink_rail VSS sg13_lv_nmos w=8u l=16u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
-* twice the sink
+xm4 reference reference sink_rail VSS sg13_lv_nmos w=10u l=16u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+xm5 integral_sink reference sink_rail VSS sg13_lv_nmos w=10u l=16u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+* 1.6 times the sink, for the 5.8 units of the proportional source
 xm6 proportional_sink reference sink_rail VSS sg13_lv_nmos w=16u l=16u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
 
 * INTEGRAL STEERING

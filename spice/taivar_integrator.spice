@@ -3,11 +3,12 @@
 xamplifier VDD VSS VBP VBN PD PDB COMMON INPUT OUT taivar_ota
 
 * INTEGRATING CAPACITOR
-* 12 pF, top plate on the virtual ground; a 5 ns race difference at 1.1 uA
-* moves the output by 0.46 mV
-xcint INPUT OUT cap_cmim w=89.4u l=89.4u
+* 13.1 pF, top plate on the virtual ground: 12 pF times 3.6 / 2.2 pump units
+* over the 1.5-unit ramp keeps Ki. A 5 ns race difference at 1.84 uA moves
+* the output by 0.7 mV.
+xcint INPUT OUT cap_cmim w=93.4u l=93.4u
 * bottom plate to substrate
-xw1 OUT VSS cparasitic c=60f
+xw1 OUT VSS cparasitic c=65f
 
 * RESET
 * The middle node sits at COMMON while the switch is open, so the switch

@@ -42,8 +42,8 @@ xm12 OUT VBN sink_source VSS sg13_lv_nmos w=16u l=4u ng=16 as=3.06p ad=2.72p ps=
 * COMPENSATION
 * 8 kohm of rsil, a zero near the output pole for 60 deg in the integrator
 xrz first zero VSS rsil w=0.5u l=570u
-* 1.15 pF, 5.5 MHz in the integrator when fast and hot
-xcc zero OUT cap_cmim w=27.7u l=27.7u
+* 1.0 pF: with 1.15 pF the slow corner's 3.2 uA tail gave 4.999 MHz
+xcc zero OUT cap_cmim w=25.8u l=25.8u
 
 * WIRES
 xw1 tail VSS cparasitic c=1f

@@ -10,11 +10,10 @@
 * 0.15 V of ramp, at CLK rise, and that edge also decides the mode.
 
 * LOCAL BIAS
-* 20 kohm and 2 pF, so edges on the shared bias lines do not move the follower
+* 20 kohm and 2 pF, so edges on the shared bias lines do not move the follower.
+* VBN is left unused, since the servo's pumps copy the ramp current.
 xb1 VBP bias_p VSS rppd w=0.5u l=38.4u
 xb2 bias_p VDD cap_cmim w=36.5u l=36.5u
-xb3 VBN bias_n VSS rppd w=0.5u l=38.4u
-xb4 bias_n VSS cap_cmim w=36.5u l=36.5u
 
 * REFERENCE
 * COMMON behind 20 kohm, so the offset plate's charge stays off the buffer
@@ -31,6 +30,9 @@ xs4 comparator_rail VSS cap_cmim w=18.3u l=18.3u
 xs5 servo_rail PD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs6 servo_rail VSS cap_cmim w=18.3u l=18.3u
 xs7 ramp_rail PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the servo's copies of the ramp current have their own header, so the early
+* pump's current does not move the ramp rail
+xs9 copy_rail PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs8 PWM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ clamps PWM low
 
 * PHASES
@@ -55,7 +57,7 @@ xp11 clock_late_b clock_late logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p
 xp12 clock_late_b clock_late VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * HOLD CAPACITOR
-* 0.82 pF, 0.85 pF with the follower's gate, for the 2.2 uA proportional pump
+* 0.82 pF, 0.85 pF with the follower's gate, for the 2.9 uA proportional pump
 xh1 HOLD CONTROL cap_cmim w=23.4u l=23.4u
 * The slow gate ends the short on the CONTROL side, so its charge leaves
 * through CONTROL, and it turns on again at CLK fall without touching HOLD.
@@ -209,23 +211,34 @@ xo14 PWM output_b VSS VSS sg13_lv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88
 * Early, from the servo comparator's edge to CLK rise, raises the ramp gate;
 * late, from CLK rise to that edge or the end of RAMP_RESET, lowers it. The
 * switches sit at the rails, so an idle pump is a stack of off devices.
-* 0.3 uA onto 3 pF, a loop gain near 0.5 a cycle; short sources keep the
-* charge that their source node hands over at turn-off small
-xv1 early_1 CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Pumps of six times the ramp current onto 3 pF, a loop gain near 0.4 a cycle
+* at every corner. Pumps from VBP and VBN followed the bias unit, 0.16 a cycle
+* when slow and 0.9 when fast, where the servo rang and flipped the mode.
+* short sources keep the charge that their source node hands over at turn-off small
+xv1 early_1 CLK copy_rail VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xv2 early_2 servo_fired_b early_1 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xv3 ramp_gate bias_p early_2 VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xv4 ramp_gate bias_n late_1 VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xv3 ramp_gate copy_p early_2 VDD sg13_lv_pmos w=0.9u l=1u ng=3 as=0.204p ad=0.153p ps=2.04u pd=1.36u
+xv4 ramp_gate copy_n late_1 VSS sg13_lv_nmos w=0.9u l=1u ng=3 as=0.204p ad=0.153p ps=2.04u pd=1.36u
 xv5 late_1 CLK late_2 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xv6 late_2 RAMP_RESET late_3 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xv7 late_3 servo_fired_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xv8 ramp_gate VDD cap_cmim w=44.7u l=44.7u
+* RAMP CURRENT COPY
+* two fingers of the ramp source, 90 nA, times three in each pump
+xv11 copy_n ramp_gate copy_rail VDD sg13_lv_pmos w=1u l=33u ng=2 as=0.255p ad=0.17p ps=2.04u pd=1.36u
+xv12 copy_n copy_n VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xv13 copy_p copy_n VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xv14 copy_p copy_p copy_rail VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.2 pF each against the pump sources' gate kick at their switching
+xv15 copy_n VSS cap_cmim w=11.5u l=11.5u
+xv16 copy_p VDD cap_cmim w=11.5u l=11.5u
 * power-down leaves the ramp fast, and the early side acquires in about 15 cycles
 xv9 ramp_gate PD ramp_stack VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xv10 ramp_stack PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * WIRES
 xw1 bias_p VSS cparasitic c=1f
-xw2 bias_n VSS cparasitic c=1f
+xw2 copy_rail VSS cparasitic c=1f
 xw3 reference VSS cparasitic c=1f
 xw4 logic_rail VSS cparasitic c=1f
 xw5 comparator_rail VSS cparasitic c=1f
@@ -281,4 +294,6 @@ xw54 late_3 VSS cparasitic c=1f
 xw55 ramp_gate VSS cparasitic c=1f
 xw56 ramp_stack VSS cparasitic c=1f
 xw57 PWM VSS cparasitic c=5f
+xw58 copy_n VSS cparasitic c=1f
+xw59 copy_p VSS cparasitic c=1f
 .ends taivar_pwm

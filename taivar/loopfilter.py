@@ -9,6 +9,7 @@ PERIOD = 1e-6
 LAW_START = 0.1
 LAW_SPAN = 0.3
 NEAR_HALF = 0.015
+HOLD_PERIODS = 20
 
 
 class MeasurementError(ValueError):
@@ -108,8 +109,27 @@ def mean_between(time, signal, begin, end):
     return area / (end - begin)
 
 
+def duty_between(time, pwm, edges, begin, end, threshold):
+    return high_time(edges, begin, end, level_at(time, pwm, begin, threshold)) / (end - begin)
+
+
+def half_spread(time, pwm, control, edges, threshold, hold, period=PERIOD, count=HOLD_PERIODS):
+    """Largest less smallest duty over the last count periods of the hold level, which must sit at 50%."""
+    begin, end = hold
+    if end - begin < (count + 0.5) * period:
+        raise MeasurementError(f"the last level lasts {(end - begin) / period:.1f} periods, not {count} and more")
+    start = end - count * period
+    level = mean_between(time, control, start, end)
+    if abs(level - (LAW_START + 0.5 * LAW_SPAN)) > NEAR_HALF:
+        raise MeasurementError(f"the held control voltage {level:.4f} V is not at the 50% point")
+    duties = [duty_between(time, pwm, edges, start + index * period, start + (index + 1) * period, threshold)
+              for index in range(count)]
+    return max(duties) - min(duties)
+
+
 def pwm_figures(columns, period=PERIOD):
-    """Worst duty error against (V - 0.1)/0.3, the excess duty jump near 50%, and the narrowest pulse.
+    """Worst duty error against (V - 0.1)/0.3, the excess duty jump near 50%, the narrowest pulse, and the
+    spread of the duties of the last 20 periods, over which the control is held at the 50% point.
 
     Each level of the drive source is read over its last period, with V the mean control voltage there.
     """
@@ -122,11 +142,14 @@ def pwm_figures(columns, period=PERIOD):
     edges = crossings(time, pwm, threshold)
     points = []
     pulses = []
-    for begin, end in steps(time, columns["drive"]):
+    levels = steps(time, columns["drive"])
+    if not levels:
+        raise MeasurementError("no level of the control was found")
+    for begin, end in levels:
         window_start = end - period
         if window_start < begin:
             continue
-        duty = high_time(edges, window_start, end, level_at(time, pwm, window_start, threshold)) / period
+        duty = duty_between(time, pwm, edges, window_start, end, threshold)
         control = mean_between(time, columns["control"], window_start, end)
         law = min(1.0, max(0.0, (control - LAW_START) / LAW_SPAN))
         points.append((control, duty, law))
@@ -143,10 +166,12 @@ def pwm_figures(columns, period=PERIOD):
     gap = max(abs((after[1] - before[1]) - (after[2] - before[2])) for before, after in zip(near, near[1:]))
     if not pulses:
         raise MeasurementError("no complete pulse was found")
+    spread = half_spread(time, pwm, columns["control"], edges, threshold, levels[-1], period)
     return {
         "duty_error_pct": 100 * error,
         "duty_gap_pct": 100 * gap,
         "least_pulse_ns": 1e9 * min(pulses),
+        "half_spread_pct": 100 * spread,
         "levels": len(points),
     }
 

@@ -10,25 +10,29 @@ def law(control):
     return (control - 0.1) / 0.3
 
 
-def record(levels, duty_of=law, periods=2, start_offset=0.0):
-    """A PWM that makes duty_of(V) at each control level V: high from CLK fall for D below 50%,
-    otherwise high but for a gap from CLK fall. Samples every nanosecond."""
+STEADY = [0.5] * 22
+
+
+def record(levels, duty_of=law, periods=2, hold=STEADY, hold_level=0.25):
+    """A PWM that makes duty_of(V) at each control level V, then the duties of hold, one a period, with
+    the control at hold_level: high from CLK fall for D below 50%, otherwise high but for a gap from
+    CLK fall. Samples every nanosecond."""
+    cycles = [(level, duty_of(level)) for level in levels for _ in range(periods)]
+    cycles += [(hold_level, duty) for duty in hold]
     time, pwm, control, drive = [], [], [], []
     moment = 0.0
-    for level in levels:
-        duty = duty_of(level)
-        for _ in range(periods):
-            for sample in range(int(round(PERIOD / STEP))):
-                phase = sample * STEP
-                if duty < 0.5:
-                    on = 0.5 * PERIOD <= phase + start_offset < 0.5 * PERIOD + duty * PERIOD
-                else:
-                    on = not (0.5 * PERIOD <= phase + start_offset < 0.5 * PERIOD + (1 - duty) * PERIOD)
-                time.append(moment)
-                pwm.append(1.2 if on else 0.0)
-                control.append(level)
-                drive.append(level)
-                moment += STEP
+    for level, duty in cycles:
+        for sample in range(int(round(PERIOD / STEP))):
+            phase = sample * STEP
+            if duty < 0.5:
+                on = 0.5 * PERIOD <= phase < 0.5 * PERIOD + duty * PERIOD
+            else:
+                on = not (0.5 * PERIOD <= phase < 0.5 * PERIOD + (1 - duty) * PERIOD)
+            time.append(moment)
+            pwm.append(1.2 if on else 0.0)
+            control.append(level)
+            drive.append(level)
+            moment += STEP
     return {"time": time, "pwm": pwm, "control": control, "drive": drive}
 
 
@@ -39,7 +43,8 @@ def test_exact_law_has_no_error():
     figures = pwm_figures(record(SWEEP))
     assert figures["duty_error_pct"] < 0.2
     assert figures["duty_gap_pct"] < 0.2
-    assert figures["levels"] == len(SWEEP)
+    # the hold is read as a level too
+    assert figures["levels"] == len(SWEEP) + 1
 
 
 def test_least_pulse_is_the_narrower_end():
@@ -83,6 +88,45 @@ def test_worst_error_is_found_in_either_order(where):
     backward = pwm_figures(record(list(reversed(SWEEP)), duty_of=duty_of))
     assert forward["duty_error_pct"] == pytest.approx(5.0, abs=0.2)
     assert backward["duty_error_pct"] == pytest.approx(5.0, abs=0.2)
+
+
+def test_steady_hold_has_no_spread():
+    assert pwm_figures(record(SWEEP))["half_spread_pct"] < 0.2
+
+
+def test_flip_of_mode_is_caught():
+    figures = pwm_figures(record(SWEEP, hold=[0.3, 0.7] * 11))
+    assert figures["half_spread_pct"] == pytest.approx(40.0, abs=0.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_is_largest_less_smallest_in_either_order(order):
+    hold = [0.5] * 22
+    hold[5] = 0.53
+    hold[17] = 0.48
+    figures = pwm_figures(record(SWEEP, hold=hold[::order]))
+    assert figures["half_spread_pct"] == pytest.approx(5.0, abs=0.3)
+
+
+def test_spread_reads_the_last_twenty_periods():
+    hold = [0.5] * 22
+    hold[0] = 0.7
+    assert pwm_figures(record(SWEEP, hold=hold))["half_spread_pct"] < 0.2
+
+
+def test_missing_hold_fails():
+    with pytest.raises(MeasurementError):
+        pwm_figures(record(SWEEP, hold=[]))
+
+
+def test_short_hold_fails():
+    with pytest.raises(MeasurementError):
+        pwm_figures(record(SWEEP, hold=[0.5] * 12))
+
+
+def test_hold_away_from_half_fails():
+    with pytest.raises(MeasurementError):
+        pwm_figures(record(SWEEP, hold=[law(0.3)] * 22, hold_level=0.3))
 
 
 def test_flat_output_fails():
