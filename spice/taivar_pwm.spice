@@ -50,9 +50,9 @@ xp6 reset_b RAMP_RESET VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps
 * servo's late window and before the race's first pump pulse
 xp7 RAMP_RESET reset_late VSS rhigh w=0.5u l=100u  $ 300 kohm
 xp8 reset_late VSS cap_cmim w=11.5u l=11.5u  $ 0.2 pF, 60 ns
-* the output stays open about 7 ns past CLK rise
-xp9 CLK clock_late VSS rhigh w=0.5u l=33u  $ 100 kohm
-xp10 clock_late VSS cap_cmim w=8.2u l=8.2u  $ 0.1 pF, 10 ns
+* the output stays open about 17 ns past CLK rise, past the servo's late edge
+xp9 CLK clock_late VSS rhigh w=0.5u l=83u  $ 250 kohm
+xp10 clock_late VSS cap_cmim w=8.2u l=8.2u  $ 0.1 pF, 25 ns
 xp11 clock_late_b clock_late logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xp12 clock_late_b clock_late VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -147,17 +147,19 @@ xk15 servo_fired_b servo_second VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0
 * buffered, so the delay line does not slow the servo comparator's own edge
 xd1 servo_fired servo_fired_b logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xd2 servo_fired servo_fired_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd3 servo_fired servo_late VSS rhigh w=0.5u l=13.5u  $ 40 kohm
-xd4 servo_late VSS cap_cmim w=8.2u l=8.2u  $ 0.1 pF, 4 ns
+xd3 servo_fired servo_late VSS rhigh w=0.5u l=40u  $ 120 kohm
+xd4 servo_late VSS cap_cmim w=8.2u l=8.2u  $ 0.1 pF, 12 ns
 xd5 servo_late_b servo_late logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xd6 servo_late_b servo_late VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * FIRST EDGE
-* The flag takes the output comparator's edge only until about 4 ns after
+* The flag takes the output comparator's edge only until about 8 ns after
 * the servo comparator has fired, so the mode changes where the two edges
-* cross, at 0.15 V of ramp, however the servo stands. The 4 ns make a small
-* hysteresis: with the two edges within 2 ns the flag sometimes did not
-* latch, and near 50% the mode changed every cycle.
+* cross, at 0.15 V of ramp, however the servo stands. The 8 ns make a
+* hysteresis of about 2.4 mV: with the two edges within 2 ns the flag
+* sometimes did not latch, and near 50% the mode changed every cycle. With
+* 4 ns the mode changed once at a control held at 50% at typical, where the
+* servo's edge wanders by up to 3 ns from cycle to cycle.
 * first_b = not (RAMP_RESET and ((fired and not servo_late) or first_done))
 xe1 first_b RAMP_RESET logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xe2 first_pull fired logic_rail VDD sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -187,7 +189,7 @@ xm8 mode_store mode_b VSS VSS sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0
 * OUTPUT
 * While open, the output is the inverse of the mode until the first edge and
 * the mode after it; it opens one and two gates after CLK fall, once the mode
-* copy has closed. A second pass gate keeps it open about 7 ns past CLK rise,
+* copy has closed. A second pass gate keeps it open about 17 ns past CLK rise,
 * so a first edge just before CLK rise still reaches the output: closing at
 * CLK rise lost such edges, and the output then skipped a whole cycle.
 * Pass gates are short, so the keeper cannot hold them off when slow and cold.

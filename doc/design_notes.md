@@ -291,3 +291,53 @@ The present logic leaves 1.2 fF where a race moves the integrator by nothing, an
 | window threshold, ns (1.5 to 3) | 2.07 / 2.39 / 2.32 | 1.05 / 1.23 / 1.25 |
 
 The time both are high has to come down below about 0.5 ns, and the window's timing node, which discharges while UP or DN is high, has to count the difference only, or take the time both are high into its capacitor. The width row would then read the difference of UP and DN, which is what reaches the integrator.
+
+## The loop filter set for the macro's own bias
+
+The fixes that the scratch copies found (see the loop filter's block benches on the macro's own bias) are now in the blocks, and the pump is set for the sensor's ramp of 1.5 units. The figures below come from `signoff sim signoff/loopfilter.toml BENCH --corner C` (schematic, `macro_bias`).
+
+- PWM servo. The pumps copy the ramp current. Two fingers of the ramp source (90 nA) feed an NMOS diode, and the late sink and, through a PMOS diode, the early source each carry three times that, 270 nA or six ramp currents, onto the 3 pF gate. The copies have their own header, so the early pump's current leaves the ramp rail alone. VBN no longer enters the PWM. From the power-down state the duty at 50% came within 0.5% of its final value in 10 to 13 cycles at every corner, against no acquisition by 30 us at slow before.
+- Change of mode at a held control. The PWM bench now holds 0.25 V for 22 cycles after the sweep and prints the spread of the last 20 duties, `half_spread_pct`. Its first run at typical read 19.8%: after 19 cycles in the upper mode one cycle read 30.2%, and the mode stayed low after it. A scratch run that held 0.25 V for 50 us at typical found the servo's edge 0.1 to 3 ns after CLK rise, moving from cycle to cycle, and the output comparator's edge in the upper mode up to 2 ns after the servo's, against a flag window of about 4 ns. The window is now 120 kohm and 0.1 pF, about 8 ns or 2.4 mV of control, and the output stays open about 17 ns past CLK rise (250 kohm), so that a late first edge still reaches it. The spread is then 0.47% at typical. A DRIVE edge near 50% may now come up to about 17 ns after CLK rise, still inside the ramps' reset.
+- The servo's edge at typical still wanders by about 3 ns between cycles around a point just after CLK rise, so the duty at a held 50% moves by up to 0.5% from cycle to cycle, against 0.03% at fast and 0.11% at slow. No run has shown the cause yet.
+- Pump. The integral source and the sinks' PMOS reference are 3.6 VBP units, the proportional source 5.8 units, and the proportional sink 1.6 times the integral sink, all copying the pump's own reference. The sinks' power-down switch is w=8u for the 13 units it carries. The PWM's hold capacitor stays at 0.85 pF.
+- Integrator. The integrating capacitor is 13.1 pF (cap_cmim, 93.4 um square), 12 pF times 3.6 / 2.2 over 1.5, so Ki stays where it was.
+- Amplifier. The compensation capacitor is 1.0 pF (25.8 um square) in place of 1.15 pF.
+
+| Pump current, uA | tt | slow | fast |
+|---|---|---|---|
+| integral up / down | 1.80 / 1.82 | 1.11 / 1.13 | 3.00 / 3.05 |
+| proportional up / down | 2.91 / 2.88 | 1.81 / 1.77 | 4.88 / 4.81 |
+
+With the ramp at 1.5 units of 0.51, 0.32 and 0.85 uA, the pump's currents are 2.33 to 2.37 ramp currents on the integral path and 3.73 to 3.80 on the proportional one. By the loop budget's formulas, with 13.1 pF, 0.85 pF and the measured currents:
+
+| Target, plant gain | Ki tt / slow / fast | Kp tt / slow / fast |
+|---|---|---|
+| 320 fF typical, 128 fF per unit duty | 0.0193 / 0.0189 / 0.0193 | 0.475 / 0.468 / 0.476 |
+| 355 fF at 27 C, 172 | 0.0259 / 0.0255 / 0.0260 | 0.638 / 0.628 / 0.640 |
+| 355 fF fast, 232 | 0.0349 / 0.0343 / 0.0350 | 0.861 / 0.848 / 0.864 |
+
+These take the capacitors at their typical value. The fast corner's cmim is 10% low, so there the hold node is about 0.77 pF and Kp at 355 fF fast is about 0.96, above the budget's 0.9, with Ki near 0.039. Keeping 0.9 with that cmim needs about 5.4 proportional units, for Kp near 0.44 at 320 fF typical. The loop model is to decide between the two.
+
+| Row (limit) | tt | slow | fast |
+|---|---|---|---|
+| ota_gain, dB (60) | 80.58 | 83.35 | 75.19 |
+| ota_gbw, MHz (5) | 7.42 | 5.72 | 9.50 |
+| ota_phase_margin, deg (45) | 56.72 | 54.42 | 59.51 |
+| common_vth_current, nA (1) | 0.0103 | 0.0021 | 0.0563 |
+| common_offset, mV (2) | 0.034 | 0.040 | 0.143 |
+| common_phase_margin, deg (45) | 56.61 | 54.07 | 58.75 |
+| pump_up_current, uA (1) | 1.80 | 1.11 | 3.00 |
+| pump_down_current, uA (1) | 1.82 | 1.13 | 3.05 |
+| pump_match, % (5) | 1.12 | 1.96 | 1.41 |
+| pump_pulse_match, % (5) | 1.19 | 1.98 | 1.54 |
+| pump_leakage, nA (0.15) | 0.0003 | 0.0002 | 0.058 |
+| pump_up_raises_control, mV (0 and more) | 271.6 | 151.3 | 504.9 |
+| pump_down_lowers_control, mV (0 and more) | 271.7 | 152.1 | 507.8 |
+| integrator_reset, mV (2) | 0.13 | 0.20 | 0.03 |
+| lowpass_pole, kHz (100 to 300) | 178.1 | 148.8 | 215.3 |
+| pwm_duty_error, % (2) | 0.61 | 1.27 | 0.50 |
+| pwm_duty_gap, % (1) | 0.15 | 0.25 | 0.12 |
+| pwm_least_pulse, ns (30) | 21.4 | 29.8 | 23.1 |
+| pwm_half_spread, % (1) | 0.47 | 0.11 | 0.03 |
+
+The narrowest pulse at slow, 29.8 ns, has little margin; it was 29.0 ns on the ideal bias. The larger pump and integrating capacitor change the balance deck's and the hold run's circuit, which have not been run again.
