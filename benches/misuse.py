@@ -11,7 +11,9 @@ sys.path.insert(0, str(ROOT))
 from taivar import macro, ngspice, sensor  # noqa: E402
 
 PD_RELEASE_US = 1.0
-STOP_US = 40.0
+# The sequencer counts from 2 us, so LOCK could rise from 18 us on, and the loop reaches either end of its
+# range within about 15 us of release; the run ends once both verdicts have had 8 cycles to show.
+STOP_US = 26.0
 # Duty and LOCK are read over the last cycles of the run.
 TAIL_US = 4.0
 SEQUENCER = ROOT / "build/rtl/sequencer_released.vvp"

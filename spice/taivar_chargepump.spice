@@ -15,10 +15,11 @@ xs2 sink_rail PDB VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u 
 * CURRENT SOURCES
 * 3.6 VBP units, so the pump gives 1 uA or more on the slow corner's 0.32 uA unit
 xm1 integral_source VBP source_rail VDD sg13_lv_pmos w=7.2u l=4u ng=4 as=1.836p ad=1.224p ps=12.84u pd=8.56u
-* 5.8 units, 3.85 times the sensor's 1.5-unit ramp, onto the 0.85 pF hold
-* node: Kp near 0.48 at 320 fF typical and below 0.9 at 355 fF fast. Four
-* times the integral current put the crossover near the membrane's resonance.
-xm2 proportional_source VBP source_rail VDD sg13_lv_pmos w=11.6u l=4u ng=6 as=2.629p ad=1.972p ps=18.19u pd=13.64u
+* 5.4 units, 3.6 times the sensor's 1.5-unit ramp, onto the 0.85 pF hold
+* node: Kp near 0.44 at 320 fF typical and 0.89 at 355 fF fast, where the
+* cmim corner leaves the hold node at 0.77 pF. Four times the integral
+* current put the crossover near the membrane's resonance.
+xm2 proportional_source VBP source_rail VDD sg13_lv_pmos w=10.8u l=4u ng=6 as=2.448p ad=1.836p ps=17.12u pd=12.84u
 xm3 reference VBP source_rail VDD sg13_lv_pmos w=7.2u l=4u ng=4 as=1.836p ad=1.224p ps=12.84u pd=8.56u
 * The sinks copy the pump's own PMOS reference, so up and down match
 * whatever the ratio of the VBP and VBN units is.
@@ -26,8 +27,8 @@ xm3 reference VBP source_rail VDD sg13_lv_pmos w=7.2u l=4u ng=4 as=1.836p ad=1.2
 * and cold, where the diode sits 0.2 V above the sink's drain
 xm4 reference reference sink_rail VSS sg13_lv_nmos w=10u l=16u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 xm5 integral_sink reference sink_rail VSS sg13_lv_nmos w=10u l=16u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
-* 1.6 times the sink, for the 5.8 units of the proportional source
-xm6 proportional_sink reference sink_rail VSS sg13_lv_nmos w=16u l=16u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
+* 1.5 times the sink, for the 5.4 units of the proportional source
+xm6 proportional_sink reference sink_rail VSS sg13_lv_nmos w=15u l=16u ng=6 as=3.4p ad=2.55p ps=22.72u pd=17.04u
 
 * INTEGRAL STEERING
 * UP takes charge from the virtual ground, so the integrator output rises.

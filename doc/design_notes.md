@@ -299,14 +299,15 @@ The fixes that the scratch copies found (see the loop filter's block benches on 
 - PWM servo. The pumps copy the ramp current. Two fingers of the ramp source (90 nA) feed an NMOS diode, and the late sink and, through a PMOS diode, the early source each carry three times that, 270 nA or six ramp currents, onto the 3 pF gate. The copies have their own header, so the early pump's current leaves the ramp rail alone. VBN no longer enters the PWM. From the power-down state the duty at 50% came within 0.5% of its final value in 10 to 13 cycles at every corner, against no acquisition by 30 us at slow before.
 - Change of mode at a held control. The PWM bench now holds 0.25 V for 22 cycles after the sweep and prints the spread of the last 20 duties, `half_spread_pct`. Its first run at typical read 19.8%: after 19 cycles in the upper mode one cycle read 30.2%, and the mode stayed low after it. A scratch run that held 0.25 V for 50 us at typical found the servo's edge 0.1 to 3 ns after CLK rise, moving from cycle to cycle, and the output comparator's edge in the upper mode up to 2 ns after the servo's, against a flag window of about 4 ns. The window is now 120 kohm and 0.1 pF, about 8 ns or 2.4 mV of control, and the output stays open about 17 ns past CLK rise (250 kohm), so that a late first edge still reaches it. The spread is then 0.47% at typical. A DRIVE edge near 50% may now come up to about 17 ns after CLK rise, still inside the ramps' reset.
 - The servo's edge at typical still wanders by about 3 ns between cycles around a point just after CLK rise, so the duty at a held 50% moves by up to 0.5% from cycle to cycle, against 0.03% at fast and 0.11% at slow. No run has shown the cause yet.
-- Pump. The integral source and the sinks' PMOS reference are 3.6 VBP units, the proportional source 5.8 units, and the proportional sink 1.6 times the integral sink, all copying the pump's own reference. The sinks' power-down switch is w=8u for the 13 units it carries. The PWM's hold capacitor stays at 0.85 pF.
+- Pump. The integral source and the sinks' PMOS reference are 3.6 VBP units, the proportional source 5.4 units, and the proportional sink 1.5 times the integral sink, all copying the pump's own reference. The sinks' power-down switch is w=8u for the 13 units it carries. The PWM's hold capacitor stays at 0.85 pF.
 - Integrator. The integrating capacitor is 13.1 pF (cap_cmim, 93.4 um square), 12 pF times 3.6 / 2.2 over 1.5, so Ki stays where it was.
 - Amplifier. The compensation capacitor is 1.0 pF (25.8 um square) in place of 1.15 pF.
 
 | Pump current, uA | tt | slow | fast |
 |---|---|---|---|
 | integral up / down | 1.80 / 1.82 | 1.11 / 1.13 | 3.00 / 3.05 |
-| proportional up / down | 2.91 / 2.88 | 1.81 / 1.77 | 4.88 / 4.81 |
+| proportional up / down, 5.8 units | 2.91 / 2.88 | 1.81 / 1.77 | 4.88 / 4.81 |
+| proportional up / down, 5.4 units | 2.73 / 2.79 | 1.69 / 1.76 | 4.57 / 4.56 |
 
 With the ramp at 1.5 units of 0.51, 0.32 and 0.85 uA, the pump's currents are 2.33 to 2.37 ramp currents on the integral path and 3.73 to 3.80 on the proportional one. By the loop budget's formulas, with 13.1 pF, 0.85 pF and the measured currents:
 
@@ -316,7 +317,7 @@ With the ramp at 1.5 units of 0.51, 0.32 and 0.85 uA, the pump's currents are 2.
 | 355 fF at 27 C, 172 | 0.0259 / 0.0255 / 0.0260 | 0.638 / 0.628 / 0.640 |
 | 355 fF fast, 232 | 0.0349 / 0.0343 / 0.0350 | 0.861 / 0.848 / 0.864 |
 
-These take the capacitors at their typical value. The fast corner's cmim is 10% low, so there the hold node is about 0.77 pF and Kp at 355 fF fast is about 0.96, above the budget's 0.9, with Ki near 0.039. Keeping 0.9 with that cmim needs about 5.4 proportional units, for Kp near 0.44 at 320 fF typical. The loop model is to decide between the two.
+These take the capacitors at their typical value and the first cut's 5.8 proportional units. The fast corner's cmim is 10% low, so there the hold node is about 0.77 pF, and Kp at 355 fF fast was about 0.96, above the budget's 0.9, with Ki near 0.039. The proportional source is therefore 5.4 units, and the pump bench reads the currents in the second line of the table above (`signoff sim signoff/loopfilter.toml chargepump`, schematic). Kp is then about 0.45 at 320 fF typical and 0.90 at 355 fF fast with the fast cmim. By a continuous approximation of the sampled loop (a zero-order hold of the duty, 0.75 us of delay, the low-pass on the integral path), Kp 0.89 and Ki 0.036 at 355 fF fast cross near 10.3 kHz with 49 deg at Q 1, 63 deg at Q 0.8 and 37 deg at Q 1.2, and Kp 0.45 with Ki 0.0193 at 320 fF typical crosses near 3.9 kHz with more than 90 deg. Ki 1.3 times larger would leave 39 deg at 355 fF fast and Q 1, so Ki stays, and the slow pole (1 + Kp) / Ki is about 75 us at 320 fF typical. The loop model is to confirm these over the corners.
 
 | Row (limit) | tt | slow | fast |
 |---|---|---|---|
