@@ -50,7 +50,7 @@ def start_control(folder, header, netlist, target_ff, vddh, temp, varactor):
     target = target_ff * 1e-15
     duty = varactor.duty(target, vddh, temp, sensor.sense_rms_v(target_ff))
     levels = macro.drive_levels(loop.control_voltage(duty))
-    deck, _ = macro.drive_deck(f"{target_ff:.0f} fF", header, netlist, varactor.position(target), levels)
+    deck, _ = macro.drive_deck(f"{target_ff:.0f} fF", header, netlist, varactor.position(target), levels, OPTIONS)
     names = [f"drive_square{index}" for index in range(len(levels))]
     figures = ngspice.run(deck, folder, "drive_map", names, clamp=True)
     squares = [figures[name] for name in names]

@@ -144,7 +144,7 @@ echo "drive_square{index} = $&fraction{index}"
 """
 DRIVE_RELEASE_US = 1.0
 # The PWM's ramp servo acquires from its power-down state before the first level is read.
-DRIVE_ACQUIRE_US = 30.0
+DRIVE_ACQUIRE_US = 16.0
 # Each level stands this long, and its last cycles are read once the low-pass has settled.
 DRIVE_LEVEL_US = 4.0
 DRIVE_READ_US = 3.0
