@@ -8,7 +8,6 @@ Race logic bench
 .param search=0
 .param separation=2n
 .param first_edge=150n
-.param hv={vdd/2}
 
 * SUPPLIES AND BIAS
 vdd VDD 0 {vdd}
@@ -51,11 +50,8 @@ xload_dn dn_load DN VDD VSS sg13g2_inv_1
 xload_valid valid_load VALID VDD VSS sg13g2_inv_1
 xload_window window_load WINDOW VDD VSS sg13g2_inv_1
 
-* Both-on probe, for the measurement only
-boverlap overlap 0 v = (v(UP) > hv && v(DN) > hv) ? 1 : 0
-
 .control
-save v(VDD) v(CLK) v(RAMP_RESET) v(UP) v(DN) v(VALID) v(WINDOW) v(SENSE_FIRED) v(REFERENCE_FIRED) v(overlap)
+save v(VDD) v(CLK) v(RAMP_RESET) v(UP) v(DN) v(VALID) v(WINDOW) v(SENSE_FIRED) v(REFERENCE_FIRED)
 * A 10 ns step moved the release delay by up to 4 ns, as the timing node falls slowly.
 tran 50p 3700n 0 1n
 let half = v(VDD)[0]/2
@@ -67,22 +63,34 @@ let reset_delay_ns = (reset_fall - clock_rise)*1e9
 echo "reset_delay_ns = $&reset_delay_ns"
 
 * PULSE WIDTHS
+* Both pulses end together, so the pump sees UP's width less DN's. Each order
+* prints that difference less the edge difference.
 meas tran up_start when v(UP)=half rise=1
 meas tran up_end when v(UP)=half fall=1
+meas tran dn_start when v(DN)=half rise=1
+meas tran dn_end when v(DN)=half fall=1
 meas tran reference_edge when v(REFERENCE_FIRED)=half rise=1
 meas tran sense_edge when v(SENSE_FIRED)=half rise=1
-let up_error_ns = abs((up_end - up_start) - (sense_edge - reference_edge))*1e9
-meas tran dn_start when v(DN)=half rise=1 from=1000n
-meas tran dn_end when v(DN)=half fall=1 from=1000n
+let reference_first_ns = abs(((up_end - up_start) - (dn_end - dn_start)) - (sense_edge - reference_edge))*1e9
+meas tran up_start2 when v(UP)=half rise=1 from=1000n
+meas tran up_end2 when v(UP)=half fall=1 from=1000n
+meas tran dn_start2 when v(DN)=half rise=1 from=1000n
+meas tran dn_end2 when v(DN)=half fall=1 from=1000n
 meas tran sense_edge2 when v(SENSE_FIRED)=half rise=1 from=1000n
 meas tran reference_edge2 when v(REFERENCE_FIRED)=half rise=1 from=1000n
-let dn_error_ns = abs((dn_end - dn_start) - (reference_edge2 - sense_edge2))*1e9
-echo "width_error_ns = $&up_error_ns"
-echo "width_error_ns = $&dn_error_ns"
+let sense_first_ns = abs(((dn_end2 - dn_start2) - (up_end2 - up_start2)) - (reference_edge2 - sense_edge2))*1e9
+echo "width_error_ns = $&reference_first_ns"
+echo "width_error_ns = $&sense_first_ns"
 
 * OVERLAP
-meas tran overlap_time integ v(overlap) from=2000n to=3000n
-let overlap_ns = overlap_time*1e9
+* From the crossings, since an integral of a 0/1 probe over 1 ns steps
+* missed the 0.3 to 0.5 ns pulse by up to 0.13 ns.
+meas tran up_start3 when v(UP)=half rise=1 from=2000n
+meas tran up_end3 when v(UP)=half fall=1 from=2000n
+meas tran dn_start3 when v(DN)=half rise=1 from=2000n
+meas tran dn_end3 when v(DN)=half fall=1 from=2000n
+let overlap_ns = ((up_end3 + dn_end3 - abs(up_end3 - dn_end3)) - (up_start3 + dn_start3 + abs(up_start3 - dn_start3)))/2*1e9
+let overlap_ns = (overlap_ns + abs(overlap_ns))/2
 echo "overlap_ns = $&overlap_ns"
 
 * LATCHED FLAGS

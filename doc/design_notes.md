@@ -291,3 +291,49 @@ The present logic leaves 1.2 fF where a race moves the integrator by nothing, an
 | window threshold, ns (1.5 to 3) | 2.07 / 2.39 / 2.32 | 1.05 / 1.23 / 1.25 |
 
 The time both are high has to come down below about 0.5 ns, and the window's timing node, which discharges while UP or DN is high, has to count the difference only, or take the time both are high into its capacitor. The width row would then read the difference of UP and DN, which is what reaches the integrator.
+
+## The race logic with a reset delay
+
+The race block now works as a phase detector with a reset path. UP rises at REFERENCE_FIRED and DN at SENSE_FIRED while CLK is high, and both end together a short delay after the second edge, so only their difference reaches the pump. A race whose other comparator never fires still ends at CLK fall. The reset path is a NAND of both comparators into 29 kohm of rppd and 4 fF of cmim, read by one inverter that drives the NORs of UP and DN. WINDOW's timing node discharges through two branches, UP gated by the sense side's NAND and DN by the reference side's NAND. Each NAND is the other pulse's complement one gate early, so the node counts UP xor DN, and a tie discharges nothing.
+
+The width row now reads |(UP width - DN width) - edge difference| for both orders, since both pulses end together and the pump sees their difference. The overlap row reads the time both are high from the crossings of UP and DN when both edges come together. Its integral of a 0/1 probe over the bench's 1 ns steps missed the 0.3 to 0.5 ns pulse by up to 0.13 ns (0.59 ns against 0.46 ns from the crossings at slow in one version).
+
+Race rows from `signoff sim signoff/sensor.toml race --corner C` (schematic, macro's own bias).
+
+| Row (limit) | Typical | Slow | Fast |
+|---|---|---|---|
+| window threshold, ns (1.5 to 3) | 2.16 | 2.45 | 2.43 |
+| width error, ns (0.3) | 0.0036 | 0.010 | 0.001 |
+| both high at a tie, ns (1) | 0.347 | 0.492 | 0.292 |
+| release delay, ns (35 to 80) | 57.09 | 71.67 | 43.94 |
+| flags wrong (0) | 0 | 0 | 0 |
+
+The bench costs 11 to 13 s of CPU a corner.
+
+Attempts on the reset delay, each read from the race bench at the three corners (schematic).
+
+1. A NAND and three inverters of two stacked short devices each: both high for 0.27, 0.66 and 0.23 ns at typical, slow and fast, by the integral measure of the time. Stacked short devices are slow when slow and cold, where their threshold is high and the supply 1.08 V.
+2. The same NAND, an inverter, 28 kohm and 10 fF, and two inverters: 0.69, 1.34 and 0.51 ns. Each gate that reads the slow RC edge spreads like a gate, about twice from fast to slow.
+3. The NAND drives the rppd itself and one inverter reads it. A w=3u l=0.13u PMOS in that inverter gave a flat delay but leaked 30 nA more in power-down at the fast corner, so it is w=2u l=0.18u, and 29 kohm sets the figures above.
+
+Stage delays at a tie in a scratch copy of the typical run (10 ps steps, schematic): NAND 98 ps, RC 239 ps, inverter 143 ps, NOR 49 ps, against 189 ps for UP's own rise, so the second edge ends both pulses after 0.53 ns at typical, 0.74 ns at slow and 0.43 ns at fast. The block's power-down current at the fast corner, in a scratch deck on the race bench's fast run (schematic), rose from 45.5 to 60.6 nA, 5 nA of it from the release delay below.
+
+Attempts on the release delay, CLK rise to the ramps' release in ns at typical, slow and fast, race bench (schematic).
+
+| Timing node | Typical | Slow | Fast |
+|---|---|---|---|
+| before: 30 fF cmim, trip inverter w=0.3u l=1u | 52.9 | 81.75 | 33.8 |
+| 9 fF cmim, trip inverter w=3u l=0.5u | 57.1 | 78.99 | 40.2 |
+| the same, PMOS w=4u and NMOS w=2u | 48.2 | 67.8 | 33.2 |
+| the same, PMOS w=2u and NMOS w=4u | 65.7 | 89.9 | 47.0 |
+| 6 fF cmim, PMOS gate w=2u l=1u, trip inverter PMOS w=1u and NMOS w=2u, l=0.5u | 57.2 | 71.7 | 43.9 |
+
+The wider trip inverter that a scratch copy had tried (73.7 and 40.2 ns there) left 1 ns of margin at slow here, and its variants all spread about twice against the 2.3 that the row allows. A PMOS gate on the timing node takes charge only once the node lies |Vt| below VDD, so it holds more at fast, with the lower threshold and higher supply, than at slow. It brought the spread to 1.6 against the bias unit's 2.7. One version with a w=4u PMOS gate and a smaller trip inverter stopped at slow with "timestep too small" at node pd, and it was not taken.
+
+The balance deck's sweep (`signoff sim signoff/review.toml balance_sweep --corner tt`, schematic, code 13, 280 fF target) places the balance at 279.89 fF from a coarse pair 3 fF either side, then races 12 points 0.2 fF apart through it. The integrator's change per race is in the table.
+
+| Sense capacitance, fF | 278.79 | 278.99 | 279.19 | 279.39 | 279.59 | 279.79 | 279.99 | 280.19 | 280.39 | 280.59 | 280.79 | 280.99 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Change, uV | -42.38 | -35.00 | -20.53 | -16.42 | -7.44 | 3.94 | 11.59 | 20.50 | 32.70 | 35.58 | 44.02 | 55.32 |
+
+The least-squares slope is 44.0 uV per fF, the worst point lies 0.088 fF from the line, and no step is flat, where the logic before held the change at 0.2 uV over 1.2 fF. Neighbouring steps alternate between about 3 and 14 uV, which looks like time-step noise of the 3 ns steps rather than the circuit. The run cost 65.5 s of CPU for 14 races. The trim bench at typical (`signoff sim signoff/taivar.toml trim --corner tt`, schematic) picks code 13 with -0.27, 0.10 and 0.17 fF at 280, 320 and 355 fF, in 55 s of CPU.
