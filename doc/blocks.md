@@ -15,7 +15,7 @@ Every block is one subcircuit in `spice/<name>.spice`. The macro's parents are `
 | Signal | Source | High |
 |---|---|---|
 | `CLK` | macro input, gated by PD | first half of the period (sensor) |
-| `RAMP_RESET` | `taivar_race` | from CLK fall to 50 ns after CLK rise, and in power-down |
+| `RAMP_RESET` | `taivar_race` | from CLK fall to 44 to 72 ns after CLK rise over the corners, and in power-down |
 | `UP` | `taivar_race` | from the reference comparator's edge to a short reset delay after the later edge, or to CLK fall |
 | `DN` | `taivar_race` | from the sense comparator's edge to a short reset delay after the later edge, or to CLK fall |
 | `VALID` | `taivar_race` | both comparators fired before CLK fall; held from CLK fall to the next ramp release |
