@@ -1,7 +1,9 @@
-"""Sensor measurements: the tuning law, the balance capacitance and the trim search."""
+"""Sensor measurements: the tuning law, the balance capacitance, the trim search and the input charge."""
 
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 from taivar import ngspice
@@ -10,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 VTH_V = 0.25
 REFERENCE_FF = 319.0  # reference node at code 13 as the race sees it at the typical corner (the capacitor alone is 320 fF)
-PARASITIC_FF = 53.0  # the sense node's own capacitance (ramp drain, comparator input, wires), from the typical corner
+PARASITIC_FF = 29.9  # dQ/dV of the sense node at 0.25 V (ramp drain, comparator input, leakage copies, wire), typical corner
 PAD_FF = 50.0  # sense pad of the bench, a kit parasitic capacitor
 TARGETS_FF = (280.0, 320.0, 355.0)
 NOMINAL_CODE = 13
@@ -25,8 +27,9 @@ STEP_FF = 2.0
 SEARCH_ROUNDS = 3
 
 
-# The sense ramp reaches VTH after about 0.5 ns/fF and runs on to CLK fall, 450 ns after its release.
-RAMP_NS_PER_FF = 0.5
+# The sense ramp reaches VTH after 0.3375 ns/fF (0.74 uA at the typical corner) and runs on to CLK fall,
+# 450 ns after its release.
+RAMP_NS_PER_FF = 0.3375
 RAMP_NS = 450.0
 PERIOD_NS = 1000.0
 
@@ -384,3 +387,78 @@ def trim_search(folder, header, netlist):
 def trim_code(header, netlist, folder):
     """The code picked at 27 C and nominal supply, for benches that start from a trimmed sensor."""
     return trim_search(folder, header, netlist)[0]
+
+
+# INPUT CHARGE
+
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def printed_figures(text, names):
+    """The values that a deck printed as "name = number", a list for each of names, in the order printed."""
+    figures = {name: [] for name in names}
+    for name, value in PRINTED.findall(text):
+        if name in figures:
+            try:
+                figures[name].append(float(value))
+            except ValueError:
+                raise ValueError(f"{name} = {value} is no number") from None
+    missing = [name for name, values in figures.items() if not values]
+    if missing:
+        raise ValueError(f"nothing was printed for {', '.join(missing)}")
+    return figures
+
+
+def charge_slopes(thresholds_v, crossings_ns, current_ua, capacitor_ff):
+    """dQ/dV in fF of the sense node at the middle of each pair of thresholds, from the times at which copies
+    charged by current_ua into capacitor_ff cross them, listed low and high in turn.
+
+    The charge to a threshold is I t less C V, so its slope between a pair is I dt / dV less C."""
+    values = [*thresholds_v, *crossings_ns, current_ua, capacitor_ff]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ValueError("the thresholds, crossings, current and capacitor are not all finite numbers")
+    if len(thresholds_v) != len(crossings_ns) or not thresholds_v or len(thresholds_v) % 2:
+        raise ValueError(f"{len(thresholds_v)} thresholds and {len(crossings_ns)} crossings do not make pairs")
+    if current_ua <= 0 or capacitor_ff <= 0:
+        raise ValueError(f"{current_ua} uA into {capacitor_ff} fF charges nothing")
+    slopes = []
+    for index in range(0, len(thresholds_v), 2):
+        (low_v, high_v), (low_ns, high_ns) = thresholds_v[index:index + 2], crossings_ns[index:index + 2]
+        if high_v <= low_v:
+            raise ValueError(f"thresholds {low_v} and {high_v} V are not low then high")
+        if high_ns <= low_ns:
+            raise ValueError(f"the {high_v} V crossing at {high_ns} ns is not later than {low_v} V at {low_ns} ns: "
+                             "an edge is swapped")
+        slopes.append(((low_v + high_v) / 2, current_ua * (high_ns - low_ns) / (high_v - low_v) - capacitor_ff))
+    return slopes
+
+
+def charge_figures(text, parasitic_ff=PARASITIC_FF):
+    """Lines "charge_slope_ff" and "charge_slope_error_ff" (dQ/dV less the tuning law's parasitic) for each
+    threshold of a run log of the input charge bench."""
+    figures = printed_figures(text, ("threshold_v", "crossing_ns", "charge_current_ua", "charge_capacitor_ff"))
+    if len(figures["charge_current_ua"]) != 1 or len(figures["charge_capacitor_ff"]) != 1:
+        raise ValueError("the charging current and capacitor were not printed once each")
+    slopes = charge_slopes(figures["threshold_v"], figures["crossing_ns"], figures["charge_current_ua"][0],
+                           figures["charge_capacitor_ff"][0])
+    lines = [f"charge_slope_ff = {slope:.4f}" for _, slope in slopes]
+    lines += [f"charge_slope_error_ff = {slope - parasitic_ff:.4f}" for _, slope in slopes]
+    return lines
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[0] != "charge":
+        print("usage: python3 -m taivar.sensor charge RUN_LOG", file=sys.stderr)
+        return 2
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments[1]
+    try:
+        lines = charge_figures(path.read_text())
+    except (OSError, ValueError) as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -324,8 +324,8 @@ def test_balance_circuit_refuses_garbled_netlists(text):
 
 
 def test_sense_rms_of_a_ramp_to_clk_fall():
-    # VTH after 160 ns at 320 fF, so 0.703 V at CLK fall, 450 ns after release, and rms 0.703 * sqrt(0.15)
-    assert sensor.sense_rms_v(320) == pytest.approx(0.2723, abs=0.0005)
+    # VTH after 108 ns at 320 fF, so 1.042 V at CLK fall, 450 ns after release, and rms 1.042 * sqrt(0.15)
+    assert sensor.sense_rms_v(320) == pytest.approx(0.4034, abs=0.0005)
     assert sensor.sense_rms_v(280) > sensor.sense_rms_v(355)
 
 
@@ -333,3 +333,74 @@ def test_sense_rms_of_a_ramp_to_clk_fall():
 def test_sense_rms_of_no_capacitance_fails(capacitance):
     with pytest.raises(ValueError):
         sensor.sense_rms_v(capacitance)
+
+
+# INPUT CHARGE
+
+def crossing_ns(threshold_v, parasitic_ff, current_ua=0.5, capacitor_ff=300.0, constant_fc=4.0):
+    # charge to the threshold in fC over the current in uA gives ns
+    return (capacitor_ff * threshold_v + parasitic_ff * threshold_v + constant_fc) / current_ua
+
+
+def log_of(thresholds, parasitics, current_ua=0.5, capacitor_ff=300.0):
+    lines = ["Circuit: comparator input charge", f"charge_current_ua = {current_ua}",
+             f"charge_capacitor_ff = {capacitor_ff}", "crossing_210_low    =  1.627800e-07"]
+    for threshold, parasitic in zip(thresholds, parasitics):
+        lines += [f"threshold_v = {threshold}", f"crossing_ns = {crossing_ns(threshold, parasitic):.6f}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_charge_slope_known_answer():
+    thresholds = [0.20, 0.22, 0.24, 0.26]
+    crossings = [crossing_ns(0.20, 30.0), crossing_ns(0.22, 30.0), crossing_ns(0.24, 40.0), crossing_ns(0.26, 40.0)]
+    slopes = sensor.charge_slopes(thresholds, crossings, 0.5, 300.0)
+    assert [middle for middle, _ in slopes] == pytest.approx([0.21, 0.25])
+    assert [slope for _, slope in slopes] == pytest.approx([30.0, 40.0], abs=1e-6)
+
+
+def test_charge_figures_less_the_parasitic():
+    text = log_of([0.20, 0.22, 0.24, 0.26, 0.28, 0.30], [25.0, 25.0, 30.0, 30.0, 36.0, 36.0])
+    lines = [line.split(" = ") for line in sensor.charge_figures(text, parasitic_ff=30.0)]
+    assert [name for name, _ in lines] == ["charge_slope_ff"] * 3 + ["charge_slope_error_ff"] * 3
+    assert [float(value) for _, value in lines] == pytest.approx([25.0, 30.0, 36.0, -5.0, 0.0, 6.0], abs=1e-3)
+
+
+def test_charge_slope_follows_current_and_capacitor():
+    crossings = [crossing_ns(0.24, 30.0, 1.0, 200.0), crossing_ns(0.26, 30.0, 1.0, 200.0)]
+    assert sensor.charge_slopes([0.24, 0.26], crossings, 1.0, 200.0)[0][1] == pytest.approx(30.0, abs=1e-6)
+    assert sensor.charge_slopes([0.24, 0.26], crossings, 0.5, 200.0)[0][1] == pytest.approx(-85.0, abs=1e-6)
+
+
+def test_charge_slope_refuses_swapped_edges_and_thresholds():
+    crossings = [crossing_ns(0.24, 30.0), crossing_ns(0.26, 30.0)]
+    with pytest.raises(ValueError, match="swapped"):
+        sensor.charge_slopes([0.24, 0.26], crossings[::-1], 0.5, 300.0)
+    with pytest.raises(ValueError, match="low then high"):
+        sensor.charge_slopes([0.26, 0.24], crossings, 0.5, 300.0)
+
+
+@pytest.mark.parametrize("thresholds, crossings, current, capacitor", [
+    ([], [], 0.5, 300.0), ([0.24], [150.0], 0.5, 300.0), ([0.24, 0.26], [150.0], 0.5, 300.0),
+    ([0.24, 0.26], [150.0, math.nan], 0.5, 300.0), ([0.24, 0.26], [150.0, 160.0], 0.0, 300.0),
+    ([0.24, 0.26], [150.0, 160.0], 0.5, -300.0), ([0.24, "0.26"], [150.0, 160.0], 0.5, 300.0)])
+def test_charge_slope_refuses_bad_input(thresholds, crossings, current, capacitor):
+    with pytest.raises(ValueError):
+        sensor.charge_slopes(thresholds, crossings, current, capacitor)
+
+
+@pytest.mark.parametrize("text", ["", "charge_current_ua = 0.5\ncharge_capacitor_ff = 300\n",
+                                  log_of([0.24, 0.26], [30.0, 30.0]).replace("crossing_ns = ", "crossing_ns = x"),
+                                  log_of([0.24, 0.26], [30.0, 30.0]) + "charge_current_ua = 0.6\n",
+                                  log_of([0.24, 0.26], [30.0, 30.0]).replace("charge_capacitor_ff = 300.0\n", "")])
+def test_charge_figures_refuse_missing_or_garbled_logs(text):
+    with pytest.raises(ValueError):
+        sensor.charge_figures(text)
+
+
+def test_charge_main_prints_figures_and_fails_without_a_log(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(log_of([0.24, 0.26], [sensor.PARASITIC_FF + 2.0] * 2))
+    assert sensor.main(["charge", "run.log"]) == 0
+    assert "charge_slope_error_ff = 2.0000" in capsys.readouterr().out
+    assert sensor.main(["charge", "missing.log"]) == 1
+    assert sensor.main(["charge"]) == 2
