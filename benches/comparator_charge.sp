@@ -24,7 +24,7 @@ rreset reset_source RESET 1k
 
 * SENSE NODES
 * Each is the sense node of taivar_sensor: the ramp with its source off, the comparator,
-* the five leakage copies and the wire, with the race logic's input cells on the output.
+* the five leakage copies and the wire, with two of the race logic's input cells on the output.
 isource_210_low VDD sense_210_low dc 0.5u
 ccharge_210_low sense_210_low VSS 300f
 vthreshold_210_low threshold_210_low 0 0.200

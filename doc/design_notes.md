@@ -291,3 +291,57 @@ The present logic leaves 1.2 fF where a race moves the integrator by nothing, an
 | window threshold, ns (1.5 to 3) | 2.07 / 2.39 / 2.32 | 1.05 / 1.23 / 1.25 |
 
 The time both are high has to come down below about 0.5 ns, and the window's timing node, which discharges while UP or DN is high, has to count the difference only, or take the time both are high into its capacitor. The width row would then read the difference of UP and DN, which is what reaches the integrator.
+
+## The comparator's input pair left triode
+
+The cascodes with their gates at VSS held the pair's drains near 0.5 to 0.6 V, so the pair ran in triode across the thresholds at the fast corner and the ramp saw its whole gate (Design review, R22). The cascodes are gone. The pair now works into NMOS diode loads in weak inversion, with a cross-coupled pair of five eighths of the diode for gain, and drops at most 0.263 V at the fast corner's whole tail (0.290 V at typical, 0.384 V at slow, where the PMOS threshold is near 0.5 V). The attempts, all `signoff sim signoff/sensor.toml comparator` and `offset` (schematic), delay at tt / slow / fast:
+
+| Input stage | Delay, ns | Static offset at fast | Note |
+|---|---|---|---|
+| rppd loads of 7.5 kohm, pair 32u/0.5u | 3.73 / 5.26 / -10.0 | | the transconductor's pair went into triode with its gates at 0.05 to 0.11 V |
+| the same, transconductor 16u/0.5u, mirror 4u/2u | 13.7 / 8.93 / 33.1 | | the mirror's diode voltage left the inverter's trip point |
+| diode loads 16u/1u, cross-coupled 8u/1u | 5.04 / 6.56 / 1.05 | | |
+| diode loads 16u/1u, cross-coupled 12u/1u | 6.23 / 7.78 / 2.97 | | more gain, a slower first stage |
+| diode loads 8u/0.5u, cross-coupled 6u/0.5u | 4.58 / 5.83 / 2.64 | | |
+| the same, cross-coupled 7u | 5.73 / 7.69 / 3.76 | | the gain boost costs bandwidth |
+| the same, cross-coupled 4u | 4.01 / 5.47 / 1.34 | -2.3 mV | |
+| the same with 4u, transconductor tail 24 units, mirror 2.2u/2u | 4.11 / 5.48 / 1.54 | -2.1 mV | the first stage crosses 1.2 ns after the input at slow, as before |
+| and 88 kohm of feedback in place of 44 kohm | 3.79 / 4.87 / 1.67 | -1.7 mV | delay difference 0.307 ns at fast, from the static offset at the rows' slopes |
+| and cross-coupled 5u, transconductor l=0.4u, pair l=0.35u | 3.81 / 4.84 / 1.82 | -1.6 mV | every row but the offset |
+
+A pair of l=0.5u read dQ/dV of 39.6 fF at 0.21 V at the fast corner, where its source sits only 0.12 V above the loads; the shorter pair's higher threshold took that to 35.5 fF. The third inverter is at half width (xp3 0.15u, xn3 0.75u), and the transconductor has 24 units with the first tail at 40, 39.1 uA in all at typical.
+
+The offset is worse. Its sigma over 20 samples is 2.23, 2.25 and 2.08 mV at typical, slow and fast, against 1.71 mV before, and the small diode loads set it. With loads of 16u/1u and cross-coupled 10u/1u it fell to 1.40 mV at typical, but the delay rose to 5.87 and 9.21 ns at typical and slow. An offset within 0.8 mV needs loads of a larger area with less capacitance than the delay allows here, so the row stays open.
+
+The untrimmed mismatch got worse. Twenty samples at typical (`signoff sim signoff/taivar.toml mismatch --corner tt`, schematic) read -16.39 to 11.58 fF, sigma 6.38 fF, 8 of 60 errors beyond 10 fF, against -5.90 to 5.14 fF and 3.16 fF before. With loads of 12u/0.75u, cross-coupled 7.5u/0.75u, a first tail of 48 units and a transconductor of 16, the offset was 1.66 mV, the delay 4.68 / 6.28 / 2.29 ns, and the mismatch run read -12.10 to 8.49 fF, sigma 4.47 fF, 6 of 60 beyond 10 fF. So the offset is not the whole cause. The faster ramp turns each ns of delay mismatch into 1.5 times as many fF, and the run does not show how much of the spread that is. The blocks keep the smaller loads, which meet every delay row, and the mismatch row is open.
+
+## The input charge bench
+
+The comparator bench drives its input from a voltage, which cannot show the charge the input draws. The input charge bench charges six copies of the sense node (the ramp with its source off, the comparator, the five leakage copies and the 5 fF wire) from 0.5 uA into 300 fF, and each copy crosses a threshold 10 mV below or above 0.21, 0.25 and 0.29 V. The charge absorbed up to the crossing is I t less C V, and only its slope in the threshold enters the balance, since a constant charge is the same on both ramps. So the post script takes dQ/dV as I dt / dV less 300 fF for each pair. The slope of the node at the crossing would read more: while the tail stops following the input, half of the pair's gate charge moves, but it moves by the same amount at every threshold.
+
+| Corner | dQ/dV at 0.21 / 0.25 / 0.29 V, fF | Less the tuning law's 29.9 fF |
+|---|---|---|
+| tt | 30.55 / 29.90 / 29.55 | 0.65 / 0.00 / -0.35 |
+| slow | 30.75 / 30.55 / 30.38 | 0.85 / 0.65 / 0.48 |
+| fast | 35.45 / 32.25 / 30.80 | 5.55 / 2.35 / 0.90 |
+
+The old comparator read 43 fF at typical, 89 fF at fast and 14 fF at slow (Design review, R22). The tuning law's parasitic is now 29.9 fF, the typical figure at 0.25 V. The bench takes 12 to 16 s of CPU.
+
+## The ramp of 1.5 units
+
+The ramp source is w=18u l=24u ng=6, 0.74 uA at typical, so the race takes 0.3375 ns/fF there. On the macro's own bias (`signoff sim signoff/sensor.toml ramp` and `ramp_match`, schematic) the race at 400 fF takes 152.7, 241.9 and 93.8 ns at typical, slow and fast, and the match sigma is 0.209, 0.281 and 0.162%. The larger current moves K_s, so the pump and the loop's gains are to be set again. The sense electrode also ramps higher: at typical and 320 fF the ramp would reach 1.04 V by CLK fall, near the source's headroom.
+
+## Balance after trim with the new input stage
+
+`signoff sim signoff/taivar.toml trim` (schematic), errors in fF:
+
+| Corner | Code | Worst at 27 C | 280 fF | 320 fF | 355 fF | CPU, s |
+|---|---|---|---|---|---|---|
+| tt, reference 319.0 fF | 13 | 0.54 | 0.38 | 0.33 | 0.46 | 23 |
+| tt, reference 319.3 fF | 13 | 0.08 | 0.11 | 0.02 | 0.11 | 21 |
+| slow, reference 319.0 fF | 0 | 1.36 | -1.59 | -1.63 | -1.64 | 63 |
+| fast, reference 319.0 fF | 28 | 0.32 | 0.52 | 0.21 | 0.99 | 44 |
+| slow, reference 319.3 fF | 1 | 1.35 | 0.61 | 0.85 | 0.98 | 49 |
+| fast, reference 319.3 fF | 28 | 0.36 | 0.47 | -0.04 | 0.35 | 60 |
+
+The tilt with VTUNE is gone: the three errors of a corner lie within 0.8 fF, against -4.45 to 4.76 fF at fast before. The reference node as the race sees it at code 13 moved to 319.3 fF, and the law now uses that. At slow the search picks code 0 or 1, one step from the end of the range, and leaves up to 1.6 fF. With 30 fF of parasitic in place of 53 fF the cmim's share of the reference is larger, so its spread needs more trim range downward.
