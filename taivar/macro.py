@@ -11,10 +11,13 @@ GATES = ROOT / "build/rtl/sequencer_gates.spice"
 # XSPICE's trtol of 1 is kept: at ngspice's own 7 one time step spanned both comparator edges of a
 # race, so races a few ns apart gave no UP or DN pulse at all.
 OPTIONS = "reltol=1e-3 klu"
+# Steps of up to 20 ns let the PWM's comparators cross up to 10 ns late on their 0.3 mV/ns ramps, so the duty
+# jumped by up to 1% from cycle to cycle and the membrane wandered; 5 ns keeps it within 0.1%.
+MAXIMUM_STEP_NS = 5
 
 
 def deck(title, header, netlist, parameters, stop_us, control, initial="", sequencer=SEQUENCER, options=OPTIONS,
-         maximum_step_ns=20):
+         maximum_step_ns=MAXIMUM_STEP_NS):
     """A deck of the macro with the sources and loads of benches/macro.spice and the sequencer, its RTL through
     d_cosim or, where sequencer is GATES, its kit-cell gate netlist."""
     if not Path(sequencer).is_file():
@@ -189,7 +192,7 @@ def drive_deck(title, header, netlist_path, position, levels, options=OPTIONS):
     return DRIVE_BENCH.format(title=title, header=header, netlist=netlist_path, cells=ngspice.standard_cells(),
                               circuit=circuit, options=options,
                               release=DRIVE_RELEASE_US, release_end=f"{DRIVE_RELEASE_US + 0.001:g}", steps=steps,
-                              position=f"{position:.6f}", stop=f"{stop:g}", step=20, measures="".join(measures)), stop
+                              position=f"{position:.6f}", stop=f"{stop:g}", step=MAXIMUM_STEP_NS, measures="".join(measures)), stop
 
 
 def control_for(levels, squares, wanted):
