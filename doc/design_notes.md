@@ -442,3 +442,18 @@ The ramp source is w=18u l=24u ng=6, 0.74 uA at typical, so the race takes 0.337
 | fast, reference 319.3 fF | 28 | 0.36 | 0.47 | -0.04 | 0.35 | 60 |
 
 The tilt with VTUNE is gone: the three errors of a corner lie within 0.8 fF, against -4.45 to 4.76 fF at fast before. The reference node as the race sees it at code 13 moved to 319.3 fF, and the law now uses that. At slow the search picks code 0 or 1, one step from the end of the range, and leaves up to 1.6 fF. With 30 fF of parasitic in place of 53 fF the cmim's share of the reference is larger, so its spread needs more trim range downward.
+
+## The hold run's slow wander came from the time step
+
+The hold run's capacitance wandered by about 0.5 fF with a period of 70 to 85 us, at every corner, also while the integrator stood still (Design review, R23). We traced one hold run at typical with the new PWM and the drive map's start (`benches/hold.py --trace`, scratch run of `signoff sim`, schematic, the first-cut race and comparator) and read the drive's duty and the hold node cycle by cycle (`python3 -m taivar.trace`). The hold node stood within 0.1 mV from cycle to cycle, but the duty jumped between about 0.292 and 0.315 in no fixed pattern, so the source was in the PWM and not in the pump's proportional pulses. The capacitance wandered from 319.68 to 320.33 fF.
+
+The drive map's deck, the PWM with its level shifter and driver at a fixed control voltage and no race, showed the same jumps (scratch runs at typical, 0.1987 V, 38 cycles read, schematic).
+
+| Largest step | Duty, mean | Spread of the cycles' duties | CPU for 52 us |
+|---|---|---|---|
+| 20 ns | 0.312 | 1.9% | about 40 s |
+| 10 ns | 0.317 | 1.1% | 61 s |
+| 5 ns | 0.3186 | 0.09% | 70 s |
+| 2 ns | 0.3216 | 0.3% (one cycle in three at 0.3195) | |
+
+The PWM's comparators cross on ramps of 0.3 mV/ns, and a time step of up to 20 ns put their edges up to 10 ns off, a different amount in each cycle. The whole-circuit decks and the drive map now step at 5 ns at most.
