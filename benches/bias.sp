@@ -2,7 +2,7 @@ Bias start-up from power-down release and from a supply ramp
 
 * LOAD OF THE BIAS LINES
 * Nineteen units on each line with their wire, and one more of each is measured. The macro's blocks hold
-* about 1,400 um2 of gate on VBP and 260 um2 on VBN besides the bias core's own, counted through the
+* about 2,170 um2 of gate on VBP and 260 um2 on VBN besides the bias core's own, counted through the
 * hierarchy of taivar.spice, so the gate area that the units lack stands on each line as a capacitor.
 .subckt bias_units VDD VSS VBP VBN UNIT_P UNIT_N
 xmp1 drain_p VBP VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -45,7 +45,7 @@ xmn18 drain_n VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2
 xmn19 drain_n VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp_measured UNIT_P VBP VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn_measured UNIT_N VBN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp_gates VDD VBP VDD VDD sg13_lv_pmos w=310u l=4u ng=40 as=50p ad=50p ps=330u pd=330u  $ 1,240 um2
+xmp_gates VDD VBP VDD VDD sg13_lv_pmos w=500u l=4u ng=50 as=88.4p ad=85p ps=538u pd=517u  $ 2,000 um2
 xmn_gates VSS VBN VSS VSS sg13_lv_nmos w=45u l=4u ng=6 as=8p ad=8p ps=60u pd=60u  $ 180 um2
 * The units drive diodes, as in the blocks' mirrors.
 xmn_drain_p drain_p drain_p VSS VSS sg13_lv_nmos w=19u l=1u ng=19 as=3.76p ad=3.76p ps=27.52u pd=27.52u
