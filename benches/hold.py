@@ -44,17 +44,20 @@ meas tran high_a avg i(vhigh) from={second}u to={stop}u
 TRACED = "v(drive) v(vddh_pin) v(xdut.proportional) v(xdut.control)"
 
 
-def start_control(folder, header, netlist, target_ff, vddh, temp, varactor):
-    """The drive the target needs, and the control voltage that gives it on the corner's own PWM and driver,
-    with the three levels and drives of the map."""
+def start_control(folder, header, netlist, target_ff, vddh, temp, varactor, code):
+    """The drive the target needs, and the control voltage that gives it on the corner's own sensor, PWM and
+    driver, with the three levels and drives of the map and the sense electrode's rms voltage."""
     target = target_ff * 1e-15
-    duty = varactor.duty(target, vddh, temp, sensor.sense_rms_v(target_ff))
-    levels = macro.drive_levels(loop.control_voltage(duty))
-    deck, _ = macro.drive_deck(f"{target_ff:.0f} fF", header, netlist, varactor.position(target), levels, OPTIONS)
-    names = [f"drive_square{index}" for index in range(len(levels))]
+    guess = varactor.duty(target, vddh, temp, sensor.sense_rms_v(target_ff))
+    levels = macro.drive_levels(loop.control_voltage(guess))
+    deck, _ = macro.drive_deck(f"{target_ff:.0f} fF", header, netlist, varactor.position(target), levels,
+                               sensor.tuning_voltage(target_ff), code, OPTIONS)
+    names = [f"{kind}{index}" for index in range(len(levels)) for kind in ("drive_square", "sense_rms")]
     figures = ngspice.run(deck, folder, "drive_map", names, clamp=True)
-    squares = [figures[name] for name in names]
-    return duty, macro.control_for(levels, squares, duty), levels, squares, figures["cpu_s"]
+    squares = [figures[f"drive_square{index}"] for index in range(len(levels))]
+    sense_v = sum(figures[f"sense_rms{index}"] for index in range(len(levels))) / len(levels)
+    duty = varactor.duty(target, vddh, temp, sense_v)
+    return duty, macro.control_for(levels, squares, duty), levels, squares, sense_v, figures["cpu_s"]
 
 
 def main():
@@ -72,8 +75,8 @@ def main():
 
     code = sensor.trim_code(header, netlist, folder) if arguments.code is None else arguments.code
     varactor = Varactor.from_source()
-    duty, control_v, levels, squares, map_cpu_s = start_control(folder, header, netlist, arguments.target_ff, vddh,
-                                                                 temp, varactor)
+    duty, control_v, levels, squares, sense_v, map_cpu_s = start_control(folder, header, netlist, arguments.target_ff,
+                                                                         vddh, temp, varactor, code)
     stop = SETTLE_US + 2 * WINDOW_US
     first, second = SETTLE_US, SETTLE_US + WINDOW_US
     parameters = macro.pins(sensor.tuning_voltage(arguments.target_ff), code, arguments.coupling_ff * 1e-15,
@@ -85,6 +88,7 @@ def main():
     print(f"drive_duty = {duty:.4f}")
     print(f"law_control_v = {loop.control_voltage(duty):.4f}")
     print(f"start_control_v = {control_v:.4f}")
+    print(f"sense_rms_v = {sense_v:.4f}")
     print(f"drive_map_cpu_s = {map_cpu_s:.1f}")
     for level, square in zip(levels, squares):
         print(f"* drive map: {level:.4f} V gives {square:.4f} of VDDH squared")

@@ -89,17 +89,19 @@ def cycles_after(edge_s, start_us, period_us=1.0):
 
 
 # DRIVE MAP
-# The PWM, level shifter and driver as wired in taivar, with the bias, common-mode buffer, clock gate and race
-# that time them, and without the sensor, the pump, the integrator and the sequencer. The bench feeds the
-# low-pass from a source and pins the membrane, so the drive that a control voltage gives is read alone.
-DRIVE_KEPT = ("xpd_buffer", "xpd_inverter", "xclock_gate", "xbias", "xcommon", "xrace", "xpwm", "xlevelshift",
-              "xdriver")
-DRIVE_PORTS = "VDD VSS VDDH CLK PD VTH DRIVE sense_fired reference_fired control"
+# The sensor, race, PWM, level shifter and driver as wired in taivar, with the bias, common-mode buffer and
+# clock gate, and without the pump, the integrator and the sequencer. The bench feeds the low-pass from a
+# source and pins the membrane at the target, so the drive that a control voltage gives, and the sense
+# electrode's voltage that pulls on the membrane, are read with the loop open.
+DRIVE_KEPT = ("xpd_buffer", "xpd_inverter", "xclock_gate", "xbias", "xcommon", "xsensor", "xrace", "xpwm",
+              "xlevelshift", "xdriver")
+DRIVE_PORTS = "VDD VSS VDDH CLK PD VTH VTUNE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SENSE DRIVE control"
 
 DRIVE_BENCH = """* drive against control voltage, {title}
 .include {header}
 .include {netlist}
 .include {cells}
+.include {root}/spice/taivar_sensor.spice
 {circuit}
 .options {options}
 
@@ -117,33 +119,36 @@ rpd pd_source pd_pin 1k
 vthreshold vth_source 0 0.25
 rthreshold vth_source vth_pin 100k
 cthreshold vth_pin 0 100p
-* No race is run: both comparators stay low, as before their ramps cross.
-vfired fired_source 0 0
-rsense_fired fired_source sense_fired 1k
-rreference_fired fired_source reference_fired 1k
+vtune vtune_source 0 {vtune}
+rtune vtune_source vtune_pin 100k
+ctune vtune_pin 0 100p
+{trims}
 * The low-pass of the macro, fed from a stepped source in place of the integrator
 vlevel level 0 pwl({steps})
 xlowpass 0 level control taivar_lowpass
 
-xdut vdd_pin 0 vddh_pin clk_pin pd_pin vth_pin drive sense_fired reference_fired control taivar_drive
-* The membrane is pinned at the target, so the driver sees the bias electrode's own capacitance there.
-nvar drive sense_pinned 0 varactor_model
-vsense_pinned sense_pinned 0 0
+xdut vdd_pin 0 vddh_pin clk_pin pd_pin vth_pin vtune_pin trim0 trim1 trim2 trim3 trim4 sense drive control taivar_drive
+* The membrane is pinned at the target, so both electrodes have their capacitance there.
+nvar drive sense 0 varactor_model
 .model varactor_model varactor start_held=1 start_position={position} start_release=1
 
 .tran 2n {stop}u 0 {step}n
 .control
-save v(drive) v(vddh_pin)
+save v(drive) v(vddh_pin) v(sense)
 run
 let square = v(drive) * v(drive)
+let sense_square = v(sense) * v(sense)
 {measures}
 .endc
 .end
 """
 DRIVE_MEASURE = """meas tran square{index} avg square from={begin}u to={end}u
 meas tran high{index} avg v(vddh_pin) from={begin}u to={end}u
+meas tran sense{index} avg sense_square from={begin}u to={end}u
 let fraction{index} = square{index} / (high{index} * high{index})
+let sense_rms{index} = sqrt(sense{index})
 echo "drive_square{index} = $&fraction{index}"
+echo "sense_rms{index} = $&sense_rms{index}"
 """
 DRIVE_RELEASE_US = 1.0
 # The PWM's ramp servo acquires from its power-down state before the first level is read.
@@ -163,7 +168,7 @@ def drive_circuit(text):
             dropped.append(words[0].lower())
     dropped = tuple(name for name in dict.fromkeys(dropped) if name not in DRIVE_KEPT)
     circuit, nets = netlist.part(text, "taivar", "taivar_drive", dropped, DRIVE_PORTS, DRIVE_KEPT)
-    if "control" not in nets or "ramp_reset" not in nets:
+    if "control" not in nets or "ramp_reset" not in nets or "sense_fired" not in nets:
         raise ValueError("taivar's PWM has no control input or ramp reset")
     return circuit
 
@@ -175,9 +180,9 @@ def drive_levels(guess_v, spread_v=DRIVE_SPREAD_V):
     return [guess_v - spread_v, guess_v, guess_v + spread_v]
 
 
-def drive_deck(title, header, netlist_path, position, levels, options=OPTIONS):
-    """A deck that steps the low-pass input through levels and prints the mean square of DRIVE over VDDH
-    squared for each, drive_square0 to drive_squareN."""
+def drive_deck(title, header, netlist_path, position, levels, vtune_v, code, options=OPTIONS):
+    """A deck that steps the low-pass input through levels and prints for each the mean square of DRIVE over
+    VDDH squared, drive_square0 to drive_squareN, and the rms voltage of SENSE, sense_rms0 to sense_rmsN."""
     times, measures, edges = [], [], []
     start = DRIVE_ACQUIRE_US - DRIVE_LEVEL_US
     for index, level in enumerate(levels):
@@ -189,8 +194,10 @@ def drive_deck(title, header, netlist_path, position, levels, options=OPTIONS):
     steps = f"0 {levels[0]:.6f} " + " ".join(edges)
     stop = start + len(levels) * DRIVE_LEVEL_US
     circuit = drive_circuit((ROOT / "spice/taivar.spice").read_text())
+    trims = "\n".join(f"vtrim{bit} trim{bit}_source 0 {{vdd * {value}}}\nrtrim{bit} trim{bit}_source trim{bit} 1k"
+                       for bit, value in enumerate(loop.trim_bits(code).values()))
     return DRIVE_BENCH.format(title=title, header=header, netlist=netlist_path, cells=ngspice.standard_cells(),
-                              circuit=circuit, options=options,
+                              root=ROOT, circuit=circuit, options=options, vtune=f"{vtune_v:.6f}", trims=trims,
                               release=DRIVE_RELEASE_US, release_end=f"{DRIVE_RELEASE_US + 0.001:g}", steps=steps,
                               position=f"{position:.6f}", stop=f"{stop:g}", step=MAXIMUM_STEP_NS, measures="".join(measures)), stop
 

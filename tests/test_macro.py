@@ -92,7 +92,7 @@ def test_the_drive_circuit_keeps_the_pwm_and_driver_alone():
     names = [line.split()[0] for line in lines[1:-1]]
     for kept in (*macro.DRIVE_KEPT, "xw11", "xw10"):
         assert kept in names
-    for dropped in ("xsensor", "xpump", "xintegrator", "xlowpass", "xsequencer", "xlogic_header", "xw16", "xw8"):
+    for dropped in ("xpump", "xintegrator", "xlowpass", "xsequencer", "xlogic_header", "xw16", "xw8"):
         assert dropped not in names
 
 
@@ -137,8 +137,11 @@ def test_a_guess_outside_the_pwm_range_fails(guess):
 
 
 def test_the_drive_deck_reads_each_level_after_the_acquisition():
-    deck, stop = macro.drive_deck("check", "header", "netlist", 0.1, [0.23, 0.25, 0.27])
+    deck, stop = macro.drive_deck("check", "header", "netlist", 0.1, [0.23, 0.25, 0.27], 0.25, 13)
     assert stop == pytest.approx(macro.DRIVE_ACQUIRE_US + 2 * macro.DRIVE_LEVEL_US)
     first_end = macro.DRIVE_ACQUIRE_US
     assert f"from={first_end - macro.DRIVE_READ_US:g}u to={first_end:g}u" in deck
-    assert "drive_square2" in deck and "start_position=0.100000" in deck
+    assert "drive_square2" in deck and "sense_rms2" in deck and "start_position=0.100000" in deck
+    # code 13 is 01101, TRIM0 first
+    bits = [line.split("*")[1].strip(" }") for line in deck.splitlines() if line.startswith("vtrim")]
+    assert bits == ["1", "0", "1", "1", "0"]
