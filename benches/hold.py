@@ -1,5 +1,5 @@
 """Whole circuit holding a target after the corner's trim, started at the control voltage that gives the
-target's drive on the corner's own PWM and driver."""
+target's drive on the corner's own PWM and driver, as a short run with the membrane pinned measures it."""
 
 import argparse
 import math
@@ -14,8 +14,10 @@ from taivar import loop, macro, ngspice, sensor  # noqa: E402
 from taivar.varactor import Varactor  # noqa: E402
 
 PD_RELEASE_US = 1.0
-# The membrane is held at the target until the PWM's servo has acquired, as in the drive map.
-MEMBRANE_RELEASE_US = macro.DRIVE_ACQUIRE_US
+# The membrane is held at the target until the PWM's servo has acquired, 10 to 13 cycles after PD release.
+MEMBRANE_RELEASE_US = 16
+# The start run reads the drive and the sense electrode over its last cycles, with the membrane still pinned.
+START_READ_US = 3
 # From the measured start only the trim's balance error is left, which the loop's slow pole takes away.
 SETTLE_US = 45
 WINDOW_US = 20
@@ -44,27 +46,50 @@ meas tran high_a avg i(vhigh) from={second}u to={stop}u
 TRACED = "v(drive) v(vddh_pin) v(xdut.proportional) v(xdut.control)"
 
 
+START = """save v(drive) v(vddh_pin) v(sense)
+run
+let square = v(drive) * v(drive)
+let sense_square = v(sense) * v(sense)
+meas tran drive_mean_square avg square from={begin}u to={end}u
+meas tran high_mean avg v(vddh_pin) from={begin}u to={end}u
+meas tran sense_mean_square avg sense_square from={begin}u to={end}u
+let drive_fraction = drive_mean_square / (high_mean * high_mean)
+let sense_rms = sqrt(sense_mean_square)
+echo "start_drive_square = $&drive_fraction"
+echo "start_sense_rms = $&sense_rms"
+"""
+
+
 def start_control(folder, header, netlist, target_ff, vddh, temp, varactor, code):
-    """The drive the target needs, and the control voltage that gives it on the corner's own sensor, PWM and
-    driver, with the three levels and drives of the map and the sense electrode's rms voltage."""
+    """The drive that holds the target, the control voltage that gives it, the first guess and what it gave,
+    and the sense electrode's rms voltage, from a run of the whole circuit with the membrane pinned at the target.
+
+    The pump's switches and the PWM put the drive about 1% of VDDH squared away from the law's at a given
+    control voltage, so the guess from the law is run once and moved along the law's slope."""
     target = target_ff * 1e-15
-    guess = varactor.duty(target, vddh, temp, sensor.sense_rms_v(target_ff))
-    levels = macro.drive_levels(loop.control_voltage(guess))
-    deck, _ = macro.drive_deck(f"{target_ff:.0f} fF", header, netlist, varactor.position(target), levels,
-                               sensor.tuning_voltage(target_ff), code, OPTIONS)
-    names = [f"{kind}{index}" for index in range(len(levels)) for kind in ("drive_square", "sense_rms")]
-    figures = ngspice.run(deck, folder, "drive_map", names, clamp=True)
-    squares = [figures[f"drive_square{index}"] for index in range(len(levels))]
-    sense_v = sum(figures[f"sense_rms{index}"] for index in range(len(levels))) / len(levels)
+    guess_v = loop.control_voltage(varactor.duty(target, vddh, temp, sensor.sense_rms_v(target_ff)))
+    parameters = macro.pins(sensor.tuning_voltage(target_ff), code, 0.0, PD_RELEASE_US,
+                            start_position=varactor.position(target), start_release_us=1e6)
+    end = MEMBRANE_RELEASE_US
+    text = macro.deck(f"hold start at {target_ff:.0f} fF, trim code {code}", header, netlist, parameters, end,
+                      START.format(begin=end - START_READ_US, end=end), initial(guess_v), SEQUENCER, OPTIONS)
+    figures = ngspice.run(text, folder, "hold_start", ["start_drive_square", "start_sense_rms"], clamp=True)
+    sense_v = figures["start_sense_rms"]
     duty = varactor.duty(target, vddh, temp, sense_v)
-    return duty, macro.control_for(levels, squares, duty), levels, squares, sense_v, figures["cpu_s"]
+    control_v = macro.corrected_control(guess_v, figures["start_drive_square"], duty)
+    return duty, control_v, guess_v, figures["start_drive_square"], sense_v, figures["cpu_s"]
+
+
+def initial(control_v):
+    return (f".ic v(xdut.integrator_out)={control_v} v(xdut.control)={control_v} "
+            f"v(xdut.integral)={sensor.VTH_V}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--target-ff", type=float, default=320)
     parser.add_argument("--coupling-ff", type=float, default=0)
-    parser.add_argument("--stop-us", type=float, help="end the run here and judge nothing, for a start check")
+    parser.add_argument("--start-only", action="store_true", help="make the start run alone, for a start check")
     parser.add_argument("--trace", action="store_true", help="also write the drive and the hold node")
     parser.add_argument("--code", type=int, help="trim code; the corner's trim search when not given")
     arguments = parser.parse_args()
@@ -75,35 +100,26 @@ def main():
 
     code = sensor.trim_code(header, netlist, folder) if arguments.code is None else arguments.code
     varactor = Varactor.from_source()
-    duty, control_v, levels, squares, sense_v, map_cpu_s = start_control(folder, header, netlist, arguments.target_ff,
-                                                                         vddh, temp, varactor, code)
+    duty, control_v, guess_v, guess_square, sense_v, start_cpu_s = start_control(
+        folder, header, netlist, arguments.target_ff, vddh, temp, varactor, code)
     stop = SETTLE_US + 2 * WINDOW_US
     first, second = SETTLE_US, SETTLE_US + WINDOW_US
     parameters = macro.pins(sensor.tuning_voltage(arguments.target_ff), code, arguments.coupling_ff * 1e-15,
                             PD_RELEASE_US, start_position=varactor.position(target),
                             start_release_us=MEMBRANE_RELEASE_US)
-    initial = (f".ic v(xdut.integrator_out)={control_v} v(xdut.control)={control_v} "
-               f"v(xdut.integral)={sensor.VTH_V}")
     print(f"code = {code}")
     print(f"drive_duty = {duty:.4f}")
-    print(f"law_control_v = {loop.control_voltage(duty):.4f}")
+    print(f"guess_control_v = {guess_v:.4f}")
+    print(f"guess_drive_square = {guess_square:.4f}")
     print(f"start_control_v = {control_v:.4f}")
     print(f"sense_rms_v = {sense_v:.4f}")
-    print(f"drive_map_cpu_s = {map_cpu_s:.1f}")
-    for level, square in zip(levels, squares):
-        print(f"* drive map: {level:.4f} V gives {square:.4f} of VDDH squared")
-    if arguments.stop_us:
-        control = "save v(lock)\nrun\nmeas tran lock_end find v(lock) at={stop}u\n".format(stop=arguments.stop_us)
-        text = macro.deck(f"hold start at {arguments.target_ff:.0f} fF, trim code {code}", header, netlist,
-                          parameters, arguments.stop_us, control, initial, SEQUENCER, OPTIONS)
-        figures = ngspice.run(text, folder, "hold_start", ["lock_end"], clamp=True)
-        print(f"started_us = {arguments.stop_us:g}")
-        print(f"start_cpu_s = {figures['cpu_s']:.1f}")
+    print(f"start_cpu_s = {start_cpu_s:.1f}")
+    if arguments.start_only:
         return
 
     saved = TRACED if arguments.trace else ""
     text = macro.deck(f"hold at {arguments.target_ff:.0f} fF, trim code {code}", header, netlist, parameters, stop,
-                      CONTROL.format(first=first, second=second, stop=stop, saved=saved), initial, SEQUENCER,
+                      CONTROL.format(first=first, second=second, stop=stop, saved=saved), initial(control_v), SEQUENCER,
                       OPTIONS)
     figures = ngspice.run(text, folder, "hold", ["c_first", "c_second", "v_first", "v_second", "core_a", "high_a",
                                                  "c_high", "c_low"], optional=["lock_s"], clamp=True)

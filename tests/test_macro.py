@@ -83,65 +83,18 @@ def test_the_gate_netlist_stands_in_for_the_rtl():
     assert "d_cosim" not in gates and f".include {macro.GATES}" in gates
 
 
-# DRIVE MAP
 
-def test_the_drive_circuit_keeps_the_pwm_and_driver_alone():
-    circuit = macro.drive_circuit((macro.ROOT / "spice/taivar.spice").read_text())
-    lines = circuit.splitlines()
-    assert lines[0] == f".subckt taivar_drive {macro.DRIVE_PORTS}" and lines[-1] == ".ends taivar_drive"
-    names = [line.split()[0] for line in lines[1:-1]]
-    for kept in (*macro.DRIVE_KEPT, "xw11", "xw10"):
-        assert kept in names
-    for dropped in ("xpump", "xintegrator", "xlowpass", "xsequencer", "xlogic_header", "xw16", "xw8"):
-        assert dropped not in names
+# START OF THE HOLD RUN
+
+def test_a_drive_short_of_its_target_raises_the_control():
+    # 0.02 of VDDH squared short is 6 mV on the law's 0.3 V span
+    assert macro.corrected_control(0.20, 0.30, 0.32) == pytest.approx(0.206)
+    assert macro.corrected_control(0.20, 0.32, 0.30) == pytest.approx(0.194)
 
 
-@pytest.mark.parametrize("text", ["", ".subckt taivar A\nxpwm a b taivar_pwm\n.ends taivar\n"])
-def test_a_drive_circuit_of_a_garbled_netlist_fails(text):
-    with pytest.raises(ValueError):
-        macro.drive_circuit(text)
-
-
-def test_the_control_voltage_between_two_levels():
-    # 0.20 V gives 0.30 and 0.22 V gives 0.36 of VDDH squared, so 0.32 lies a third of the way
-    assert macro.control_for([0.18, 0.20, 0.22], [0.24, 0.30, 0.36], 0.32) == pytest.approx(0.20667, abs=1e-5)
-    assert macro.control_for([0.22, 0.18, 0.20], [0.36, 0.24, 0.30], 0.26) == pytest.approx(0.18667, abs=1e-5)
-
-
-def test_a_steeper_upper_segment_is_used_above_the_middle():
-    assert macro.control_for([0.18, 0.20, 0.22], [0.24, 0.30, 0.40], 0.35) == pytest.approx(0.21, abs=1e-6)
-
-
-@pytest.mark.parametrize("levels, squares, wanted", [
-    ([0.18, 0.20, 0.22], [0.24, 0.30, 0.36], 0.40),
-    ([0.18, 0.20, 0.22], [0.24, 0.30, 0.36], 0.20),
-    ([0.18, 0.20, 0.22], [0.36, 0.30, 0.24], 0.30),
-    ([0.18, 0.20, 0.22], [0.24, 0.24, 0.36], 0.30),
-    ([0.18, 0.20, 0.22], [0.24, math.nan, 0.36], 0.30),
-    ([0.20], [0.30], 0.30),
-    ([0.18, 0.20, 0.22], [0.24, 0.30, 0.36], 1.5),
+@pytest.mark.parametrize("control, measured, wanted", [
+    (0.20, 0.30, 1.2), (0.20, -0.1, 0.3), (math.nan, 0.3, 0.3), (0.20, math.inf, 0.3), (0.39, 0.30, 0.40),
 ])
-def test_a_drive_out_of_the_map_or_a_garbled_map_fails(levels, squares, wanted):
+def test_a_garbled_or_unreachable_start_fails(control, measured, wanted):
     with pytest.raises(ValueError):
-        macro.control_for(levels, squares, wanted)
-
-
-def test_the_levels_stand_around_the_guess():
-    assert macro.drive_levels(0.25) == pytest.approx([0.23, 0.25, 0.27])
-
-
-@pytest.mark.parametrize("guess", [0.05, 0.45, math.nan])
-def test_a_guess_outside_the_pwm_range_fails(guess):
-    with pytest.raises(ValueError):
-        macro.drive_levels(guess)
-
-
-def test_the_drive_deck_reads_each_level_after_the_acquisition():
-    deck, stop = macro.drive_deck("check", "header", "netlist", 0.1, [0.23, 0.25, 0.27], 0.25, 13)
-    assert stop == pytest.approx(macro.DRIVE_ACQUIRE_US + 2 * macro.DRIVE_LEVEL_US)
-    first_end = macro.DRIVE_ACQUIRE_US
-    assert f"from={first_end - macro.DRIVE_READ_US:g}u to={first_end:g}u" in deck
-    assert "drive_square2" in deck and "sense_rms2" in deck and "start_position=0.100000" in deck
-    # code 13 is 01101, TRIM0 first
-    bits = [line.split("*")[1].strip(" }") for line in deck.splitlines() if line.startswith("vtrim")]
-    assert bits == ["1", "0", "1", "1", "0"]
+        macro.corrected_control(control, measured, wanted)
