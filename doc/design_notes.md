@@ -457,3 +457,7 @@ The drive map's deck, the PWM with its level shifter and driver at a fixed contr
 | 2 ns | 0.3216 | 0.3% (one cycle in three at 0.3195) | |
 
 The PWM's comparators cross on ramps of 0.3 mV/ns, and a time step of up to 20 ns put their edges up to 10 ns off, a different amount in each cycle. The whole-circuit decks and the drive map now step at 5 ns at most.
+
+## The time base stays the constant-gm unit
+
+The constant-gm unit spreads 2.7 times over the corners, and it sets the ramps, the pump, the release delay and the PWM's servo (Design review, R26). We kept it as the time base and sized each timing block for the whole spread, rather than deriving the timing currents from the clock (I = C VTH f). The block fixes had met their rows in scratch copies, they leave the bias and its start-up as they are, and a clock-referenced unit would need its ripple filtered and would start only with CLK, so LOCK and the bias start-up would depend on the clock being there. The cost is that K_s = VTH / I_ramp still spreads with the unit, so the 3 ns lock window spans about 2.7 times as many fF at the fast corner as at the slow one, and the loop's gains depend on current ratios (pump over ramp), not on the unit itself. The blocks now hold a ramp of 1.5 units, a comparator whose third inverter is half as wide, a race whose release trips on a wider, longer inverter with a smaller timing capacitor, an amplifier with 1.0 pF of compensation, and a pump of 3.6 integral units into 13.1 pF, with the figures in the sections above.
