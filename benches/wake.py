@@ -13,8 +13,9 @@ from taivar import macro, ngspice, sensor  # noqa: E402
 
 TARGET_FF = 320.0
 PD_RELEASE_US = 2.0
-# The integrator is let go at 66 us, and the loop's slow pole of about 85 us settles the windows by here.
-STOP_US = 270.0
+# The integrator is let go at 66 us with the membrane near 301 fF, at the duty of the common mode, and the
+# loop's slow pole of about 70 us settles the windows by here; at 270 us they still moved by 0.19 fF.
+STOP_US = 300.0
 WINDOW_US = 10.0
 # Between the last two windows the cycle-averaged capacitance may move by this much and no more,
 # 0.015 fF per us.
