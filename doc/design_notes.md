@@ -445,18 +445,32 @@ The tilt with VTUNE is gone: the three errors of a corner lie within 0.8 fF, aga
 
 ## The hold run's slow wander came from the time step
 
-The hold run's capacitance wandered by about 0.5 fF with a period of 70 to 85 us, at every corner, also while the integrator stood still (Design review, R23). We traced one hold run at typical with the new PWM and the drive map's start (`benches/hold.py --trace`, scratch run of `signoff sim`, schematic, the first-cut race and comparator) and read the drive's duty and the hold node cycle by cycle (`python3 -m taivar.trace`). The hold node stood within 0.1 mV from cycle to cycle, but the duty jumped between about 0.292 and 0.315 in no fixed pattern, so the source was in the PWM and not in the pump's proportional pulses. The capacitance wandered from 319.68 to 320.33 fF.
+The hold run's capacitance wandered by about 0.5 fF with a period of 70 to 85 us, at every corner, also while the integrator stood still (Design review, R23). We traced one hold run at typical with the new PWM (`benches/hold.py --trace`, scratch run of `signoff sim`, schematic, still with the first-cut race and comparator) and read the drive's duty and the hold node cycle by cycle (`python3 -m taivar.trace`). The hold node stood within 0.1 mV from cycle to cycle, but the duty jumped between about 0.292 and 0.315 in no fixed pattern, so the source was in the PWM and not in the pump's proportional pulses. The capacitance wandered from 319.68 to 320.33 fF.
 
-The drive map's deck, the PWM with its level shifter and driver at a fixed control voltage and no race, showed the same jumps (scratch runs at typical, 0.1987 V, 38 cycles read, schematic).
+The PWM with its level shifter and driver, fed a fixed control voltage of 0.1987 V through the low-pass and with no race, showed the same jumps (scratch runs at typical, 38 cycles read, schematic).
 
 | Largest step | Duty, mean | Spread of the cycles' duties | CPU for 52 us |
 |---|---|---|---|
 | 20 ns | 0.312 | 1.9% | about 40 s |
 | 10 ns | 0.317 | 1.1% | 61 s |
 | 5 ns | 0.3186 | 0.09% | 70 s |
-| 2 ns | 0.3216 | 0.3% (one cycle in three at 0.3195) | |
+| 2 ns | 0.3216 | 0.27% (one cycle in three at 0.3195) | |
 
-The PWM's comparators cross on ramps of 0.3 mV/ns, and a time step of up to 20 ns put their edges up to 10 ns off, a different amount in each cycle. The whole-circuit decks and the drive map now step at 5 ns at most.
+The PWM's comparators cross on ramps of 0.3 mV/ns, and a time step of up to 20 ns put their edges up to 10 ns off, a different amount in each cycle. The whole-circuit decks now step at 5 ns at most. On the wake run at typical this costs 7.63 s of CPU per simulated us with the present blocks.
+
+## The hold run's start
+
+The hold run starts with the membrane pinned at the target, the integrator at a control voltage, and the membrane let go 16 us in, once the PWM's servo has acquired. The first attempts took that control voltage from the ideal law D = (V - 0.1) / 0.3 and the static equations, and the loop then spent its slow pole of 70 to 90 us taking out the start error. We tried three other starts (scratch runs of `signoff sim` at typical, schematic, 320 fF, code 13, windows from 45 to 65 and 65 to 85 us unless said).
+
+| Start | Control, V | Windows apart, fF | Error, fF |
+|---|---|---|---|
+| ideal law, first-cut blocks, 40 us windows from 140 to 220 us (CI run of commit e9b3d7f) | | 0.37 | none |
+| a drive map of the PWM, level shifter and driver alone, 20 ns steps, first-cut race and comparator | 0.1987 | 0.127 | 0.27 |
+| the same map, 5 ns steps, present blocks | 0.2040 | 0.886 | none |
+| the map with the sensor racing, for the sense electrode's own rms voltage | 0.2007 | 0.655 | none |
+| a run of the whole circuit with the membrane pinned, read over its last 3 us and moved on the law's slope | 0.1969 | 0.039 | 0.026 |
+
+The map of the PWM alone put the start 1 to 2 fF off, because the PWM gave about 1.4% more duty in the whole circuit than alone at the same hold node voltage, which no run has explained. So the hold bench now makes a short run of the whole deck itself, with the membrane pinned at the target for 16 us and the integrator at the law's guess, reads the drive's mean square and the sense electrode's rms voltage over its last 3 us, and moves the control voltage by the difference along the law's slope. At typical the law's guess of 0.1967 V gave 0.3102 of VDDH squared against 0.3108 needed. The short run costs about 106 s of CPU, and the hold run is now 85 us long, against 220 us before.
 
 ## The time base stays the constant-gm unit
 
