@@ -3,44 +3,45 @@
 .subckt taivar_refcap VDD VSS TOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * FIXED PART
-xmain TOP VSS cap_cmim w=13.61u l=13.61u  $ sets 320 fF at code 13 with the parasitics below
+xmain TOP VSS cap_cmim w=13.425u l=13.425u  $ sets 320 fF at code 13 with the parasitics below
 
 * TRIM UNITS
 * A unit that is on has its bottom plate at VSS. A unit that is off has its
 * bottom plate shorted to TOP, so it holds no charge and nothing floats.
 * An off bit still leaves about 1 fF of switch on TOP, so each bit's units
-* carry that much more than their binary weight.
-xunit1 TOP bottom0 cap_cmim w=1.45u l=1.45u  $ 3.39 fF
-xunit2 TOP bottom1 cap_cmim w=1.34u l=1.34u  $ 2.91 fF
-xunit3 TOP bottom1 cap_cmim w=1.34u l=1.34u
-xunit4 TOP bottom2 cap_cmim w=1.28u l=1.28u  $ 2.66 fF
-xunit5 TOP bottom2 cap_cmim w=1.28u l=1.28u
-xunit6 TOP bottom2 cap_cmim w=1.28u l=1.28u
-xunit7 TOP bottom2 cap_cmim w=1.28u l=1.28u
-xunit8 TOP bottom3 cap_cmim w=1.25u l=1.25u  $ 2.54 fF
-xunit9 TOP bottom3 cap_cmim w=1.25u l=1.25u
-xunit10 TOP bottom3 cap_cmim w=1.25u l=1.25u
-xunit11 TOP bottom3 cap_cmim w=1.25u l=1.25u
-xunit12 TOP bottom3 cap_cmim w=1.25u l=1.25u
-xunit13 TOP bottom3 cap_cmim w=1.25u l=1.25u
-xunit14 TOP bottom3 cap_cmim w=1.25u l=1.25u
-xunit15 TOP bottom3 cap_cmim w=1.25u l=1.25u
-xunit16 TOP bottom4 cap_cmim w=1.23u l=1.23u  $ 2.47 fF
-xunit17 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit18 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit19 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit20 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit21 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit22 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit23 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit24 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit25 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit26 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit27 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit28 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit29 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit30 TOP bottom4 cap_cmim w=1.23u l=1.23u
-xunit31 TOP bottom4 cap_cmim w=1.23u l=1.23u
+* carry that much more than their binary weight. A step of about 3 fF
+* leaves code 13 three codes from the end when the cmim is 10% high.
+xunit1 TOP bottom0 cap_cmim w=1.585u l=1.585u  $ 4.02 fF
+xunit2 TOP bottom1 cap_cmim w=1.48u l=1.48u  $ 3.52 fF
+xunit3 TOP bottom1 cap_cmim w=1.48u l=1.48u
+xunit4 TOP bottom2 cap_cmim w=1.42u l=1.42u  $ 3.25 fF
+xunit5 TOP bottom2 cap_cmim w=1.42u l=1.42u
+xunit6 TOP bottom2 cap_cmim w=1.42u l=1.42u
+xunit7 TOP bottom2 cap_cmim w=1.42u l=1.42u
+xunit8 TOP bottom3 cap_cmim w=1.395u l=1.395u  $ 3.14 fF
+xunit9 TOP bottom3 cap_cmim w=1.395u l=1.395u
+xunit10 TOP bottom3 cap_cmim w=1.395u l=1.395u
+xunit11 TOP bottom3 cap_cmim w=1.395u l=1.395u
+xunit12 TOP bottom3 cap_cmim w=1.395u l=1.395u
+xunit13 TOP bottom3 cap_cmim w=1.395u l=1.395u
+xunit14 TOP bottom3 cap_cmim w=1.395u l=1.395u
+xunit15 TOP bottom3 cap_cmim w=1.395u l=1.395u
+xunit16 TOP bottom4 cap_cmim w=1.38u l=1.38u  $ 3.08 fF
+xunit17 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit18 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit19 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit20 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit21 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit22 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit23 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit24 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit25 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit26 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit27 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit28 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit29 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit30 TOP bottom4 cap_cmim w=1.38u l=1.38u
+xunit31 TOP bottom4 cap_cmim w=1.38u l=1.38u
 
 * SWITCHES
 * One stacked minimum switch a bit, whatever its weight, because each off

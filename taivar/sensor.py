@@ -21,8 +21,8 @@ TRIM_TEMP_C = 27
 TRIM_VDD_V = 1.2
 # Two sense capacitances this far either side of the expected balance
 SPREAD_FF = 3.0
-# Balance step a code at 320 fF, from the trim benches
-STEP_FF = 2.0
+# Balance step a code at 320 fF, from the trim benches (2.90 fF at typical in the probe race)
+STEP_FF = 3.0
 # Largest number of codes that the search simulates after the nominal one
 SEARCH_ROUNDS = 3
 

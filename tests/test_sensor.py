@@ -102,15 +102,16 @@ SLOPE_V = 39e-6
 
 
 class Model:
-    """Races of a sensor whose reference is short by some fF at code 13, with an LSB of 2.3 fF, read as the
+    """Races of a sensor whose reference is short by some fF at code 13, with an LSB of step_ff, read as the
     integrator's change of 39 uV per fF, with bend as the share by which the change per fF grows 5 fF out."""
 
-    def __init__(self, short_ff, pad_scale=1.0, fired=1, log="No. of Data Rows : 4000\n", bend=0.0):
+    def __init__(self, short_ff, pad_scale=1.0, fired=1, log="No. of Data Rows : 4000\n", bend=0.0, step_ff=2.3):
         self.short_ff, self.pad_scale, self.fired, self.log, self.bend = short_ff, pad_scale, fired, log, bend
+        self.step_ff = step_ff
         self.decks, self.jobs = [], []
 
     def balance(self, vtune, code):
-        reference = sensor.REFERENCE_FF - self.short_ff + 2.3 * (code - 13)
+        reference = sensor.REFERENCE_FF - self.short_ff + self.step_ff * (code - 13)
         return (reference + sensor.PARASITIC_FF) * vtune / sensor.VTH_V - sensor.PARASITIC_FF
 
     def change(self, offset_ff):
@@ -214,6 +215,16 @@ def test_trim_search_downward(monkeypatch, tmp_path, header):
     model = Model(short_ff=-9.2)
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
     assert sensor.trim_search(tmp_path, header, "netlist")[0] == 9
+
+
+@pytest.mark.parametrize("short_ff, code", [(-28.4, 3), (34.7, 25)])
+def test_trim_search_at_the_cap_corners(monkeypatch, tmp_path, header, short_ff, code):
+    # The reference as at the cmim's wcs and bcs corners, with the refcap's step of about 2.9 fF
+    model = Model(short_ff=short_ff, step_ff=2.9)
+    monkeypatch.setattr(sensor.ngspice, "run", model.run)
+    found, errors = sensor.trim_search(tmp_path, header, "netlist")
+    assert found == code
+    assert max(map(abs, errors)) < 2.9 / 2 * 1.1
 
 
 def test_unfired_comparator_fails(monkeypatch, tmp_path):

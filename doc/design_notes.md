@@ -442,3 +442,67 @@ The ramp source is w=18u l=24u ng=6, 0.74 uA at typical, so the race takes 0.337
 | fast, reference 319.3 fF | 28 | 0.36 | 0.47 | -0.04 | 0.35 | 60 |
 
 The tilt with VTUNE is gone: the three errors of a corner lie within 0.8 fF, against -4.45 to 4.76 fF at fast before. The reference node as the race sees it at code 13 moved to 319.3 fF, and the law now uses that. At slow the search picks code 0 or 1, one step from the end of the range, and leaves up to 1.6 fF. With 30 fF of parasitic in place of 53 fF the cmim's share of the reference is larger, so its spread needs more trim range downward.
+
+## What spreads the untrimmed balance
+
+The 20 mismatch samples at typical (`signoff sim signoff/taivar.toml mismatch --corner tt`, schematic) read -16.53 to 11.74 fF, sigma 6.48 fF, 8 of 60 errors beyond 10 fF, in 395 s of CPU. A scratch copy of the bench that also timed each comparator, from its input crossing its threshold to its output at half supply, in every race of the same 20 samples, split each error into the comparators' part, the delay difference over the ramp's 0.338 ns/fF, and the rest (ramps, reference capacitor, race logic, pump).
+
+| Part of the error, 60 values | Sigma, fF |
+|---|---|
+| whole error | 6.42 |
+| comparators' delay difference | 6.23 |
+| the rest | 0.76, mean -0.18 |
+
+The comparators carry all of it. The two worst samples (-14.7 and -16.0 fF at 320 fF) are delay differences of 4.9 and 5.2 ns. A scratch bench of eight comparators a sample on the macro's bias, each timed on a 2.1 mV/ns ramp like the sense node's and then swept for its static offset, gave over 160 comparators a delay sigma of 1.17 ns, 2.45 mV at that slope, against a static offset sigma of 2.45 mV, with a correlation of 0.9994. So the spread is the static offset, not delay mismatch, and the ramps, the faster ramp and the reference capacitor add little. The sensor's 40 comparators read 1.49 ns each, 27% above the bench's 1.17 ns, which 40 samples explain only at about 1% odds; no run has shown another cause.
+
+Scratch offset runs with the kit's mismatch switched off (`mm_ok=0`) on one group of devices at a time, 60 samples at typical, split the comparator's 2.68 mV.
+
+| Devices | Share of the input offset, mV |
+|---|---|
+| diode and cross-coupled loads, 8u/0.5u and 5u/0.5u | 2.33 |
+| input pair, 32u/0.35u | 0.80 |
+| transconductor's pair, 6u/0.4u | 0.68 |
+| transconductor's mirror, 2.2u/2u | 0.74 |
+| the rest | 0.30 |
+
+At 1.4 fF per mV and two comparators, the untrimmed row needs an offset sigma near 1.2 mV for the 3.2 fF aimed at, so the loads have to fall about fourfold and the transconductor about twofold.
+
+## Attempts on the comparator's offset
+
+Scratch copies of the comparator, 60 offset samples at typical and the comparator bench at every corner (`signoff sim` of a scratch configuration on the project's benches, schematic). Delays are at 1 mV/ns in ns, the difference is the row's worst, and the input charge is the input charge bench's dQ/dV at 0.21 to 0.29 V, run to 480 ns since a larger pair charges slower.
+
+| Change from the present block | Offset sigma, mV | Delay tt / slow / fast | Difference tt / slow / fast | dQ/dV at fast, fF |
+|---|---|---|---|---|
+| none | 2.68 | 3.81 / 4.84 / 1.82 | 0.06 / 0.02 / 0.14 | 30.8 to 35.5 |
+| pair 64u | 2.31 | 3.84 / **5.15** / 2.21 | 0.19 / **0.32** / 0.06 | |
+| loads twice the area, l=0.7u | 2.00 | 4.78 / **6.75** / 2.70 | 0.09 / 0.07 / **0.33** | |
+| transconductor 12u, mirror 4.4u | 2.59 | **5.22** / **5.85** / **5.89** | **0.39** / **0.37** / **0.42** | |
+| feedback 176 kohm | 2.67 | 3.82 / 4.84 / 1.81 | 0.02 / 0.07 / 0.12 | |
+| 2.1 kohm rppd under each side's loads, 176 kohm, first tail 48 units | 1.85 | 3.81 / 4.81 / 3.09 | 0.04 / 0.02 / 0.18 | |
+| 4.2 kohm rppd, no cross-coupled pair, pair 64u, 176 kohm, 48 units | 1.69 | 3.25 / 4.29 / 2.21 | 0.09 / 0.28 / 0.01 | **57 to 84** with pair 32u |
+| 6.2 kohm rppd, the same | 1.41 | 3.30 / 4.32 / 2.50 | 0.23 / **0.33** / 0.26 | **177 to 213** |
+| 2.7 kohm rhigh, cross-coupled 3u, 176 kohm, 48 units | 1.87 | 3.36 / 4.39 / 2.29 | 0.17 / **0.31** / 0.04 | **35.9 to 52.2** |
+| pair 48u, 176 kohm, 48 units | 2.42 | 3.77 / 4.79 / 2.23 | 0.01 / 0.09 / 0.15 | **38.0 to 46.0** (tt 36.0 to 37.4) |
+| loads 3u/3u, no cross-coupled pair, pair 64u | 1.35 | 4.22 at tt | | pair in triode at every corner, loads at 0.45 to 0.50 V |
+
+- Larger loads cut the offset as the square root of their area, and their gate capacitance slows the first stage in proportion, so the slow corner's delay row fails first.
+- A resistor under the loads cuts their share by 1 + gm R without adding capacitance, and the feedback of 176 kohm frees 3.8 uA at typical for a first tail of 48 units. But the resistor carries the whole tail while the input is below its threshold, 34 uA at the fast corner, and its drop puts the input pair into triode there, which brings back the threshold-dependent input charge of Design review, R22. rhigh, which falls by a third at the fast corner, did not leave enough.
+- A wider pair lowers its own gate-source voltage and leaves less headroom at the fast corner too.
+
+None of these meets every comparator row, so the block stays as it was and `balance_mismatch` is open. With the wider trim step below, the mismatch run read -16.28 to 12.10 fF, sigma 6.46 fF, 8 of 60 beyond 10 fF, in 323 s of CPU (schematic). The fast corner's headroom for the input pair's drains, about 0.28 V from source to drain at 0.21 V with the whole tail, is what bounds every load that matches better. The next candidates are a first-stage tail that does not grow 2.7 times over the corners, which would let a resistor under the loads stay small at the fast corner, or an input stage whose drains are held down by a folded cascode so that loads of rppd can sit near the supply.
+
+## A wider trim step
+
+At the slow corner the trim search picked code 0 or 1, since the cmim's share of the reference grew when the parasitic fell to 30 fF and the wcs cmim is 10% high. By the cmim's own law (1.5 fF/um2 and 40 aF/um of edge, 10% either way at wcs and bcs) the reference needs 28.4 fF less at wcs and 34.7 fF more at bcs. Code 13 with three codes of margin below then needs a step of at least 2.84 fF, against about 2.4 fF before. Each bit's units now carry 1.25 times their former weight and still 1 fF over it, 4.02, 3.52, 3.25, 3.14 and 3.08 fF, and the fixed part is 13.425 um square so that code 13 stays at 319.3 fF. The trim search's probe race at code 21 reads a step of 2.90 fF at typical, so the nearest code leaves at most 1.45 fF, inside the 1.5 fF of quantization that the architecture budgets, and `STEP_FF` is now 3.0.
+
+`signoff sim signoff/taivar.toml trim --corner C`, and the crossed corners through a scratch configuration holding them (schematic), errors in fF:
+
+| Corner | Code | Worst at 27 C | 280 fF | 320 fF | 355 fF | CPU, s |
+|---|---|---|---|---|---|---|
+| tt | 13 | 0.13 | -0.14 | 0.01 | 0.10 | 50 |
+| slow | 3 | 0.79 | -0.92 | -0.98 | -0.70 | 61 |
+| fast | 25 | 0.68 | -0.34 | 0.33 | 0.98 | 62 |
+| fast MOS, wcs passives | 3 | 0.76 | -0.99 | -0.55 | -0.26 | 43 |
+| slow MOS, bcs passives | 25 | 0.53 | 0.26 | 0.12 | 0.41 | 46 |
+
+Every corner now leaves at least three codes to either end. A first try with units 1.3 times their former weight stepped by 3.07 fF (a scratch sweep of code 21 put its balance at 344 fF), over the quantization budget, and read -0.28 fF at 320 fF at typical, so the units went back to 1.25 times and the fixed part up by 0.2 fF. The crossed corners' errors spread by 0.7 fF at most across the targets, where the old input stage spread them by 6.4 fF. `REFERENCE_FF` and `PARASITIC_FF` keep their values, since typical reads 0.01 fF at 320 fF and the comparator is unchanged.
