@@ -11,9 +11,10 @@ sys.path.insert(0, str(ROOT))
 from taivar import macro, ngspice, sensor  # noqa: E402
 
 PD_RELEASE_US = 1.0
-# The sequencer counts from 2 us, so LOCK could rise from 18 us on, and the loop reaches either end of its
-# range within about 15 us of release; the run ends once both verdicts have had 8 cycles to show.
+# The sequencer counts from 2 us, so LOCK could rise from 18 us on, and a run ends once that verdict has had
+# 8 cycles to show. Above its range VTUNE takes the loop down more slowly, and its duty was still 7.5% at 26 us.
 STOP_US = 26.0
+STOP_LATE_US = {"vtune_high": 36.0}
 # Duty and LOCK are read over the last cycles of the run.
 TAIL_US = 4.0
 SEQUENCER = ROOT / "build/rtl/sequencer_released.vvp"
@@ -74,7 +75,7 @@ def main():
         control = POWER_DOWN.format(again=PD_AGAIN_US, settled=PD_AGAIN_US + 1, stop=stop)
         wanted = ["drive_at_pd", "drive_low_ns", "drive_after_v", "vbn_after_mv", "vdd_less_vbp_after_mv", "current_after_ua"]
     else:
-        stop = STOP_US
+        stop = STOP_LATE_US.get(case, STOP_US)
         parameters = macro.pins(vtune, code, pd_release_us=PD_RELEASE_US)
         control = LOOP.format(release=PD_RELEASE_US, tail=stop - TAIL_US, stop=stop)
         wanted = ["lock_peak_fraction", "duty_end"]
