@@ -150,7 +150,7 @@ xload2_290_high load2_290_high VDD out_290_high VDD VDD VSS sg13g2_and3_1
 
 .control
 save v(sense_210_low) v(inn_210_low) v(sense_210_high) v(inn_210_high) v(sense_250_low) v(inn_250_low) v(sense_250_high) v(inn_250_high) v(sense_290_low) v(inn_290_low) v(sense_290_high) v(inn_290_high)
-tran 20p 240n 0 0.1n
+tran 20p 300n 0 0.1n
 echo "charge_current_ua = 0.5"
 echo "charge_capacitor_ff = 300"
 meas tran crossing_210_low when v(sense_210_low)=v(inn_210_low)
