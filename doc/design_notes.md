@@ -524,6 +524,23 @@ Scratch copies of the comparator, 60 offset samples at typical and the comparato
 
 None of these meets every comparator row, so the block stays as it was and `balance_mismatch` is open. With the wider trim step below, the mismatch run read -16.28 to 12.10 fF, sigma 6.46 fF, 8 of 60 beyond 10 fF, in 323 s of CPU (schematic). The fast corner's headroom for the input pair's drains, about 0.28 V from source to drain at 0.21 V with the whole tail, is what bounds every load that matches better. The next candidates are a first-stage tail that does not grow 2.7 times over the corners, which would let a resistor under the loads stay small at the fast corner, or an input stage whose drains are held down by a folded cascode so that loads of rppd can sit near the supply.
 
+## Resistor loads at the input pair's drains
+
+We tried rppd loads straight at the pair's drains, with the diode and cross-coupled loads removed and the rest of the block as it is. At 13 kohm the transconductor's pair stays out of triode: at balance with 0.21 V on both inputs the drains sit at 0.123, 0.083 and 0.190 V at typical, slow and fast, and the transconductor's tail 0.45, 0.50 and 0.38 V above them, with the mirror's diode at 0.40 to 0.42 V (scratch operating points on the macro's bias, schematic). Every delay row and the current row meet, and the offset falls, but the input charge at the fast corner fails by far. Figures from `signoff sim signoff/sensor.toml` (schematic), delays at 1 mV/ns in ns, the difference the row's worst, dQ/dV at 0.21 / 0.25 / 0.29 V in fF:
+
+| Loads | Delay tt / slow / fast | Difference tt / slow / fast | Current at tt, uA | dQ/dV at tt | dQ/dV at fast | Offset sigma at tt, 20 samples, mV |
+|---|---|---|---|---|---|---|
+| diode 8u/0.5u, cross-coupled 5u/0.5u (the block, tt runs here, the rest from the sections above) | 3.81 / 4.84 / 1.82 | 0.07 / 0.02 / 0.14 | 39.15 | 30.55 / 29.90 / 29.55 | 35.45 / 32.25 / 30.80 | 2.23 |
+| rppd 1u/50u, 13 kohm | 3.32 / 4.34 / 1.57 | 0.02 / 0.02 / 0.22 | 38.99 | within -0.80 to 0.23 of 29.9 | **71.6 / 58.0 / 45.9** | 1.69 |
+| rppd 1u/62u, 16 kohm | 3.31 / 4.33 / 2.28 | 0.004 / 0.013 / 0.026 | 39.11 | 30.68 / 29.65 / 29.28 | **101.1 / 91.7 / 78.8** | 1.52 |
+
+- At the fast corner the bench's last copy (0.30 V) did not cross by 240 ns, so these fast figures come from the bench run to 280 ns. The slow corner read within -0.35 to -0.18 fF of 29.9 fF at 13 kohm.
+- The input charge grows with the resistor. While the input is below its threshold the resistor carries the whole tail, about 34 uA at fast, so the drain rises to 0.38 V at 13 kohm and 0.46 V at 16 kohm, and the pair is in triode until the input nears the threshold. The diode loads drop only logarithmically with that current. This is the same headroom that stopped the resistor under the loads in the attempts above.
+- The offset falls less than the split of the offset predicted. At 13 kohm the first stage's gain is near 2.5 at typical, lower than that of the diode and cross-coupled loads, so the transconductor's pair and mirror weigh more at the input, and 1.69 mV is about the pair's 0.8 mV with 1.5 mV from the second stage. 16 kohm brought 1.52 mV.
+- Neither meets the input charge row at fast, so the mismatch run was not made and the block stays as it was.
+
+A resistor load needs its drain held down when the whole tail flows, for example a clamp or a diode in parallel with the resistor that takes over above the balance current, or a tail that does not grow 2.7 times over the corners. The offset then still needs a second stage of about half its present offset, a transconductor pair and mirror of about four times their area, which the delay margin at slow (4.33 ns against 5 ns) may allow.
+
 ## A wider trim step
 
 At the slow corner the trim search picked code 0 or 1, since the cmim's share of the reference grew when the parasitic fell to 30 fF and the wcs cmim is 10% high. By the cmim's own law (1.5 fF/um2 and 40 aF/um of edge, 10% either way at wcs and bcs) the reference needs 28.4 fF less at wcs and 34.7 fF more at bcs. Code 13 with three codes of margin below then needs a step of at least 2.84 fF, against about 2.4 fF before. Each bit's units now carry 1.25 times their former weight and still 1 fF over it, 4.02, 3.52, 3.25, 3.14 and 3.08 fF, and the fixed part is 13.425 um square so that code 13 stays at 319.3 fF. The trim search's probe race at code 21 reads a step of 2.90 fF at typical, so the nearest code leaves at most 1.45 fF, inside the 1.5 fF of quantization that the architecture budgets, and `STEP_FF` is now 3.0.
