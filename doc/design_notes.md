@@ -556,3 +556,20 @@ At the slow corner the trim search picked code 0 or 1, since the cmim's share of
 | slow MOS, bcs passives | 25 | 0.53 | 0.26 | 0.12 | 0.41 | 46 |
 
 Every corner now leaves at least three codes to either end. A first try with units 1.3 times their former weight stepped by 3.07 fF (a scratch sweep of code 21 put its balance at 344 fF), over the quantization budget, and read -0.28 fF at 320 fF at typical, so the units went back to 1.25 times and the fixed part up by 0.2 fF. The crossed corners' errors spread by 0.7 fF at most across the targets, where the old input stage spread them by 6.4 fF. `REFERENCE_FF` and `PARASITIC_FF` keep their values, since typical reads 0.01 fF at 320 fF and the comparator is unchanged.
+
+## The comparator keeps its first-cut input stage
+
+No input stage that we tried met both the flat input charge and the untrimmed mismatch. The stages that kept the input pair saturated at the fast corner (NMOS diode loads with a cross-coupled pair) put 2.2 to 2.7 mV of offset on each comparator and left `balance_mismatch` at sigma 6.4 fF with 8 of 60 errors beyond 10 fF, and every stage that matched better (larger loads, resistors under the loads, rppd loads at the drains, a wider pair) either missed a delay row at slow or let the pair's drain rise into triode at the fast corner's full tail, so the input charge came back. The sections above give the eighteen attempts. `balance_mismatch` was met in CI before and must stay met, so the comparator is the first cut's again (cascodes with their gates at VSS, rppd loads), with its third inverter at half width for the slow corner's delay, and R22 stays open.
+
+With it, scratch runs of `signoff sim` (schematic, macro_bias, the ramp of 1.5 units and the wider trim step) read:
+
+| Row (limit) | tt | slow | fast |
+|---|---|---|---|
+| comparator delay, ns (5) | 3.83 | 4.89 | 3.01 |
+| delay difference, ns (0.3) | 0.096 | 0.149 | 0.197 |
+| comparator current at tt, uA (40) | 38.93 | | |
+| offset sigma, 20 samples, mV (0.8) | 1.71 | | |
+| input charge dQ/dV at 0.21 / 0.25 / 0.29 V, fF | 66.2 / 59.45 / 48.4 | 26 to 40 | 100.4 to 108.9 |
+| ramp race time at 400 fF, ns (300) | | 259.4 | |
+
+The tuning law's parasitic is 59.45 fF, the typical figure at 0.25 V, and the reference node stays at 319.0 fF, which put the trim at typical within 0.14 fF (-0.10, 0.065 and 0.038 fF at 280, 320 and 355 fF, code 13). At slow the trim picked code 4 and read 5.01, 1.31 and -0.22 fF, and at fast code 24 with -6.33, -1.68 and 2.56 fF, the tilt of R22. The 20 mismatch samples at typical read -5.97 to 5.18 fF, sigma 3.31 fF (`signoff sim signoff/taivar.toml mismatch --corner tt`). What is left to try is a first-stage tail that does not grow 2.7 times over the corners, so that a resistor load can stay small at the fast corner, or a folded-cascode input stage with rppd loads near the supply.
