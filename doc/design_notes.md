@@ -559,7 +559,7 @@ Every corner now leaves at least three codes to either end. A first try with uni
 
 ## The comparator keeps its first-cut input stage
 
-No input stage that we tried met both the flat input charge and the untrimmed mismatch. The stages that kept the input pair saturated at the fast corner (NMOS diode loads with a cross-coupled pair) put 2.2 to 2.7 mV of offset on each comparator and left `balance_mismatch` at sigma 6.4 fF with 8 of 60 errors beyond 10 fF, and every stage that matched better (larger loads, resistors under the loads, rppd loads at the drains, a wider pair) either missed a delay row at slow or let the pair's drain rise into triode at the fast corner's full tail, so the input charge came back. The sections above give the eighteen attempts. `balance_mismatch` was met in CI before and must stay met, so the comparator is the first cut's again (cascodes with their gates at VSS, rppd loads), with its third inverter at half width for the slow corner's delay, and R22 stays open.
+No input stage that we tried met both the flat input charge and the untrimmed mismatch. The stages that kept the input pair saturated at the fast corner (NMOS diode loads with a cross-coupled pair) put 2.2 to 2.7 mV of offset on each comparator and left `balance_mismatch` at sigma 6.4 fF with 8 of 60 errors beyond 10 fF, and every stage that matched better (larger loads, resistors under the loads, rppd loads at the drains, a wider pair) either missed a delay row at slow or let the pair's drain rise into triode at the fast corner's full tail, so the input charge came back. The sections above give each attempt with its figures. `balance_mismatch` was met in CI before and must stay met, so the comparator is the first cut's again (cascodes with their gates at VSS, rppd loads), with its third inverter at half width for the slow corner's delay, and R22 stays open.
 
 With it, scratch runs of `signoff sim` (schematic, macro_bias, the ramp of 1.5 units and the wider trim step) read:
 
