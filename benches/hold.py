@@ -64,8 +64,8 @@ def start_control(folder, header, netlist, target_ff, vddh, temp, varactor, code
     """The drive that holds the target, the control voltage that gives it, the first guess and what it gave,
     and the sense electrode's rms voltage, from a run of the whole circuit with the membrane pinned at the target.
 
-    The pump's switches and the PWM put the drive about 1% of VDDH squared away from the law's at a given
-    control voltage, so the guess from the law is run once and moved along the law's slope."""
+    At the law's control voltage the corner's own PWM and driver gave drives up to 0.04 of VDDH squared away from
+    the law's, so the guess from the law is run once and moved along the law's slope."""
     target = target_ff * 1e-15
     guess_v = loop.control_voltage(varactor.duty(target, vddh, temp, sensor.sense_rms_v(target_ff)))
     parameters = macro.pins(sensor.tuning_voltage(target_ff), code, 0.0, PD_RELEASE_US,

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from taivar import netlist, ngspice
+from taivar import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -121,11 +121,31 @@ rhold proportional control 1meg"""
 def balance_circuit(text):
     """The subcircuit taivar_balance: the instances of taivar in text but those of DROPPED, and the wire loads
     on the nets that they still reach, with the PWM's hold node in place of the PWM."""
-    circuit, nets = netlist.part(text, "taivar", "taivar_balance", DROPPED, PORTS,
-                                 ("xintegrator", "xpump", "xcommon", "xbias", "xsensor", "xrace"), HOLD.split("\n"))
+    lines = text.split("\n")
+    starts = [number for number, line in enumerate(lines) if line.split()[:2] == [".subckt", "taivar"]]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} subcircuits named taivar, not one")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.strip().lower().startswith(".ends"):
+            break
+        body.append(line)
+    else:
+        raise ValueError("the subcircuit taivar has no .ends")
+    instances = [line for line in body if line.strip() and not line.strip().startswith("*")]
+    names = {line.split()[0].lower() for line in instances}
+    missing = [name for name in DROPPED + ("xintegrator", "xpump", "xcommon", "xbias", "xsensor", "xrace")
+               if name not in names]
+    if missing:
+        raise ValueError(f"taivar has no instance {', '.join(missing)}")
+    wire = re.compile(r"^xw\d+\s", re.I)
+    kept = [line for line in instances if line.split()[0].lower() not in DROPPED and not wire.match(line)]
+    nets = {word.lower() for line in kept for word in line.split()[1:-1] if "=" not in word}
+    nets |= {word.lower() for word in PORTS.split()}
+    wires = [line for line in instances if wire.match(line) and line.split()[1].lower() in nets]
     if "integrator_reset" not in nets or "proportional" not in nets:
         raise ValueError("taivar's integrator reset or proportional pump output is not wired")
-    return circuit
+    return "\n".join([f".subckt taivar_balance {PORTS}", *kept, HOLD, *wires, ".ends taivar_balance"])
 
 
 BENCH = """* sensor balance through the loop filter, {name}
