@@ -47,16 +47,4 @@ xc3 w PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.
 * OUTPUT
 xo OUT w VDD VSS sg13g2_inv_1
 
-* WIRES
-xw1 tail1 VSS cparasitic c=1f
-xw2 da VSS cparasitic c=1f
-xw3 db VSS cparasitic c=1f
-xw4 tail2 VSS cparasitic c=1f
-xw5 na VSS cparasitic c=1f
-xw6 x VSS cparasitic c=1f
-xw7 y VSS cparasitic c=1f
-xw8 z VSS cparasitic c=1f
-xw9 w VSS cparasitic c=1f
-xw10 OUT VSS cparasitic c=1f
-
 .ends taivar_comparator

@@ -71,18 +71,4 @@ xground4b ground4 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p
 xshort4a TOP trim4_b short4 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xshort4b short4 trim4_b bottom4 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* WIRES
-* Bottom plate wires scale with the unit count.
-xw1 TOP VSS cparasitic c=1f
-xwb0 bottom0 VSS cparasitic c=0.1f
-xwt0 trim0_b VSS cparasitic c=1f
-xwb1 bottom1 VSS cparasitic c=0.2f
-xwt1 trim1_b VSS cparasitic c=1f
-xwb2 bottom2 VSS cparasitic c=0.4f
-xwt2 trim2_b VSS cparasitic c=1f
-xwb3 bottom3 VSS cparasitic c=0.8f
-xwt3 trim3_b VSS cparasitic c=1f
-xwb4 bottom4 VSS cparasitic c=1.6f
-xwt4 trim4_b VSS cparasitic c=1f
-
 .ends taivar_refcap

@@ -23,13 +23,4 @@ xreference_ramp VDD VSS VBP RAMP_RESET reference taivar_ramp
 xreference_comparator VDD VSS VBP VBN PD PDB reference VTUNE REFERENCE_FIRED taivar_comparator
 xreference_capacitor VDD VSS reference TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 taivar_refcap
 
-* WIRES
-* SENSE runs to the pad, and the reference node gets the same route.
-xw1 SENSE VSS cparasitic c=5f
-xw2 reference VSS cparasitic c=5f
-xw3 SENSE_FIRED VSS cparasitic c=1f
-xw4 REFERENCE_FIRED VSS cparasitic c=1f
-xw5 PD VSS cparasitic c=5f
-xw6 PDB VSS cparasitic c=5f
-
 .ends taivar_sensor

@@ -1,0 +1,488 @@
+"""Draw taivar_sensor: rows of kit devices, each row with a channel of Metal3 tracks above it."""
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist  # noqa: E402
+
+GRID = 0.005
+LAYERS = {
+    "active": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+}
+PIN_TEXT = (30, 25)
+PIN_SHAPE = (30, 2)
+PITCH = 0.5          # Metal3 tracks and Metal4 spines
+WIRE = 0.2
+VIA = 0.19
+ITEM_GAP = 0.9
+GROUP_GAP = 2.5
+TAP_HEIGHT = 0.36
+TAP_CLEARANCE = 0.6
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.pins = []          # (net, x, y, level) with level 1 for Metal1 pins and 5 for Metal5 pins
+        self.m4 = []            # (x, y0, y1) of every vertical Metal4 wire
+
+    def rect(self, layer, x0, y0, x1, y1):
+        layer, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def pad(self, x, y, wide=0.26, tall=0.36):
+        self.rect("m1", x - wide / 2, y - tall / 2, x + wide / 2, y + tall / 2)
+
+    def pin(self, net, x, y, level=1):
+        self.pins.append((net, snap(x), snap(y), level))
+
+
+# DEVICES
+
+def variant_name(model, w, l, ng=None):
+    name = f"{model}_w{w}_l{l}"
+    return name + (f"_ng{ng}" if ng else "")
+
+
+def um(text):
+    return netlist.value(text) * 1e6
+
+
+def fmt(v):
+    return f"{round(v, 4):g}u"
+
+
+class Placer:
+    def __init__(self, drawing, geometry, devices_cell_library, kit_cells):
+        self.d = drawing
+        self.geometry = geometry
+        self.library = devices_cell_library
+        self.kit = kit_cells
+
+    def reference(self, name, origin, rotation=0.0):
+        self.d.cell.add(gdstk.Reference(self.library[name], (snap(origin[0]), snap(origin[1])), rotation=rotation))
+
+    def mos(self, item, x, y):
+        """Strips up, gate fingers joined by a poly bar above the active, gate contact to the right."""
+        g = self.geometry[item["variant"]]
+        self.reference(item["variant"], (x, y))
+        strips = sorted({tuple(b) for b in g["metal1"]})
+        right = max(b[2] for b in g["active"])
+        top = max(b[3] for b in g["active"])
+        gate_top = max(b[3] for b in g["poly"])
+        nets = item["nets"]
+        for k, (x0, y0, x1, y1) in enumerate(strips):
+            net = nets["s"] if k % 2 == 0 else nets["d"]
+            cx = (x0 + x1) / 2
+            cy = y1 - 0.2 if y1 - y0 > 0.6 else (y0 + y1) / 2
+            self.d.pad(x + cx, y + cy)
+            self.d.pin(net, x + cx, y + cy)
+        left = min(b[0] for b in g["poly"])
+        self.d.rect("poly", x + left, y + gate_top, x + right + 0.48, y + gate_top + 0.30)
+        cx, cy = x + right + 0.33, y + gate_top + 0.15
+        self.d.square("cont", cx, cy, 0.16)
+        self.d.pad(cx, cy)
+        self.d.pin(nets["g"], cx, cy)
+        return right + 0.5, max(top, gate_top + 0.33)
+
+    def mos_turned(self, item, x, y):
+        """A long single finger turned upright: source bar at the bottom, drain bar at the top."""
+        g = self.geometry[item["variant"]]
+        active = [b for b in g["active"] if b[2] - b[0] > 1][0]
+        width = active[3]
+        length = active[2]
+        self.reference(item["variant"], (x + width, y), rotation=math.pi / 2)
+        nets = item["nets"]
+        strips = sorted({tuple(b) for b in g["metal1"]})
+        bottom = (strips[0][0] + strips[0][2]) / 2
+        top = (strips[-1][0] + strips[-1][2]) / 2
+        self.d.pad(x + 0.5, y + bottom, 0.36, 0.26)
+        self.d.pin(nets["s"], x + 0.5, y + bottom)
+        self.d.pad(x + width - 0.5, y + top, 0.36, 0.26)
+        self.d.pin(nets["d"], x + width - 0.5, y + top)
+        poly = g["poly"][0]
+        cy = y + poly[2] - 0.3
+        self.d.rect("poly", x + width, cy - 0.15, x + width + 0.45, cy + 0.15)
+        cx = x + width + 0.28
+        self.d.square("cont", cx, cy, 0.16)
+        self.d.pad(cx, cy)
+        self.d.pin(nets["g"], cx, cy)
+        return width + 0.45, length + 0.31
+
+    def resistor(self, item, x, y):
+        """rhigh laid along the row, contacts at both ends."""
+        g = self.geometry[item["variant"]]
+        bbox = g["bbox"]
+        # Turned by -90 degrees: the body runs from x to x + l, the bar ends sit left and right.
+        ox, oy = x - bbox[1], y + bbox[2]
+        self.reference(item["variant"], (ox, oy), rotation=-math.pi / 2)
+        heads = sorted({tuple(b) for b in g["metal1"]}, key=lambda b: b[1])
+        for head, net in zip(heads, (item["nets"]["a"], item["nets"]["b"])):
+            hx, hy = ox + (head[1] + head[3]) / 2, oy - (head[0] + head[2]) / 2
+            self.d.pin(net, hx, hy)
+        return bbox[3] - bbox[1], bbox[2] - bbox[0]
+
+    def inverter(self, item, x, y):
+        """Kit sg13g2_inv_1, its rails carried out to vias beside the cell."""
+        ox, oy = x + 0.6, y + 0.22
+        self.d.cell.add(gdstk.Reference(self.kit, (snap(ox), snap(oy))))
+        nets = item["nets"]
+        self.d.rect("m1", ox - 0.6, oy - 0.22, ox, oy + 0.22)
+        self.d.pin(nets["vss"], ox - 0.35, oy)
+        self.d.rect("m1", ox + 1.44, oy + 3.56, ox + 2.04, oy + 4.0)
+        self.d.pin(nets["vdd"], ox + 1.79, oy + 3.78)
+        self.d.pin(nets["a"], ox + 0.4675, oy + 1.685)
+        self.d.pin(nets["y"], ox + 0.97, oy + 1.9)
+        return 2.04 + 0.6, 4.4
+
+    def tap_strip(self, x0, x1, y, kind, net, pin_x):
+        self.d.rect("active", x0, y, x1, y + TAP_HEIGHT)
+        if kind == "p":
+            self.d.rect("psd", x0 - 0.1, y - 0.1, x1 + 0.1, y + TAP_HEIGHT + 0.1)
+        count = int((x1 - x0 - 0.2) / 0.36)
+        for k in range(count):
+            self.d.square("cont", x0 + 0.18 + k * 0.36, y + TAP_HEIGHT / 2, 0.16)
+        self.d.rect("m1", x0 + 0.05, y + 0.05, x0 + 0.18 + (count - 1) * 0.36 + 0.13, y + TAP_HEIGHT - 0.05)
+        self.d.pad(pin_x, y + TAP_HEIGHT / 2)
+        self.d.pin(net, pin_x, y + TAP_HEIGHT / 2)
+
+
+DRAW = {"mos": Placer.mos, "turned": Placer.mos_turned, "resistor": Placer.resistor, "inverter": Placer.inverter}
+
+
+def place_row(placer, groups, y):
+    """Groups left to right; a MOS or resistor group gets tap strips at its bottom and top. Returns the row's top."""
+    x = 0.0
+    laid = []
+    for group in groups:
+        taps = group.get("taps")
+        start = x
+        x += 1.6 if taps else 0.0
+        device_y = y + (TAP_HEIGHT + TAP_CLEARANCE + 0.3 if taps else 0.0)
+        height = 0.0
+        for item in group["items"]:
+            advance, tall = DRAW[item["kind"]](placer, item, x, device_y)
+            height = max(height, tall)
+            x += advance + ITEM_GAP
+        laid.append((group, start, x - ITEM_GAP + 0.4, device_y + height))
+        x += GROUP_GAP
+    row_top = max(top for _, _, _, top in laid)
+    top_tap = row_top + TAP_CLEARANCE
+    for group, x0, x1, _ in laid:
+        if not group.get("taps"):
+            continue
+        kind, net = group["taps"]
+        placer.tap_strip(x0, x1, y, kind, net, x0 + 0.3)
+        placer.tap_strip(x0, x1, top_tap, kind, net, x0 + 0.8)
+        if kind == "n":
+            placer.d.rect("nwell", x0 - 0.5, y - 0.5, x1 + 0.5, top_tap + TAP_HEIGHT + 0.5)
+    return top_tap + TAP_HEIGHT + 0.5
+
+
+# CAPACITOR ARRAY
+
+def place_array(placer, slots, y0):
+    """Units on a grid, each bottom plate carried by a Metal5 tab to a Metal4 wire in the gap to its left.
+    Every top plate joins one TopMetal1 comb, which is TOP. Dummies have both plates on TOP."""
+    d = placer.d
+    pitch_x, pitch_y, gap = 6.65, 4.0, 4.0
+    columns = max(c for c, _ in slots) + 1
+    rows = max(r for _, r in slots) + 1
+    lanes = {}
+    for (c, r), slot in sorted(slots.items(), key=lambda s: (s[0][0], s[0][1])):
+        if slot is None:
+            continue
+        cx = gap + c * pitch_x + 1.325
+        cy = y0 + 1.0 + r * pitch_y + 1.325
+        g = placer.geometry[slot["variant"]]
+        mim = g["mim"][0]
+        size = mim[2] - mim[0]
+        if slot.get("span"):
+            cx += slot["span"][0] * pitch_x / 2
+            cy += slot["span"][1] * pitch_y / 2
+        ox, oy = cx - size / 2, cy - size / 2
+        placer.reference(slot["variant"], (ox, oy))
+        plate_left = ox - 0.6
+        plate_bottom = oy - 0.6
+        if slot["net"] is None:
+            d.rect("m5", ox - 0.6, plate_bottom - 0.7, ox + size + 0.6, plate_bottom)
+            d.square("tv1", cx, plate_bottom - 0.3, 0.42)
+            continue
+        lane = lanes.setdefault(c, 0)
+        lanes[c] += 1
+        lx = gap + c * pitch_x - gap + 0.4 + lane * 0.45
+        d.rect("m5", lx - 0.15, cy - 0.2, plate_left + 0.1, cy + 0.2)
+        d.square("v4", lx, cy, VIA)
+        d.pin(slot["net"], lx, cy, level=5)
+    width = gap + columns * pitch_x
+    top = y0 + 1.0 + rows * pitch_y
+    for c in range(columns):
+        cx = gap + c * pitch_x + 1.325
+        d.rect("tm1", cx - 1.325, y0 - 0.2, cx + 1.325, top + 2.3)
+    d.rect("tm1", 0.2, top + 0.5, width - 4.0 + 2.65, top + 2.3)
+    d.rect("m5", 0.3, top + 0.8, 1.5, top + 2.0)
+    d.square("tv1", 0.9, top + 1.4, 0.42)
+    d.square("v4", 0.9, top + 1.4, VIA)
+    return (0.9, top + 1.4), top + 2.3
+
+
+# WIRING
+
+def wire(d, channels):
+    """Each pin climbs (Metal2) or falls (Metal4) to its net's Metal3 track; Metal4 spines join a net's tracks."""
+    tracks = {}
+    for index, (y0, pins) in enumerate(channels):
+        nets = sorted({p[0] for p in pins})
+        for k, net in enumerate(nets):
+            tracks.setdefault(net, []).append([index, y0 + 0.4 + k * PITCH, [p[1] for p in pins if p[0] == net]])
+        for net, x, y, level in pins:
+            ty = tracks[net][-1][1]
+            if level == 1:
+                d.square("v1", x, y, VIA)
+                low, high = min(y, ty) - 0.145, max(y, ty) + 0.145
+                if high - low < 0.75:
+                    high = low + 0.75
+                d.rect("m2", x - WIRE / 2, low, x + WIRE / 2, high)
+                d.square("v2", x, ty, VIA)
+            else:
+                d.rect("m4", x - WIRE / 2, ty - 0.145, x + WIRE / 2, y + 0.145)
+                d.m4.append((x, ty - 0.145, y + 0.145))
+                d.square("v3", x, ty, VIA)
+    for net, entries in sorted(tracks.items()):
+        if len(entries) > 1:
+            y0, y1 = entries[0][1] - 0.145, entries[-1][1] + 0.145
+            xs = sorted(x for e in entries for x in e[2])
+            x = spine_place(d, xs[len(xs) // 2], y0, y1)
+            d.rect("m4", x - WIRE / 2, y0, x + WIRE / 2, y1)
+            d.m4.append((x, y0, y1))
+            for e in entries:
+                d.square("v3", x, e[1], VIA)
+                e[2].append(x)
+        for _, y, xs in entries:
+            x0, x1 = min(xs) - 0.15, max(xs) + 0.15
+            if x1 - x0 < 0.8:
+                x1 = x0 + 0.8
+            d.rect("m3", x0, y - WIRE / 2, x1, y + WIRE / 2)
+    return tracks
+
+
+def spine_place(d, want, y0, y1):
+    for step in range(4000):
+        for x in (want + step * 0.05, want - step * 0.05):
+            x = snap(x)
+            if all(abs(x - ux) >= 0.45 or uy1 < y0 - 0.3 or uy0 > y1 + 0.3 for ux, uy0, uy1 in d.m4):
+                return x
+    raise RuntimeError("no room for a Metal4 spine")
+
+
+# FLOORPLAN
+
+def mos_item(device, variant_of, pieces=1, dummy=None, turned=False):
+    p = device["parameters"]
+    w, l, ng = um(p["w"]), um(p["l"]), int(p.get("ng", "1"))
+    piece_ng = ng // pieces
+    d, g, s, b = device["nets"]
+    variant = variant_of(device["model"], fmt(w / pieces), fmt(l), piece_ng)
+    nets = {"d": d, "g": g, "s": s, "b": b}
+    if dummy:
+        nets = {k: dummy for k in nets}
+    return {"kind": "turned" if turned else "mos", "name": device["name"], "variant": variant, "nets": nets}
+
+
+def floorplan(devices, variant_of):
+    by_name = {d["name"]: d for d in devices}
+
+    def item(name, **options):
+        return mos_item(by_name[name], variant_of, **options)
+
+    def pieces(name, count, **options):
+        return [item(name, pieces=count, **options) for _ in range(count)]
+
+    def centroid(a, b, pattern, dummy, **options):
+        count = pattern.count("A")
+        first = pieces(a, count, **options)
+        second = pieces(b, count, **options)
+        ends = item(a, pieces=count, dummy=dummy, **options)
+        row = [dict(ends)]
+        for letter in pattern:
+            row.append(first.pop() if letter == "A" else second.pop())
+        return row + [dict(ends)]
+
+    def comparator(prefix):
+        n = lambda names: [item(prefix + x) for x in names]  # noqa: E731
+        resistor = by_name[prefix + "xrf"]
+        inverter = by_name[prefix + "xo"]
+        rows = {
+            "loads": [
+                {"taps": ("p", "VSS"), "items": n(["xd1", "xd2", "xx1", "xx2", "xm7", "xm8", "xf1", "xn1", "xc1",
+                                                   "xf2", "xn2", "xc2", "xf3", "xn3"])},
+                {"taps": ("p", "VSS"), "items": [{"kind": "resistor", "name": resistor["name"],
+                                                  "variant": variant_of("rhigh", resistor["parameters"]["w"],
+                                                                        resistor["parameters"]["l"]),
+                                                  "nets": {"a": resistor["nets"][0], "b": resistor["nets"][1]}}]},
+                {"items": [inverter_item(inverter)]},
+            ],
+            "pair": [
+                {"taps": ("n", prefix + "tail1"),
+                 "items": centroid(prefix + "xm1", prefix + "xm2", "ABBABAAB", prefix + "tail1")},
+                {"taps": ("n", prefix + "tail2"), "items": n(["xm5", "xm6"])},
+            ],
+            "stages": [{"taps": ("n", "VDD"), "items": n(["xt2", "xs1", "xs2", "xh1", "xp1", "xh2", "xp2", "xh3",
+                                                         "xp3", "xc3"])}],
+            "tail": [{"taps": ("n", "VDD"), "items": n(["xt1"])}],
+        }
+        return rows
+
+    sense = comparator("xsense_comparator.")
+    reference = comparator("xreference_comparator.")
+    leaks = [item(f"xsense_leak{k}{s}") for k in range(5) for s in "ab"]
+    ramps = [
+        {"taps": ("p", "VSS"), "items": [item("xsense_ramp.xreset"), item("xreference_ramp.xreset")] + leaks},
+        {"taps": ("n", "VDD"), "items": centroid("xsense_ramp.xsource", "xreference_ramp.xsource",
+                                                 "ABBAABBAABBA", "VDD", turned=True)},
+    ]
+    switches = [item(f"xreference_capacitor.x{kind}{k}{s}") for k in range(5) for kind in ("ground", "short")
+                for s in "ab"]
+    inverters = [inverter_item(by_name[f"xreference_capacitor.xinvert{k}"]) for k in range(5)]
+    trim = [{"taps": ("p", "VSS"), "items": switches}, {"items": inverters}]
+    return [sense["loads"], sense["pair"], sense["stages"], sense["tail"], ramps,
+            reference["tail"], reference["stages"], reference["pair"], reference["loads"], trim]
+
+
+def inverter_item(device):
+    y, a, vdd, vss = device["nets"]
+    return {"kind": "inverter", "name": device["name"], "nets": {"y": y, "a": a, "vdd": vdd, "vss": vss}}
+
+
+def array_slots(devices, variant_of):
+    """Common-centroid placement of the trim units about the fixed part, one ring of dummies outside."""
+    units = {}
+    main = None
+    for d in devices:
+        if d["model"] != "cap_cmim":
+            continue
+        variant = variant_of("cap_cmim", d["parameters"]["w"], d["parameters"]["l"])
+        top, bottom = d["nets"]
+        if bottom == "VSS":
+            main = {"variant": variant, "net": "VSS", "span": (2, 4), "top": top}
+        else:
+            units.setdefault(bottom, []).append({"variant": variant, "net": bottom})
+    columns, rows = 9, 9
+    centre = ((columns - 1) / 2, (rows - 1) / 2)
+    fixed = {(c, r) for c in (3, 4, 5) for r in range(2, 7)}
+    inner = [(c, r) for c in range(1, columns - 1) for r in range(1, rows - 1) if (c, r) not in fixed]
+    pairs = []
+    for c, r in sorted(inner, key=lambda s: math.atan2(s[1] - centre[1], s[0] - centre[0])):
+        mirror = (columns - 1 - c, rows - 1 - r)
+        if (mirror, (c, r)) not in pairs and (c, r) != mirror:
+            pairs.append(((c, r), mirror))
+    bits = sorted(units, key=lambda b: -len(units[b]))
+    order = []
+    counts = {b: len(units[b]) for b in bits}
+    while any(v > 1 for v in counts.values()):
+        for b in bits:
+            if counts[b] > 1:
+                order.append(b)
+                counts[b] -= 2
+    order += [b for b in bits if counts[b] == 1]
+    slots = {}
+    step = len(pairs) / len(order)
+    chosen = [pairs[int(k * step)] for k in range(len(order))]
+    for (first, second), bit in zip(chosen, order):
+        slots[first] = units[bit].pop()
+        slots[second] = units[bit].pop() if units[bit] else None
+    dummy_variant = variant_of("cap_cmim", "1.23u", "1.23u")
+    for c in range(columns):
+        for r in range(rows):
+            if (c, r) in fixed or (c, r) in slots and slots[(c, r)] is not None:
+                continue
+            slots[(c, r)] = {"variant": dummy_variant, "net": None}
+    for s in fixed:
+        slots.pop(s, None)
+    slots[(3, 2)] = main
+    return slots
+
+
+def build(root, out):
+    ports, devices = netlist.sensor_devices(root)
+    devices = [d for d in devices if d["model"] != "cparasitic"]
+    variants = {}
+
+    def variant_of(model, w, l, ng=None):
+        name = variant_name(model, w, l, ng)
+        variants[name] = {"model": model, "w": w, "l": l} | ({"ng": ng} if ng else {})
+        return name
+
+    rows = floorplan(devices, variant_of)
+    slots = array_slots(devices, variant_of)
+    return ports, rows, slots, variants
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--out", default="build/layout")
+    parser.add_argument("--variants", action="store_true", help="only write the device variants for the PCell step")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    ports, rows, slots, variants = build(args.root, out)
+    top_net = next(s["top"] for s in slots.values() if s.get("top"))
+    if args.variants:
+        json.dump(variants, open(out / "variants.json", "w"), indent=1)
+        return
+    library = {c.name: c for c in gdstk.read_gds(str(out / "devices.gds")).cells}
+    kit = {c.name: c for c in gdstk.read_gds(KIT_CELLS).cells}
+    geometry = json.load(open(out / "devices.json"))
+    d = Drawing("taivar_sensor")
+    placer = Placer(d, geometry, library, kit["sg13g2_inv_1"])
+    channels = []
+    y = 0.0
+    for row in rows:
+        before = len(d.pins)
+        channel = place_row(placer, row, y)
+        pins = d.pins[before:]
+        channels.append([channel, pins])
+        count = len({p[0] for p in pins})
+        y = channel + 0.8 + count * PITCH
+    before = len(d.pins)
+    top_pin, top = place_array(placer, slots, y + 1.0)
+    channels[-1][1] = channels[-1][1] + d.pins[before:] + [(top_net, top_pin[0], top_pin[1], 5)]
+    tracks = wire(d, [tuple(c) for c in channels])
+    for port in ports:
+        if port in tracks:
+            _, ty, xs = tracks[port][0]
+            x = (min(xs) + max(xs)) / 2
+        else:
+            x, ty = -3.0, 0.5 + ports.index(port) * 1.0
+            d.rect("m3", x - 0.4, ty - WIRE / 2, x + 0.4, ty + WIRE / 2)
+        d.cell.add(gdstk.Label(port, (snap(x), snap(ty)), layer=PIN_TEXT[0], texttype=PIN_TEXT[1]))
+        d.cell.add(gdstk.rectangle((snap(x - 0.1), snap(ty - 0.1)), (snap(x + 0.1), snap(ty + 0.1)),
+                                   layer=PIN_SHAPE[0], datatype=PIN_SHAPE[1]))
+    lib = gdstk.Library("taivar_sensor", unit=1e-6, precision=1e-9)
+    lib.add(d.cell, *d.cell.dependencies(True))
+    lib.write_gds(str(out / "taivar_sensor.gds"))
+    x0, y0 = d.cell.bounding_box()[0]
+    x1, y1 = d.cell.bounding_box()[1]
+    print(f"taivar_sensor {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(d.pins)} pins")
+
+
+if __name__ == "__main__":
+    main()
