@@ -24,6 +24,8 @@ PITCH = 0.5          # Metal3 tracks and Metal4 spines
 WIRE = 0.2
 VIA = 0.19
 ITEM_GAP = 0.9
+# The ramp nodes get two empty tracks on each side, since every fF on SENSE moves the target.
+QUIET = ("SENSE", "reference")
 GROUP_GAP = 2.5
 TAP_HEIGHT = 0.36
 TAP_CLEARANCE = 0.6
@@ -205,7 +207,6 @@ def place_array(placer, slots, y0):
     pitch_x, pitch_y, gap = 6.65, 4.0, 4.0
     columns = max(c for c, _ in slots) + 1
     rows = max(r for _, r in slots) + 1
-    lanes = {}
     for (c, r), slot in sorted(slots.items(), key=lambda s: (s[0][0], s[0][1])):
         if slot is None:
             continue
@@ -225,9 +226,9 @@ def place_array(placer, slots, y0):
             d.rect("m5", ox - 0.6, plate_bottom - 0.7, ox + size + 0.6, plate_bottom)
             d.square("tv1", cx, plate_bottom - 0.3, 0.42)
             continue
-        lane = lanes.setdefault(c, 0)
-        lanes[c] += 1
-        lx = gap + c * pitch_x - gap + 0.4 + lane * 0.45
+        nets = sorted({s["net"] for (sc, _), s in slots.items() if s and sc == c and s["net"]})
+        lane = nets.index(slot["net"])
+        lx = c * pitch_x + 0.4 + (lane + 0.5) * (gap - 0.8) / len(nets)
         d.rect("m5", lx - 0.15, cy - 0.2, plate_left + 0.1, cy + 0.2)
         d.square("v4", lx, cy, VIA)
         d.pin(slot["net"], lx, cy, level=5)
@@ -248,10 +249,12 @@ def place_array(placer, slots, y0):
 def wire(d, channels):
     """Each pin climbs (Metal2) or falls (Metal4) to its net's Metal3 track; Metal4 spines join a net's tracks."""
     tracks = {}
+    lanes = {}
     for index, (y0, pins) in enumerate(channels):
-        nets = sorted({p[0] for p in pins})
+        nets = sorted({p[0] for p in pins}, key=lambda n: (n not in QUIET, n))
         for k, net in enumerate(nets):
-            tracks.setdefault(net, []).append([index, y0 + 0.4 + k * PITCH, [p[1] for p in pins if p[0] == net]])
+            spacing = k + 2 * sum(1 for q in nets[:k + 1] if q in QUIET)
+            tracks.setdefault(net, []).append([index, y0 + 0.4 + spacing * PITCH, [p[1] for p in pins if p[0] == net]])
         for net, x, y, level in pins:
             ty = tracks[net][-1][1]
             if level == 1:
@@ -261,7 +264,8 @@ def wire(d, channels):
                     high = low + 0.75
                 d.rect("m2", x - WIRE / 2, low, x + WIRE / 2, high)
                 d.square("v2", x, ty, VIA)
-            else:
+            elif (x, ty) not in lanes or lanes[(x, ty)] < y:
+                lanes[(x, ty)] = y
                 d.rect("m4", x - WIRE / 2, ty - 0.145, x + WIRE / 2, y + 0.145)
                 d.m4.append((x, ty - 0.145, y + 0.145))
                 d.square("v3", x, ty, VIA)
@@ -325,7 +329,7 @@ def floorplan(devices, variant_of):
             row.append(first.pop() if letter == "A" else second.pop())
         return row + [dict(ends)]
 
-    def comparator(prefix):
+    def comparator(prefix, switches):
         n = lambda names: [item(prefix + x) for x in names]  # noqa: E731
         resistor = by_name[prefix + "xrf"]
         inverter = by_name[prefix + "xo"]
@@ -340,6 +344,7 @@ def floorplan(devices, variant_of):
                 {"items": [inverter_item(inverter)]},
             ],
             "pair": [
+                {"taps": ("p", "VSS"), "items": switches},
                 {"taps": ("n", prefix + "tail1"),
                  "items": centroid(prefix + "xm1", prefix + "xm2", "ABBABAAB", prefix + "tail1")},
                 {"taps": ("n", prefix + "tail2"), "items": n(["xm5", "xm6"])},
@@ -350,11 +355,10 @@ def floorplan(devices, variant_of):
         }
         return rows
 
-    sense = comparator("xsense_comparator.")
-    reference = comparator("xreference_comparator.")
     leaks = [item(f"xsense_leak{k}{s}") for k in range(5) for s in "ab"]
+    sense = comparator("xsense_comparator.", [item("xsense_ramp.xreset")] + leaks)
+    reference = comparator("xreference_comparator.", [item("xreference_ramp.xreset")])
     ramps = [
-        {"taps": ("p", "VSS"), "items": [item("xsense_ramp.xreset"), item("xreference_ramp.xreset")] + leaks},
         {"taps": ("n", "VDD"), "items": centroid("xsense_ramp.xsource", "xreference_ramp.xsource",
                                                  "ABBAABBAABBA", "VDD", turned=True)},
     ]
@@ -362,8 +366,9 @@ def floorplan(devices, variant_of):
                 for s in "ab"]
     inverters = [inverter_item(by_name[f"xreference_capacitor.xinvert{k}"]) for k in range(5)]
     trim = [{"taps": ("p", "VSS"), "items": switches}, {"items": inverters}]
-    return [sense["loads"], sense["pair"], sense["stages"], sense["tail"], ramps,
-            reference["tail"], reference["stages"], reference["pair"], reference["loads"], trim]
+    # SENSE's parasitic adds to the target itself, so its pair sits next to the ramps.
+    return [sense["loads"], sense["stages"], sense["tail"], sense["pair"], ramps,
+            reference["pair"], reference["tail"], reference["stages"], reference["loads"], trim]
 
 
 def inverter_item(device):
@@ -460,7 +465,7 @@ def main():
         channel = place_row(placer, row, y)
         pins = d.pins[before:]
         channels.append([channel, pins])
-        count = len({p[0] for p in pins})
+        count = len({p[0] for p in pins}) + 2 * len({p[0] for p in pins} & set(QUIET))
         y = channel + 0.8 + count * PITCH
     before = len(d.pins)
     top_pin, top = place_array(placer, slots, y + 1.0)
