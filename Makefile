@@ -4,12 +4,12 @@ CELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all build sizing models rtl simulator check signoff clean
+.PHONY: all build sizing models rtl simulator layout check signoff clean
 
 all: build
 	signoff sim signoff/taivar.toml wake --corner tt
 
-build: sizing models rtl simulator
+build: sizing models rtl simulator layout
 
 # SIZING TABLES
 sizing: build/sizing/sg13_lv_nmos.csv
@@ -30,6 +30,21 @@ simulator: build/simulator/osdi_clamp.so
 build/simulator/osdi_clamp.so: simulator/osdi_clamp.c
 	mkdir -p build/simulator
 	gcc -O2 -Wall -Wextra -Werror -shared -fPIC -o $@ $< -ldl
+
+# SENSOR LAYOUT
+LAYOUT_SOURCES := layout/sensor.py layout/netlist.py layout/devices.py spice/taivar_sensor.spice spice/taivar_ramp.spice \
+  spice/taivar_comparator.spice spice/taivar_refcap.spice
+
+layout: build/layout/taivar_sensor.gds
+
+# The PCells run in KLayout's Python, one at a time, and gdstk draws the rest.
+build/layout/taivar_sensor.gds: $(LAYOUT_SOURCES)
+	python3 layout/sensor.py --variants
+	$(PYTHON_EXE) layout/devices.py build/layout/variants.json build/layout/devices.gds build/layout/devices.json
+	python3 layout/sensor.py
+
+doc/sensor_layout.png: build/layout/taivar_sensor.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
 
 # SEQUENCER
 rtl: build/rtl/sequencer.vvp build/rtl/sequencer_released.vvp build/rtl/sequencer_gates.spice

@@ -1,0 +1,94 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import netlist  # noqa: E402
+import sensor  # noqa: E402
+
+
+def variant_of(model, w, l, ng=None):
+    return sensor.variant_name(model, w, l, ng)
+
+
+def test_values():
+    assert netlist.value("18u") == pytest.approx(18e-6)
+    assert netlist.value("0.051p") == pytest.approx(0.051e-12)
+    assert netlist.value("40") == 40
+    with pytest.raises(ValueError):
+        netlist.value("18 um")
+
+
+def test_flatten_maps_ports_and_inner_nets(tmp_path):
+    deck = tmp_path / "two.spice"
+    deck.write_text(
+        "* two levels\n.subckt inner A B\nxm1 A G B B sg13_lv_nmos w=2u l=1u  $ note\n.ends inner\n"
+        ".subckt outer P Q\nxone P mid inner\nxtwo mid Q inner\n.ends outer\n"
+    )
+    devices = netlist.flatten(netlist.read_subcircuits([deck]), "outer")
+    assert [d["name"] for d in devices] == ["xone.xm1", "xtwo.xm1"]
+    assert devices[0]["nets"] == ["P", "xone.G", "mid", "mid"]
+    assert devices[1]["nets"] == ["mid", "xtwo.G", "Q", "Q"]
+    assert devices[0]["parameters"]["w"] == "2u"
+
+
+def test_missing_subcircuit_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        netlist.read_subcircuits([tmp_path / "absent.spice"])
+
+
+def test_sensor_device_count():
+    ports, devices = netlist.sensor_devices(ROOT)
+    assert ports[:2] == ["VDD", "VSS"] and ports[-1] == "REFERENCE_FIRED"
+    models = [d["model"] for d in devices]
+    assert models.count("cap_cmim") == 32
+    assert models.count("sg13g2_inv_1") == 7
+    assert "cparasitic" not in models
+
+
+def test_split_device_keeps_total_width():
+    device = {"name": "x", "model": "sg13_lv_pmos", "nets": ["d", "g", "s", "b"],
+              "parameters": {"w": "18u", "l": "24u", "ng": "6"}}
+    piece = sensor.mos_item(device, variant_of, pieces=6)
+    assert piece["variant"] == "sg13_lv_pmos_w3u_l24u_ng1"
+    dummy = sensor.mos_item(device, variant_of, pieces=6, dummy="VDD")
+    assert set(dummy["nets"].values()) == {"VDD"}
+
+
+def centroid(items, name):
+    places = [k for k, item in enumerate(items) if item["name"] == name and len(set(item["nets"].values())) > 1]
+    return sum(places) / len(places), len(places)
+
+
+def test_ramps_and_pairs_share_a_centroid():
+    _, devices = netlist.sensor_devices(ROOT)
+    rows = sensor.floorplan(devices, variant_of)
+    ramps = [g for g in rows[4] if g["items"][0]["kind"] == "turned"][0]["items"]
+    sense, count = centroid(ramps, "xsense_ramp.xsource")
+    reference, _ = centroid(ramps, "xreference_ramp.xsource")
+    assert count == 6 and sense == reference
+    assert set(ramps[0]["nets"].values()) == {"VDD"} and set(ramps[-1]["nets"].values()) == {"VDD"}
+    pair = [g for g in rows[3] if g.get("taps", ("", ""))[1].endswith("tail1")][0]["items"]
+    first = [k for k, i in enumerate(pair) if i["name"].endswith("xm1") and i["nets"]["g"] == "SENSE"]
+    second = [k for k, i in enumerate(pair) if i["name"].endswith("xm2") and i["nets"]["g"] == "VTH"]
+    assert len(first) == len(second) == 4
+    assert sum(first) == sum(second)
+
+
+def test_trim_units_about_the_centre():
+    _, devices = netlist.sensor_devices(ROOT)
+    slots = sensor.array_slots(devices, variant_of)
+    bits = {}
+    for (c, r), slot in slots.items():
+        if slot and slot["net"] and slot["net"] != "VSS":
+            bits.setdefault(slot["net"], []).append((c, r))
+    counts = sorted(len(v) for v in bits.values())
+    assert counts == [1, 2, 4, 8, 16]
+    for net, places in bits.items():
+        if len(places) > 1:
+            assert sum(c for c, _ in places) / len(places) == 4
+            assert sum(r for _, r in places) / len(places) == 4
+    ring = [s for (c, r), s in slots.items() if c in (0, 8) or r in (0, 8)]
+    assert ring and all(s["net"] is None for s in ring)
