@@ -478,15 +478,15 @@ Ramp race time at 400 fF on the drawn sensor's extracted netlist (`signoff sim s
 
 | Corner | Schematic | Extracted | Limit |
 |---|---|---|---|
-| tt | 150.50 | 171.63 | 300 |
-| slow | 238.13 | 272.01 | 300 |
-| fast | 92.58 | 106.35 | 300 |
+| tt | 150.61 | 171.74 | 300 |
+| slow | 238.26 | 272.07 | 300 |
+| fast | 92.69 | 106.48 | 300 |
 
 The row is met at every corner, but its bench also runs `taivar_race` and `macro_bias`, which are not drawn, so the configuration leaves it pending. The planted fault (a dummy's drain strapped to the live finger beside it) is caught by LVS.
 
 ### Failures met while drawing
 
-- The first draw put the resets and the ten leakage copies in the ramps' row, which is 25 um tall, and the sense pair four rows away. SENSE carried 79 fF of wiring and the race took 187.55 ns at typical (schematic 150.50). With those devices beside the pair, the pair next to the ramps and two empty tracks each side of SENSE and the reference node, SENSE carries 43 fF and the race 171.63 ns. Every fF of SENSE moves the balance target itself, since the trim acts on the reference side only, so the tuning law's parasitic must be taken from the drawn sensor, and SENSE's wiring is still to be cut (shorter ramp tracks, the leak copies under the pair's track).
+- The first draw put the resets and the ten leakage copies in the ramps' row, which is 25 um tall, and the sense pair four rows away. SENSE carried 79 fF of wiring and the race took 187.55 ns at typical (schematic 150.50, before the bias lines took the macro's gate load). With those devices beside the pair, the pair next to the ramps and two empty tracks each side of SENSE and the reference node, SENSE carries 43 fF and the race 171.63 ns (171.74 ns on the present bias). Every fF of SENSE moves the balance target itself, since the trim acts on the reference side only, so the tuning law's parasitic must be taken from the drawn sensor, and SENSE's wiring is still to be cut (shorter ramp tracks, the leak copies under the pair's track).
 - One Metal4 wire for each trim unit, all running the height of the array side by side, put 54 fF between bottom3 and bottom4. An off bit's bottom plate sits on the reference node, so that coupling moves every trim step. One lane a bit in each gap, spread over the gap, took it to about 10 fF. The bits still couple by 4 to 17 fF, which the trim steps must be measured with.
 - The reference node carries about 93 fF of wiring, most of it the TopMetal1 comb and the channel down to the switches. The trim absorbs it, but it leaves the cmim a smaller share of the reference.
 - A gate contact 0.28 um beside a 0.15 um device's dogbone drain left 0.176 um of Metal1 space (M1.b), and the ring dummies' TopVia1 lay 0.1 um inside the TopMetal1 comb (TV1.d). The gate contact moved 0.05 um out and the comb down.
