@@ -26,6 +26,7 @@ VIA = 0.19
 ITEM_GAP = 0.9
 # The ramp nodes get two empty tracks on each side, since every fF on SENSE moves the target.
 QUIET = ("SENSE", "reference")
+QUIET_SPACE = 2.0
 GROUP_GAP = 2.5
 TAP_HEIGHT = 0.36
 TAP_CLEARANCE = 0.6
@@ -40,7 +41,7 @@ class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.pins = []          # (net, x, y, level) with level 1 for Metal1 pins and 5 for Metal5 pins
-        self.m4 = []            # (x, y0, y1) of every vertical Metal4 wire
+        self.m4 = []            # (x, y0, y1, net) of every vertical Metal4 wire
 
     def rect(self, layer, x0, y0, x1, y1):
         layer, datatype = LAYERS[layer]
@@ -129,7 +130,7 @@ class Placer:
         return width + 0.45, length + 0.31
 
     def resistor(self, item, x, y):
-        """rhigh laid along the row, contacts at both ends."""
+        """A poly resistor laid along the row, contacts at both ends."""
         g = self.geometry[item["variant"]]
         bbox = g["bbox"]
         # Turned by -90 degrees: the body runs from x to x + l, the bar ends sit left and right.
@@ -267,15 +268,15 @@ def wire(d, channels):
             elif (x, ty) not in lanes or lanes[(x, ty)] < y:
                 lanes[(x, ty)] = y
                 d.rect("m4", x - WIRE / 2, ty - 0.145, x + WIRE / 2, y + 0.145)
-                d.m4.append((x, ty - 0.145, y + 0.145))
+                d.m4.append((x, ty - 0.145, y + 0.145, net))
                 d.square("v3", x, ty, VIA)
     for net, entries in sorted(tracks.items()):
         if len(entries) > 1:
             y0, y1 = entries[0][1] - 0.145, entries[-1][1] + 0.145
             xs = sorted(x for e in entries for x in e[2])
-            x = spine_place(d, xs[len(xs) // 2], y0, y1)
+            x = spine_place(d, xs[len(xs) // 2], y0, y1, net)
             d.rect("m4", x - WIRE / 2, y0, x + WIRE / 2, y1)
-            d.m4.append((x, y0, y1))
+            d.m4.append((x, y0, y1, net))
             for e in entries:
                 d.square("v3", x, e[1], VIA)
                 e[2].append(x)
@@ -287,11 +288,16 @@ def wire(d, channels):
     return tracks
 
 
-def spine_place(d, want, y0, y1):
+def spine_space(net, other):
+    return QUIET_SPACE if net != other and (net in QUIET or other in QUIET) else 0.45
+
+
+def spine_place(d, want, y0, y1, net=None):
     for step in range(4000):
         for x in (want + step * 0.05, want - step * 0.05):
             x = snap(x)
-            if all(abs(x - ux) >= 0.45 or uy1 < y0 - 0.3 or uy0 > y1 + 0.3 for ux, uy0, uy1 in d.m4):
+            if all(abs(x - ux) >= spine_space(net, other) or uy1 < y0 - 0.3 or uy0 > y1 + 0.3
+                   for ux, uy0, uy1, other in d.m4):
                 return x
     raise RuntimeError("no room for a Metal4 spine")
 
@@ -301,6 +307,8 @@ def spine_place(d, want, y0, y1):
 def mos_item(device, variant_of, pieces=1, dummy=None, turned=False):
     p = device["parameters"]
     w, l, ng = um(p["w"]), um(p["l"]), int(p.get("ng", "1"))
+    if ng % pieces:
+        raise ValueError(f"{device['name']}: {ng} fingers do not split into {pieces}")
     piece_ng = ng // pieces
     d, g, s, b = device["nets"]
     variant = variant_of(device["model"], fmt(w / pieces), fmt(l), piece_ng)
@@ -331,22 +339,21 @@ def floorplan(devices, variant_of):
 
     def comparator(prefix, switches):
         n = lambda names: [item(prefix + x) for x in names]  # noqa: E731
-        resistor = by_name[prefix + "xrf"]
+        resistors = [resistor_item(by_name[prefix + x], variant_of) for x in ("xr1", "xr2", "xrf")]
         inverter = by_name[prefix + "xo"]
         rows = {
             "loads": [
-                {"taps": ("p", "VSS"), "items": n(["xd1", "xd2", "xx1", "xx2", "xm7", "xm8", "xf1", "xn1", "xc1",
-                                                   "xf2", "xn2", "xc2", "xf3", "xn3"])},
-                {"taps": ("p", "VSS"), "items": [{"kind": "resistor", "name": resistor["name"],
-                                                  "variant": variant_of("rhigh", resistor["parameters"]["w"],
-                                                                        resistor["parameters"]["l"]),
-                                                  "nets": {"a": resistor["nets"][0], "b": resistor["nets"][1]}}]},
+                {"taps": ("p", "VSS"), "items": n(["xm7", "xm8", "xf1", "xn1", "xc1", "xf2", "xn2", "xc2", "xf3",
+                                                   "xn3"])},
+                {"taps": ("p", "VSS"), "items": resistors},
                 {"items": [inverter_item(inverter)]},
             ],
             "pair": [
                 {"taps": ("p", "VSS"), "items": switches},
                 {"taps": ("n", prefix + "tail1"),
-                 "items": centroid(prefix + "xm1", prefix + "xm2", "ABBABAAB", prefix + "tail1")},
+                 "items": centroid(prefix + "xm1", prefix + "xm2", "ABBA", prefix + "tail1")},
+                {"taps": ("n", prefix + "ca"), "items": n(["xk1"])},
+                {"taps": ("n", prefix + "cb"), "items": n(["xk2"])},
                 {"taps": ("n", prefix + "tail2"), "items": n(["xm5", "xm6"])},
             ],
             "stages": [{"taps": ("n", "VDD"), "items": n(["xt2", "xs1", "xs2", "xh1", "xp1", "xh2", "xp2", "xh3",
@@ -355,8 +362,10 @@ def floorplan(devices, variant_of):
         }
         return rows
 
-    leaks = [item(f"xsense_leak{k}{s}") for k in range(5) for s in "ab"]
-    sense = comparator("xsense_comparator.", [item("xsense_ramp.xreset")] + leaks)
+    # The devices on SENSE stand next to the pair, to keep its track short.
+    leaks = [item(f"xsense_leak{k}b") for k in range(5)] + [item("xsense_ramp.xreset")]
+    leaks += [item(f"xsense_leak{k}a") for k in range(5)]
+    sense = comparator("xsense_comparator.", leaks)
     reference = comparator("xreference_comparator.", [item("xreference_ramp.xreset")])
     ramps = [
         {"taps": ("n", "VDD"), "items": centroid("xsense_ramp.xsource", "xreference_ramp.xsource",
@@ -369,6 +378,12 @@ def floorplan(devices, variant_of):
     # SENSE's parasitic adds to the target itself, so its pair sits next to the ramps.
     return [sense["loads"], sense["stages"], sense["tail"], sense["pair"], ramps,
             reference["pair"], reference["tail"], reference["stages"], reference["loads"], trim]
+
+
+def resistor_item(device, variant_of):
+    p = device["parameters"]
+    return {"kind": "resistor", "name": device["name"], "variant": variant_of(device["model"], p["w"], p["l"]),
+            "nets": {"a": device["nets"][0], "b": device["nets"][1]}}
 
 
 def inverter_item(device):

@@ -73,8 +73,46 @@ def test_ramps_and_pairs_share_a_centroid():
     pair = [g for g in rows[3] if g.get("taps", ("", ""))[1].endswith("tail1")][0]["items"]
     first = [k for k, i in enumerate(pair) if i["name"].endswith("xm1") and i["nets"]["g"] == "SENSE"]
     second = [k for k, i in enumerate(pair) if i["name"].endswith("xm2") and i["nets"]["g"] == "VTH"]
-    assert len(first) == len(second) == 4
+    assert len(first) == len(second) == 2
     assert sum(first) == sum(second)
+    assert set(pair[0]["nets"].values()) == set(pair[-1]["nets"].values()) == {"xsense_comparator.tail1"}
+
+
+def test_cascodes_sit_in_wells_of_their_sources():
+    _, devices = netlist.sensor_devices(ROOT)
+    rows = sensor.floorplan(devices, variant_of)
+    for row in (rows[3], rows[5]):
+        for group in row:
+            for item in group["items"]:
+                if item["name"].endswith(("xk1", "xk2")):
+                    assert group["taps"] == ("n", item["nets"]["s"])
+                    assert item["nets"]["b"] == item["nets"]["s"] != item["nets"]["d"]
+
+
+def test_pair_keeps_the_schematic_finger():
+    _, devices = netlist.sensor_devices(ROOT)
+    rows = sensor.floorplan(devices, variant_of)
+    pair = [g for g in rows[3] if g.get("taps", ("", ""))[1].endswith("tail1")][0]["items"]
+    assert {i["variant"] for i in pair} == {"sg13_lv_pmos_w8u_l0.5u_ng1"}
+
+
+def test_finger_count_that_does_not_split_fails():
+    device = {"name": "x", "model": "sg13_lv_pmos", "nets": ["d", "g", "s", "b"],
+              "parameters": {"w": "18u", "l": "24u", "ng": "6"}}
+    with pytest.raises(ValueError):
+        sensor.mos_item(device, variant_of, pieces=4)
+    device["parameters"]["w"] = "18 um"
+    with pytest.raises(ValueError):
+        sensor.mos_item(device, variant_of, pieces=6)
+
+
+def test_resistor_loads_use_their_own_model():
+    _, devices = netlist.sensor_devices(ROOT)
+    rows = sensor.floorplan(devices, variant_of)
+    resistors = [i for g in rows[0] for i in g["items"] if i["kind"] == "resistor"]
+    assert [i["variant"] for i in resistors] == ["rppd_w0.5u_l54u", "rppd_w0.5u_l54u", "rhigh_w0.5u_l16u"]
+    assert resistors[0]["nets"] == {"a": "xsense_comparator.da", "b": "VSS"}
+    assert resistors[1]["nets"] == {"a": "xsense_comparator.db", "b": "VSS"}
 
 
 def test_trim_units_about_the_centre():

@@ -578,34 +578,36 @@ The PWM's comparators cross on ramps of 0.3 mV/ns, and a time step of up to 20 n
 
 ## The drawn sensor core
 
-`taivar_sensor` is now one drawn cell, 181.9 by 218.3 um (39,711 um2), made by `make layout` and shown in `doc/sensor_layout.png`. KLayout's PCells of the kit draw each transistor, cmim and rhigh once per size, read from the subcircuit files, and a short gdstk script places and wires them.
+`taivar_sensor` is now one drawn cell, 181.9 by 209.6 um (38,121 um2), made by `make layout` and shown in `doc/sensor_layout.png`. KLayout's PCells of the kit draw each transistor, cmim, rhigh and rppd once per size, read from the subcircuit files, and a short gdstk script places and wires them. It is drawn for the comparator of "The comparator keeps its first-cut input stage".
 
-- Devices stand in rows. Each row has tap strips along its bottom and top, an NWell for each PMOS group with its own body net (VDD, each pair's tail1 and tail2), and a channel of Metal3 tracks above it, one track a net. Each source, drain and gate contact climbs to its track on Metal2, and Metal4 spines join a net's tracks across rows. Gate fingers are joined by a poly bar above the active, with the gate contact beside the device.
-- The ramp sources are twelve upright fingers of 3u/24u, ABBAABBAABBA with a dummy at each end. Each comparator's input pair is eight fingers of 8u/0.35u, ABBABAAB with a dummy at each end, in its own tail1 well. Dummies have every terminal on their body net.
+- Devices stand in rows. Each row has tap strips along its bottom and top, an NWell for each PMOS group with its own body net (VDD, each pair's tail1 and tail2, each cascode's source), and a channel of Metal3 tracks above it, one track a net. Each source, drain and gate contact climbs to its track on Metal2, and Metal4 spines join a net's tracks across rows. Gate fingers are joined by a poly bar above the active, with the gate contact beside the device.
+- The ramp sources are twelve upright fingers of 3u/24u, ABBAABBAABBA with a dummy at each end. Each comparator's input pair is four fingers of 8u/0.5u, the schematic's own finger, ABBA with a dummy at each end, in its own tail1 well. The cascodes xk1 and xk2 stand beside the pair, each in a well on its source (ca, cb). Dummies have every terminal on their body net.
 - The reference's cmim sits in a 9 by 9 grid: the fixed part in the middle, the 31 trim units in point-symmetric pairs about it (code 1's unit faces a dummy), and a ring of dummies outside. Every top plate joins a TopMetal1 comb, which is the reference node, and dummies have both plates on it. Each unit's bottom plate reaches its bit's Metal4 lane in the gap to its left.
-- Rows from the bottom: the sense comparator's loads (with its feedback rhigh and output inverter), stages, tail and pair, then the ramps, then the reference comparator in the mirrored order, then the trim switches and their inverters, with the capacitor array on top. The resets and the leakage copies sit beside their comparator's pair.
+- Rows from the bottom: the sense comparator's loads (NMOS mirror and inverter NMOS, then the two rppd loads of 54 um and the feedback rhigh laid along the row, then the output inverter), stages, tail and pair, then the ramps, then the reference comparator in the mirrored order, then the trim switches and their inverters, with the capacitor array on top. The resets and the leakage copies sit beside their comparator's pair, the devices on SENSE nearest to it.
+- A Metal4 spine of SENSE or the reference node keeps 2 um from any other net's spine.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | 140 devices and 17 ports match |
-| Wiring, Magic | 1505 fF in all |
-| Area | 39,711 um2 |
+| Wiring, Magic | 1449 fF in all, SENSE 39.6 fF, reference node 91.1 fF |
+| Area | 38,121 um2 |
 
-Ramp race time at 400 fF on the drawn sensor's extracted netlist (`signoff sim signoff/sensor_layout.toml ramp --corner C`), beside the schematic without its estimated wire loads (`signoff sim signoff/sensor.toml ramp --corner C`), on the macro's own bias, ns:
+Ramp race time at 400 fF, ns, on the macro's own bias. Extracted is the drawn sensor's netlist in `signoff run signoff/sensor_layout.toml` (race logic and bias from their schematics), schematic is `signoff sim signoff/sensor.toml ramp --corner C` without the estimated wire loads:
 
 | Corner | Schematic | Extracted | Limit |
 |---|---|---|---|
-| tt | 150.61 | 171.74 | 300 |
-| slow | 238.26 | 272.07 | 300 |
-| fast | 92.69 | 106.48 | 300 |
+| tt | 163.15 | 184.78 | 300 |
+| slow | 255.53 | 285.73 | 300 |
+| fast | 103.38 | 118.19 | 300 |
 
-The row is met at every corner, but its bench also runs `taivar_race` and `macro_bias`, which are not drawn, so the configuration leaves it pending. The planted fault (a dummy's drain strapped to the live finger beside it) is caught by LVS.
+The row is met at every corner, with 14 ns to spare at slow, but its bench also runs `taivar_race` and `macro_bias`, which are not drawn, so the configuration leaves it pending. The planted fault (a dummy's drain strapped to the live finger beside it) is caught by LVS.
 
 ### Failures met while drawing
 
-- The first draw put the resets and the ten leakage copies in the ramps' row, which is 25 um tall, and the sense pair four rows away. SENSE carried 79 fF of wiring and the race took 187.55 ns at typical (schematic 150.50, before the bias lines took the macro's gate load). With those devices beside the pair, the pair next to the ramps and two empty tracks each side of SENSE and the reference node, SENSE carries 43 fF and the race 171.63 ns (171.74 ns on the present bias). Every fF of SENSE moves the balance target itself, since the trim acts on the reference side only, so the tuning law's parasitic must be taken from the drawn sensor, and SENSE's wiring is still to be cut (shorter ramp tracks, the leak copies under the pair's track).
+- The first draw put the resets and the ten leakage copies in the ramps' row, which is 25 um tall, and the sense pair four rows away. SENSE carried 79 fF of wiring and the race took 187.55 ns at typical (schematic 150.50, before the bias lines took the macro's gate load). With those devices beside the pair, the pair next to the ramps and two empty tracks each side of SENSE and the reference node, SENSE carried 43 fF and the race 171.74 ns with the comparator of that time. Every fF of SENSE moves the balance target itself, since the trim acts on the reference side only, so the tuning law's parasitic must be taken from the drawn sensor.
+- Redrawn for the first-cut comparator, with the leakage copies and reset left of the cascode wells, SENSE's track in the pair channel ran 46 um and SENSE carried 41.4 fF (race 286.66 ns at slow, extracted). With the devices on SENSE next to the pair the track shrank to 29 um, but SENSE's Metal4 spine landed 0.45 um beside PDB's and took 7.4 fF from it, 45.6 fF in all, and slow read 288.97 ns. Keeping 2 um between a quiet node's spine and any other spine brought SENSE to 39.6 fF and slow to 285.73 ns. What is left of SENSE is mostly the ramp channel's track across the twelve source fingers (48 um) and the spine between the two channels.
 - One Metal4 wire for each trim unit, all running the height of the array side by side, put 54 fF between bottom3 and bottom4. An off bit's bottom plate sits on the reference node, so that coupling moves every trim step. One lane a bit in each gap, spread over the gap, took it to about 10 fF. The bits still couple by 4 to 17 fF, which the trim steps must be measured with.
-- The reference node carries about 93 fF of wiring, most of it the TopMetal1 comb and the channel down to the switches. The trim absorbs it, but it leaves the cmim a smaller share of the reference.
+- The reference node carries about 91 fF of wiring, most of it the TopMetal1 comb and the channel down to the switches. The trim absorbs it, but it leaves the cmim a smaller share of the reference.
 - A gate contact 0.28 um beside a 0.15 um device's dogbone drain left 0.176 um of Metal1 space (M1.b), and the ring dummies' TopVia1 lay 0.1 um inside the TopMetal1 comb (TV1.d). The gate contact moved 0.05 um out and the comb down.
 - Splitting the ramp sources into single fingers makes each drain its own diffusion: 6.1 um2 of drain diffusion on SENSE against the 3.42 um2 of the schematic's shared fingers.
