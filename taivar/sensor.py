@@ -11,8 +11,8 @@ from taivar import ngspice
 ROOT = Path(__file__).resolve().parent.parent
 
 VTH_V = 0.25
-REFERENCE_FF = 319.0  # reference node at code 13 as the race sees it at the typical corner (the capacitor alone is 320 fF)
-PARASITIC_FF = 59.45  # dQ/dV of the sense node at 0.25 V (ramp drain, comparator input, leakage copies, wire), typical corner
+REFERENCE_FF = 316.5  # reference node at code 13 as the race sees it at the typical corner (the capacitor alone is 320 fF)
+PARASITIC_FF = 58.4  # dQ/dV of the sense node at 0.25 V (ramp drain, comparator input, leakage copies, wire), typical corner
 PAD_FF = 50.0  # sense pad of the bench, a kit parasitic capacitor
 TARGETS_FF = (280.0, 320.0, 355.0)
 NOMINAL_CODE = 13
