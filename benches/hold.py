@@ -1,5 +1,6 @@
-"""Whole circuit holding a target after the corner's trim, started at the control voltage that gives the
-target's drive on the corner's own PWM and driver, as a short run with the membrane pinned measures it."""
+"""Whole circuit holding a target after the corner's trim, started at the race's balance at the corner with the
+control voltage that gives its drive on the corner's own PWM and driver, as a short run with the membrane pinned
+measures it."""
 
 import argparse
 import math
@@ -14,11 +15,11 @@ from taivar import loop, macro, ngspice, sensor  # noqa: E402
 from taivar.varactor import Varactor  # noqa: E402
 
 PD_RELEASE_US = 1.0
-# The membrane is held at the target until the PWM's servo has acquired, 10 to 13 cycles after PD release.
+# The membrane is held at its start until the PWM's servo has acquired, 10 to 13 cycles after PD release.
 MEMBRANE_RELEASE_US = 16
 # The start run reads the drive and the sense electrode over its last cycles, with the membrane still pinned.
 START_READ_US = 3
-# From the measured start only the trim's balance error is left, which the loop's slow pole takes away.
+# The run starts where the loop settles, so only what the start run could not measure is left to settle.
 SETTLE_US = 45
 WINDOW_US = 20
 # Half a window later the cycle-averaged capacitance may move by this much and no more, 0.015 fF per us.
@@ -60,22 +61,23 @@ echo "start_sense_rms = $&sense_rms"
 """
 
 
-def start_control(folder, header, netlist, target_ff, vddh, temp, varactor, code):
-    """The drive that holds the target, the control voltage that gives it, the first guess and what it gave,
-    and the sense electrode's rms voltage, from a run of the whole circuit with the membrane pinned at the target.
+def start_control(folder, header, netlist, target_ff, start_ff, vddh, temp, varactor, code):
+    """The drive that holds the membrane at start_ff, the control voltage that gives it, the first guess and what
+    it gave, and the sense electrode's rms voltage, from a run of the whole circuit with VTUNE at the target's and
+    the membrane pinned at start_ff.
 
     At the law's control voltage the corner's own PWM and driver gave drives up to 0.04 of VDDH squared away from
     the law's, so the guess from the law is run once and moved along the law's slope."""
-    target = target_ff * 1e-15
-    guess_v = loop.control_voltage(varactor.duty(target, vddh, temp, sensor.sense_rms_v(target_ff)))
+    start = start_ff * 1e-15
+    guess_v = loop.control_voltage(varactor.duty(start, vddh, temp, sensor.sense_rms_v(start_ff)))
     parameters = macro.pins(sensor.tuning_voltage(target_ff), code, 0.0, PD_RELEASE_US,
-                            start_position=varactor.position(target), start_release_us=1e6)
+                            start_position=varactor.position(start), start_release_us=1e6)
     end = MEMBRANE_RELEASE_US
     text = macro.deck(f"hold start at {target_ff:.0f} fF, trim code {code}", header, netlist, parameters, end,
                       START.format(begin=end - START_READ_US, end=end), initial(guess_v), SEQUENCER, OPTIONS)
     figures = ngspice.run(text, folder, "hold_start", ["start_drive_square", "start_sense_rms"], clamp=True)
     sense_v = figures["start_sense_rms"]
-    duty = varactor.duty(target, vddh, temp, sense_v)
+    duty = varactor.duty(start, vddh, temp, sense_v)
     control_v = macro.corrected_control(guess_v, figures["start_drive_square"], duty)
     return duty, control_v, guess_v, figures["start_drive_square"], sense_v, figures["cpu_s"]
 
@@ -99,15 +101,19 @@ def main():
     target = arguments.target_ff * 1e-15
 
     code = sensor.trim_code(header, netlist, folder) if arguments.code is None else arguments.code
+    # The loop settles where the race is even, the target plus the trim's balance error at the corner.
+    balance_ff = arguments.target_ff + sensor.balance_errors(folder, "balance", header, netlist, code,
+                                                             targets=(arguments.target_ff,))[0][0]
     varactor = Varactor.from_source()
     duty, control_v, guess_v, guess_square, sense_v, start_cpu_s = start_control(
-        folder, header, netlist, arguments.target_ff, vddh, temp, varactor, code)
+        folder, header, netlist, arguments.target_ff, balance_ff, vddh, temp, varactor, code)
     stop = SETTLE_US + 2 * WINDOW_US
     first, second = SETTLE_US, SETTLE_US + WINDOW_US
     parameters = macro.pins(sensor.tuning_voltage(arguments.target_ff), code, arguments.coupling_ff * 1e-15,
-                            PD_RELEASE_US, start_position=varactor.position(target),
+                            PD_RELEASE_US, start_position=varactor.position(balance_ff * 1e-15),
                             start_release_us=MEMBRANE_RELEASE_US)
     print(f"code = {code}")
+    print(f"start_ff = {balance_ff:.3f}")
     print(f"drive_duty = {duty:.4f}")
     print(f"guess_control_v = {guess_v:.4f}")
     print(f"guess_drive_square = {guess_square:.4f}")
