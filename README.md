@@ -62,9 +62,9 @@ A stopped clock is a documented limitation and is not simulated: the sequencer a
 
 Whole-circuit transients on the kit's PSP103 stop at a Newton run-away inside kit cells, which ngspice 45 cannot recover from with OSDI devices. The whole-circuit benches (`wake`, `hold`, `powerdown`, `pd_release` and the bad-input runs) therefore preload `build/simulator/osdi_clamp.so`, built by `make` from `simulator/osdi_clamp.c`. It is a simulator workaround, not part of the design: it bounds the kit transistors' terminal voltages in each Newton iterate to -2 to 5.5 V and their change from one iteration to the next to 0.6 V, and it tells ngspice that it limited, so that no limited iterate is taken as converged. Block benches run without it. `tests/test_clamp.py` runs a kit flip-flop with and without it and finds its edges within 10 ppm, and the power-down run gives the same current with and without it at typical and fast (design notes).
 
-These benches also keep XSPICE's trtol of 1. With ngspice's own 7, one time step held both comparator edges of a race, the race gave no UP or DN pulse, and the loop showed a dead band of several fF that came from the simulator alone, and trtol 2 and 3 still lost races (design notes). Each whole-circuit bench prints its `cpu_s_per_us`. On one slice of the wake run no solver option lowered the cost, and most of it lies in the PWM and the sensor's ramps (design notes, "The CI run took over an hour"). The wake run needs 270 us, because the loop's slow pole lies near 85 us, so it is the longest bench.
+These benches also keep XSPICE's trtol of 1. With ngspice's own 7, one time step held both comparator edges of a race, the race gave no UP or DN pulse, and the loop showed a dead band of several fF that came from the simulator alone, and trtol 2 and 3 still lost races (design notes). They step at 5 ns at most, since steps of up to 20 ns put the PWM's comparator edges up to 10 ns off on their slow ramps and made the duty jump by up to 1% from cycle to cycle (design notes, "The hold run's slow wander came from the time step"). Each whole-circuit bench prints its `cpu_s_per_us`. The wake run needs 300 us, because the integrator is let go 64 us after PD release with the membrane near 301 fF and the loop's slow pole lies near 70 us, so it is the longest bench.
 
-The hold run starts at the settled state of the static equations: the varactor model pins the membrane at the target for the operating point and the first 30 us, while the PWM's servo and the loop filter settle, and the integrator starts at the control voltage that holds that position against the drive and the sense electrode's pull.
+The hold run starts where its loop will settle. It finds the race's balance at the corner with two races of the balance deck, pins the membrane there, and makes a short run of the whole circuit (16 us) with the integrator at the control voltage of the ideal law. That run measures the drive's mean square and the sense electrode's rms voltage, and the control voltage is moved along the law's slope by the drive's error. The hold run itself then pins the membrane for its first 16 us, while the PWM's servo acquires, and reads two 20 us windows from 45 to 85 us.
 
 d_cosim prints "Error: time reversal" when ngspice rejects an analog step just after the sequencer's output changed, since Icarus cannot step back. The benches accept a lead of the digital side under 100 ps, which changes no level that the sequencer samples, and fail on any larger one; the wake run prints their count as `time_reversals`.
 
@@ -84,12 +84,12 @@ Two commands do all set-up on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sizing tables, the varactor model, the sequencer and its gate netlist and the Newton limiting for whole-circuit runs, then runs the wake bench, the whole circuit from power-down through lock at the typical corner, and prints its figures; the run takes about 55 minutes of one core |
+| `make` | builds the sizing tables, the varactor model, the sequencer and its gate netlist, the Newton limiting for whole-circuit runs and the drawn sensor core, then runs the wake bench, the whole circuit from power-down through lock at the typical corner, and prints its figures; the run takes about 40 minutes of one core |
 | `make check` | builds everything and runs the project's tests |
 
 `.ci/run` installs what it needs, runs `make check`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
-The project needs `signoff`, the sign-off command of this machine, besides ngspice, OpenVAF, Yosys, Icarus Verilog and gcc, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command of this machine, besides ngspice, OpenVAF, Yosys, Icarus Verilog, gcc, KLayout with a Python that has its `klayout` module in `$PYTHON_EXE`, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `gdstk` comes from PyPI. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the project
 
@@ -98,10 +98,11 @@ The project needs `signoff`, the sign-off command of this machine, besides ngspi
 | `spice/` | one subcircuit a block, `taivar_<block>`, with the reasons for its sizes beside the devices |
 | `benches/` | ngspice decks and command benches |
 | `simulator/` | the Newton limiting that the whole-circuit benches preload into ngspice |
+| `layout/` | the gdstk script that draws the sensor core from the kit's PCells, and its picture's renderer |
 | `models/` | `varactor.va`, the MEMS bench model |
 | `rtl/` | `sequencer.sv` |
 | `sizing/` | gm/ID and delay tables from ngspice sweeps |
-| `taivar/` | the project's Python: measurements, whole-circuit decks, netlist checks, gate netlist writer, varactor equations |
-| `signoff/` | `taivar.toml` with the locked limits, block configurations, the bad-input runs, `pending` |
+| `taivar/` | the project's Python: measurements, whole-circuit decks, netlist checks, gate netlist writer, varactor equations, cycle-by-cycle trace reader |
+| `signoff/` | `taivar.toml` with the locked limits, block configurations, the drawn sensor's configuration, the bad-input runs, `pending` |
 | `doc/` | block ports, design review, design notes |
 | `tests/` | tests of the project's code, `cases/`, `fixtures/`, `faults/` |

@@ -611,3 +611,18 @@ The row is met at every corner, with 14 ns to spare at slow, but its bench also 
 - The reference node carries about 91 fF of wiring, most of it the TopMetal1 comb and the channel down to the switches. The trim absorbs it, but it leaves the cmim a smaller share of the reference.
 - A gate contact 0.28 um beside a 0.15 um device's dogbone drain left 0.176 um of Metal1 space (M1.b), and the ring dummies' TopVia1 lay 0.1 um inside the TopMetal1 comb (TV1.d). The gate contact moved 0.05 um out and the comb down.
 - Splitting the ramp sources into single fingers makes each drain its own diffusion: 6.1 um2 of drain diffusion on SENSE against the 3.42 um2 of the schematic's shared fingers.
+
+## The hold run after the new start
+
+The hold run now starts at the race's balance at the corner, from two races of the balance deck, with the membrane pinned there and the control voltage measured by the start run. Scratch runs of `signoff sim` (schematic, 20 us windows from 45 to 85 us, limit 0.15 fF between them):
+
+| Corner | Start, fF | Windows apart, fF | Error, fF | CPU per simulated us |
+|---|---|---|---|---|
+| typical | 319.84 | 0.363 | none | 6.28 s |
+| slow | 320.46 | 0.200 | none | 6.55 s |
+| fast | 320.93 | 0.145 | -1.88 | 6.88 s |
+| 280 fF at fast | 274.71 | 0.258 | none | 6.67 s |
+
+Earlier runs of the same day, which started at the target instead, read 0.35 fF at typical, 0.81 fF at slow, 0.47 fF at fast and 1.30 fF at 280 fF at fast, and at the crossed corners 0.29 fF (fast MOS, wcs passives) and 0.42 fF (slow MOS, bcs passives). The balance start helps most where the trim leaves the balance away from the target. The fast run settled at 318.12 fF, 2.8 fF below the balance that the balance deck found there, so the whole circuit's balance differs from the balance deck's at that corner; no run has shown why.
+
+At typical the capacitance still wanders by about 0.5 fF with a period near 80 us. In a traced run (with the start at the target) the duty of single cycles dropped by up to 1.4% while the hold node moved by 0.4 mV, which accounts for 0.13% of duty, so something else in the PWM moves the duty from cycle to cycle in the whole circuit, although the PWM alone at a fixed control voltage held its duty within 0.09% at the same 5 ns step. The cause is unknown, and `loop_corners` and `hold_280_fast` stay pending.
