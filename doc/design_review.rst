@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and who had only the specification and the plan. Each finding below names the case that fails, its severity, the fix that was folded into the plan, and the run that covers it. R1 to R12 come from the first review, A1 to A5 from a second reading of the plan, and R13 to R21 from the review of the first transistor-level cut. Results name their run and say whether they come from the schematic; nothing here is from an extracted layout yet.
+The plan was reviewed before any design work by readers who had no part in it and who had only the specification and the plan. Each finding below names the case that fails, its severity, the fix that was folded into the plan, and the run that covers it. R1 to R12 come from the first review, A1 to A5 from a second reading of the plan, R13 to R21 from the review of the first transistor-level cut, and R22 to R28 from the review of the second landing. Results name their run and say whether they come from the schematic; nothing here is from an extracted layout yet.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,38 @@ The plan was reviewed before any design work by readers who had no part in it an
      - serious
      - Every whole-circuit deck takes its operating point with PD high, then drops PD for 100 ns at 0.2 us, so the sequencer's asynchronous reset sees an edge through the 20 ns delay of its release.
      - The wake run prints ``release_cycles``, the clock edges from PD release to the integrator's release: 64 at typical in the CI run of commit c471e4b (schematic).
+   * - R22
+     - The comparator's input pair ran in triode across the thresholds behind cascodes with their gates at VSS, so its input charge moved with the threshold and the corner (dQ/dV 14 to 89 fF against the law's 53 fF) and tilted the balance by up to 4.8 fF after trim.
+     - serious
+     - Attempted, not fixed. Input stages that kept the pair saturated (NMOS diode loads with a cross-coupled pair) held dQ/dV within 5.6 fF of the law at every corner and threshold and took the tilt out (trim errors within 1 fF at every corner, the crossed ones too), but put 2.2 to 2.7 mV of offset on each comparator, and ``balance_mismatch``, met before, then failed (sigma 6.4 fF, 8 of 60 beyond 10 fF). Every stage that matched better missed a delay row or let the pair into triode at the fast corner again (design notes, "Attempts on the comparator's offset" and "Resistor loads at the input pair's drains"). The block keeps its first-cut input stage, with its third inverter at half width.
+     - Bench ``comparator_charge`` of ``signoff/sensor.toml`` charges the sense node from a current into 300 fF and prints dQ/dV less the law's parasitic at 0.21, 0.25 and 0.29 V, with the row ``comparator_charge_slope`` (8 fF), which stays pending: with the first-cut stage it reads 66.2, 59.45 and 48.4 fF at typical, 26 to 40 fF at slow and 100 to 109 fF at fast (scratch runs, schematic). The law now takes 59.45 fF. With the sensor's blocks without their wire loads, the law at 58.4 fF and the reference at 316.5 fF, the trim read -0.88, -0.19 and -0.65 fF at typical (code 13), 4.34, 0.58 and -3.47 fF at slow (code 4) and -7.44, -0.49 and 3.40 fF at fast (code 24) at 280, 320 and 355 fF (scratch runs, schematic), so ``balance_280`` and ``balance_355`` stay pending. The 20 mismatch samples read -5.97 to 5.18 fF, sigma 3.31 fF, with the wire loads still in (scratch run, schematic).
+   * - R23
+     - The hold run's windows read a start error from the ideal duty law and a slow wander of 70 to 85 us period.
+     - serious
+     - The hold run measures its start in a short run of the whole circuit with the membrane pinned at the target and moves the control voltage by the drive's error along the law's slope. The wander came from the 20 ns time step, which put the PWM's comparator edges up to 10 ns off on their slow ramps, so the duty jumped by up to 1% from cycle to cycle; the whole-circuit decks now step at 5 ns at most.
+     - A traced hold run at typical (``benches/hold.py --trace``, ``python3 -m taivar.trace``) read the duty and the hold node cycle by cycle; the hold node stood within 0.1 mV while the duty jumped, and the PWM alone at a fixed control showed a spread of 1.9% at 20 ns steps and 0.09% at 5 ns (design notes). With the measured start the windows at typical differed by 0.039 fF and the error was 0.026 fF (scratch run, schematic, new comparator), against 0.886 fF apart from a drive map of the PWM alone. {hold}
+   * - R24
+     - The dead band's fix, UP and DN ended at a delayed AND of both comparators, kept both high for about 1 ns and added it to the WINDOW timing node, so the window fell to 1.05 to 1.25 ns.
+     - serious
+     - UP and DN rise at their comparators' edges and both end a short reset delay after the second edge; WINDOW's timing node discharges on UP xor DN only. The width row reads the difference of UP and DN less the edge difference.
+     - Bench ``race`` at every corner (scratch runs, schematic, macro_bias): window 2.16, 2.45 and 2.43 ns, width error at most 0.010 ns, both high 0.347, 0.492 and 0.292 ns at typical, slow and fast. Bench ``balance_sweep`` of ``signoff/review.toml`` sweeps one race through the 280 fF balance at typical in steps of 0.2 fF: 44.3 uV per fF through zero, worst distance from the line 0.058 fF, no flat step (scratch run, schematic), against 1.2 fF flat before.
+   * - R25
+     - The PWM's servo rang with a period of two cycles at the fast corner and its mode could flip near 50%, where 280 fF sits at the fast corner.
+     - serious
+     - The servo's pumps copy the ramp current, and the first-edge window is about 8 ns wide.
+     - Bench ``pwm`` at every corner on the macro's own bias: duty error 0.61, 1.27 and 0.50%, gap 0.15, 0.25 and 0.12%, and a control held at 50% for 20 cycles spread by 0.47, 0.11 and 0.03% (row ``pwm_half_spread``, 1%). {hold280}
+   * - R26
+     - The constant-gm unit, which spreads 2.7 times, is the sensor's time base, and eight block rows missed at slow or fast.
+     - serious
+     - The block fixes, kept on the constant-gm unit (design notes, "The time base stays the constant-gm unit"): a ramp of 1.5 units, a half-width third comparator inverter, a race release with a wider, longer trip inverter and a smaller timing capacitor, 1.0 pF of amplifier compensation, and a pump of 3.6 integral units into 13.1 pF with 5.4 proportional units, for Kp near 0.45 at 320 fF typical and 0.90 at 355 fF fast.
+     - The sensor's and the loop filter's block rows at three corners on the macro's own bias, all met but the comparator's offset and input charge (scratch runs, schematic, figures in the design notes): ramp race time at slow 259.4 ns, comparator delay at slow 4.89 ns, release delay 57.1, 71.7 and 43.9 ns, gain-bandwidth at slow 5.72 MHz, pump currents at slow 1.11 and 1.13 uA.
+   * - R27
+     - The hold run at the slow corner found no operating point away from 320 fF.
+     - serious
+     - The hold run's start is a run of its own deck with the membrane pinned; with the present PWM and ``rshunt`` its operating point converged at every target.
+     - ``benches/hold.py --start-only`` at 280, 320 and 355 fF at typical, slow and fast (scratch runs of ``signoff sim``, schematic, 20:00 to 20:20 today, the second comparator and the trim step before and after its widening): all nine found their operating point and ran the first 16 us, at 86 to 128 s of CPU each.
+   * - R28
+     - ``doc/blocks.md``'s signal table had a broken row, and the README's table of bench times was a run old.
+     - minor
+     - The row says that the sequencer raises INTEGRATOR_RESET while the integrator is held at the common mode, and the README's tables come from the last CI run.
+     - Read again with the README.

@@ -199,6 +199,15 @@ After the CI run of commit e9b3d7f both crossings were run once more, through th
 
 Both crossings miss the outer balance rows by the tilt that the macro's bias brings. The hold run settled at the fast crossing, and at the slow crossing its windows differed by just over 0.3 fF.
 
+With the blocks of the second landing (the ramp of 1.5 units, the race with a reset delay, the PWM's servo on the ramp current, the pump of 3.6 units and the wider trim step) and the first-cut comparator, both crossings were run once more (scratch runs of `signoff sim` with a configuration holding them, schematic, the sensor's blocks still with their wire loads, the hold run starting at the target with a measured drive and 20 us windows).
+
+| Corner | Code | Worst at 27 C | Error at 280 / 320 / 355 fF | Hold: windows apart, error, power |
+|---|---|---|---|---|
+| fast MOS, wcs passives | 3 | 1.99 fF | -5.17 / -0.16 / 4.60 fF | 0.285 fF, no figure, 340.5 uW |
+| slow MOS, bcs passives | 25 | 1.08 fF | 3.95 / 0.63 / -2.19 fF | 0.419 fF, no figure, 140.3 uW |
+
+The trim codes now sit three codes from either end of the range, and the tilt is the comparator's input charge (Design review, R22). With the saturated input stage of the second landing the same crossings had read within 1 fF at every target (see "A wider trim step").
+
 ## The sensor's block benches on the macro's own bias
 
 The sensor's block benches took an ideal 0.5 uA bias. They now take `macro_bias` (`benches/macro_bias.spice`), which is `taivar_bias` with the macro's whole gate load, and the race bench steps its main run at 1 ns, since 10 ns moved the release delay by up to 4 ns. The macro's unit is 0.51, 0.32 and 0.85 uA at typical, slow and fast. Scratch runs of `signoff sim signoff/sensor.toml` (schematic) read these figures, with the misses in bold.
