@@ -226,8 +226,9 @@ CLOCK_NS = 20.0
 BEFORE_NS = CLOCK_NS + 45.0
 AFTER_NS = CLOCK_NS + PERIOD_NS / 2 + 130.0
 STOP_NS = AFTER_NS + 2.0
-# Steps of at most 3 ns put the balance within 0.02 fF of 0.5 ns steps. reltol of 3e-4 moved it by 0.2 fF.
-STEP_NS = 3.0
+# Once the sensor's blocks lost their wire loads, steps of 3 ns put a staircase of about 50 uV every 0.6 fF into a
+# sweep through the balance, and 1 ns steps give a straight line. reltol of 3e-4 moved the balance by 0.2 fF.
+STEP_NS = 1.0
 # A 1 Tohm shunt on every node lets the operating point converge at -40 C; it draws 0.3 pA at 0.3 V.
 SOLVER_OPTIONS = ("reltol=1e-4 rshunt=1e12", "reltol=1e-4 rshunt=1e12 xmu=0.4", "method=gear reltol=1e-4 rshunt=1e12",
                   "method=gear rshunt=1e12")
