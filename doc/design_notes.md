@@ -635,3 +635,7 @@ The hold run now starts at the race's balance at the corner, from two races of t
 Earlier runs of the same day, which started at the target instead, read 0.35 fF at typical, 0.81 fF at slow, 0.47 fF at fast and 1.30 fF at 280 fF at fast, and at the crossed corners 0.29 fF (fast MOS, wcs passives) and 0.42 fF (slow MOS, bcs passives). The balance start helps most where the trim leaves the balance away from the target. The fast run settled at 318.12 fF, 2.8 fF below the balance that the balance deck found there, so the whole circuit's balance differs from the balance deck's at that corner; no run has shown why.
 
 At typical the capacitance still wanders by about 0.5 fF with a period near 80 us. In a traced run (with the start at the target) the duty of single cycles dropped by up to 1.4% while the hold node moved by 0.4 mV, which accounts for 0.13% of duty, so something else in the PWM moves the duty from cycle to cycle in the whole circuit, although the PWM alone at a fixed control voltage held its duty within 0.09% at the same 5 ns step. The cause is unknown, and `loop_corners` and `hold_280_fast` stay pending.
+
+## The balance deck's time step after the wire loads left
+
+In the CI run of commit 1859efd the sweep through the 280 fF balance (`balance_sweep` of `signoff/review.toml`, schematic) read a staircase: the integrator's change per race stood still over 0.2 to 0.4 fF and then jumped by about 50 uV, and the least-squares slope came out at 113 uV per fF against the 44 uV per fF of the pump's law, so the row's 0.2 fF missed with 0.222 fF. The same sweep had been a straight line (0.058 fF) before the sensor's blocks lost their estimated wire loads for the drawing. With the balance deck stepped at 1 ns in place of 3 ns the sweep read 0.045 fF and 44.1 uV per fF (scratch run, 59 s of CPU against about 50 s), so the deck now steps at 1 ns. The trim's errors moved with it: 0.07, 0.00 and -0.69 fF at typical, 3.90, 0.57 and -2.85 fF at slow and -4.76, -0.31 and 3.48 fF at fast (codes 13, 4 and 24), against -0.88, -0.19 and -0.65, 4.34, 0.58 and -3.47 and -7.44, -0.49 and 3.40 fF with 3 ns steps. The 20 mismatch samples read -6.94 to 4.88 fF, sigma 3.29 fF, against -7.39 to 5.06 fF (scratch runs of `signoff sim`, schematic).
