@@ -81,7 +81,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The balance rows can pass on a schematic sensor that was never drawn.
      - serious
      - The sensor is drawn in common centroid and its extracted netlist replaces the schematic in trim, mismatch and hold.
-     - The sensor core is drawn by ``layout/sensor.py`` and checked in ``signoff/sensor_layout.toml``: no DRC error, an LVS match, and its ramp race time met on the extracted netlist at every corner, with a planted fault that LVS catches (CI run of commit 1859efd). Its extracted netlist is not yet in trim, mismatch, hold and wake, so signoff still reports the balance rows on the schematic, and that step stands on the pending list.
+     - The sensor core is drawn by ``layout/sensor.py`` and checked in ``signoff/sensor_layout.toml``: no DRC error, an LVS match, and its ramp race time within 300 ns at every corner with the sensor extracted and the race and bias still schematics, which signoff leaves open, and a planted fault that LVS catches (CI run of commit 1859efd). Its extracted netlist is not yet in trim, mismatch, hold and wake, so signoff still reports the balance rows on the schematic, and that step stands on the pending list.
    * - A3
      - The hold run starts at the answer and stops before a slow leak shows.
      - serious
