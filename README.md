@@ -15,46 +15,46 @@ CLK --> race logic <-- comparator <-- sense ramp ---- SENSE (MEMS sense electrod
 
 ## Results
 
-The figures below come from the CI run of commit e9b3d7f on this machine, a clean clone running `.ci/run` (exit 0 in 55.5 minutes on 8 cores). It ended in SIGNOFF OPEN for the macro, the sensor block and the loop-filter blocks, and in SIGNOFF PASS for the power, review and bad-input configurations. Every figure is from the schematic. None is from an extracted layout, since nothing is drawn yet, and none is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
+The figures below come from the CI run of commit 1859efd on this machine, a clean clone running `.ci/run` on 8 cores, unless a row says otherwise. It ended in SIGNOFF PASS for the loop filter, power and bad-input configurations, SIGNOFF OPEN for the macro, the sensor block and the drawn sensor, and SIGNOFF FAIL for the review configuration, whose new sweep through the balance read a staircase from the balance deck's 3 ns time step; the deck now steps at 1 ns, and the balance figures below come from scratch runs of `signoff sim` with it. Every figure is from the schematic. None is from an extracted layout: the sensor core is drawn and checked on its own, but its extracted netlist is not yet in the macro's benches. None is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
 
 | Specification row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Balance error after trim, 280 fF | within 3 fF | -4.45 fF | fast | missed, pending |
-| Balance error after trim, 320 fF | within 3 fF | 0.74 fF | slow | met on the schematic |
-| Balance error after trim, 355 fF | within 3 fF | 4.76 fF | fast | missed, pending |
-| Untrimmed balance error, 20 mismatch samples | within 10 fF | -5.90 fF | typical, sample 6 | met on the schematic |
-| Settled capacitance after wake-up, whole circuit | within 3 fF | -1.49 fF | typical | met on the schematic |
-| Settled capacitance while holding, whole circuit | within 3 fF | 0.76 fF at slow | every corner | not settled at typical and fast, pending |
-| Active power, from the hold run | 600 uW | 213.0 uW | typical | met on the schematic |
-| Power-down current | 2 uA | 0.796 uA | fast | met on the schematic |
-| Integrator amplifier phase margin | 45 deg | 57.6 deg | slow | met on the schematic |
-| Bias start-up from PD and from a supply ramp | 50 us | 5.21 us | slow | met on the schematic |
-| Capacitance noise, estimated from .noise (stretch) | 0.5 fF | 0.21 fF | fast | met on the schematic |
+| Balance error after trim, 280 fF | within 3 fF | -4.76 fF | fast | missed, pending |
+| Balance error after trim, 320 fF | within 3 fF | 0.57 fF | slow | met on the schematic |
+| Balance error after trim, 355 fF | within 3 fF | 3.48 fF | fast | missed, pending |
+| Untrimmed balance error, 20 mismatch samples | within 10 fF | -6.94 fF | typical | met on the schematic |
+| Settled capacitance after wake-up, whole circuit | within 3 fF | -0.46 fF | typical | met on the schematic |
+| Settled capacitance while holding, whole circuit | within 3 fF | -1.88 fF at fast | every corner | not settled at typical and slow, pending |
+| Active power, from the hold run | 600 uW | 216.0 uW | typical | met on the schematic |
+| Power-down current | 2 uA | 0.829 uA | fast | met on the schematic |
+| Integrator amplifier phase margin | 45 deg | 54.5 deg | slow | met on the schematic |
+| Bias start-up from PD and from a supply ramp | 50 us | 5.49 us | slow | met on the schematic |
+| Capacitance noise, estimated from .noise (stretch) | 0.5 fF | 0.28 fF | fast | met on the schematic |
 | Step settling, wake-up to lock, linearity, agreement | see the specification | none | | the loop model is not built, pending |
 | Sequencer bench, reset test and flow | see the specification | none | | not built, pending |
 
-- The balance rows now come from a deck that holds the bias, sensor, race, pump, integrator and common-mode buffer as wired in the macro. The macro's own bias tilts the balance with VTUNE, a gain error that the trim at 27 C cannot take out, so the outer targets miss at fast and 280 fF at slow (3.08 fF). The same deck brought the mismatch samples within 5.9 fF.
-- The wake run released the integrator 64 cycles after PD release, raised LOCK 185.5 us after it, and read 318.42 and 318.51 fF over its last two 10 us windows (270 us run, code 13, 213.1 uW, 11.7 s of CPU per simulated us).
-- The hold runs hold the membrane at the target for 30 us while the PWM settles. Their 40 us windows from 140 to 220 us differed by 0.37, 0.02 and 0.83 fF at typical, slow and fast, so only slow gave a figure. The capacitance hunts by about 0.5 fF with a period near 70 us, as large as the race's dead band of about 1 fF that the balance deck found (design notes).
-- The trim picked codes 13 at typical, 1 at slow and 28 at fast.
-- Block benches now take the macro's own bias. On it, rows of the sensor (ramp race time, comparator delay, release delay) and of the loop filter (amplifier bandwidth, pump current, PWM duty error and gap) miss at slow or fast. Fixes that met them in scratch copies are in the design notes.
+- The balance rows come from a deck that holds the bias, sensor, race, pump, integrator and common-mode buffer as wired in the macro. The comparator's input pair runs in triode across the thresholds behind its cascodes, so the charge it draws from the ramp moves with the threshold and the corner and tilts the balance with VTUNE, which the trim at 27 C cannot take out. Input stages that kept the pair saturated took the tilt out, but doubled the comparator's offset and broke the untrimmed mismatch row, so the first-cut stage stays and the outer rows are pending (design notes, "The comparator keeps its first-cut input stage").
+- The trim picked codes 13, 4 and 24 at typical, slow and fast, each at least three codes from either end of the range.
+- The wake run released the integrator 64 cycles after PD release, raised LOCK 164.5 us after it, and read an error of -0.46 fF with its last two 10 us windows 0.044 fF apart (300 us run, code 13, 216.0 uW, 6.71 s of CPU per simulated us).
+- The hold runs start at the race's balance at the corner with a measured drive. Their 20 us windows from 45 to 85 us differed by 0.363, 0.200 and 0.145 fF at typical, slow and fast, so only fast gave a figure. The capacitance still wanders by about 0.5 fF with a period near 80 us, from duty jumps of single cycles whose cause is unknown (design notes, "The hold run after the new start").
+- On the macro's own bias every block row of the sensor and the loop filter is met at every corner but the comparator's offset (1.71 mV against 0.8 mV) and its input charge slope, which carry the cause above.
 
 `signoff/pending` lists every row that is not met and every part not yet built, with its reason.
 
 ## Bad inputs
 
-Each bad input is one whole-circuit run at the typical corner, in `signoff/misuse.toml`, with the sequencer past its bias wait so that the run stays short.
+Each bad input is one whole-circuit run at the typical corner, in `signoff/misuse.toml`, with the sequencer past its bias wait so that the run stays short. A run ends 8 cycles after LOCK could first have risen, at 26 us, and the run with VTUNE above its range at 36 us, since the loop goes down more slowly there.
 
-| Case | Expected | Result in the CI run of commit e9b3d7f (schematic, typical) |
+| Case | Expected | Result in the CI run of commit 1859efd (schematic, typical) |
 |---|---|---|
 | VTUNE at 0.15 V, below its range | the loop goes to full drive and LOCK stays low | duty 99.5% at the end, LOCK at most 0.002% of VDD |
-| VTUNE at 0.35 V, above its range | the loop goes to no drive and LOCK stays low | duty 1.1% at the end, LOCK at most 0.002% of VDD |
+| VTUNE at 0.35 V, above its range | the loop goes to no drive and LOCK stays low | duty 1.3% at the end, LOCK at most 0.002% of VDD |
 | VTUNE at 0.9 V, above the reference ramp's reach | no race is valid and LOCK stays low | LOCK at most 0.002% of VDD |
 | Open SENSE (the varactor unbonded) | the loop saturates at one end with LOCK low | duty 0.9% at the end, LOCK at most 0.002% of VDD |
-| PD in the middle of a run, 200 ns after CLK rise with DRIVE high | DRIVE low within a clock period, every bias off | DRIVE at 3.3 V when PD rose and low 6.4 ns later, VBN at 0.0015 mV and VBP 0.018 mV below VDD after 1 us, 0.009 uA from both supplies |
-| Any TRIM code | the trim bench searches all codes 0 to 31 | codes 13, 1 and 28 chosen at the three corners (trim bench) |
+| PD in the middle of a run, 200 ns after CLK rise with DRIVE high | DRIVE low within a clock period, every bias off | DRIVE at 3.3 V when PD rose and low 6.4 ns later, VBN at 0.0015 mV and VBP 0.018 mV below VDD after 1 us, 0.019 uA from both supplies |
+| Any TRIM code | the trim bench searches all codes 0 to 31 | codes 13, 4 and 24 chosen at the three corners (trim bench) |
 | Power-up with PD low | the power-on reset clears the sequencer from any state | from a supply at 0.4 V with the flip-flops high and low, LOCK at most 0.02% of VDD and the integrator reset at least 0.998 of VDD at every corner (powerup bench of `signoff/review.toml`) |
-| PD release with the sequencer's cells behind their header | the reset outlasts the rail's rise | the integrator reset at least 0.949 of VDD and LOCK at 0 at every corner (pd_release bench of `signoff/review.toml`, kit-cell gates) |
+| PD release with the sequencer's cells behind their header | the reset outlasts the rail's rise | the integrator reset at least 0.935 of VDD and LOCK at 0 at every corner (pd_release bench of `signoff/review.toml`, kit-cell gates) |
 
 A stopped clock is a documented limitation and is not simulated: the sequencer and DRIVE hold their state, and the varactor has no pull-in at 3.63 V and 125 C.
 
@@ -68,15 +68,16 @@ The hold run starts where its loop will settle. It finds the race's balance at t
 
 d_cosim prints "Error: time reversal" when ngspice rejects an analog step just after the sequencer's output changed, since Icarus cannot step back. The benches accept a lead of the digital side under 100 ps, which changes no level that the sequencer samples, and fail on any larger one; the wake run prints their count as `time_reversals`.
 
-The CI run of commit e9b3d7f took 55.5 minutes on 8 cores. `.ci/run` runs the configurations side by side and gives the macro's eight simulations at a time, so its wake run began 2 minutes after the start. Its longest parts were these.
+`.ci/run` takes its job counts from the machine's core count: the macro's configuration gets one simulation a core, the bad-input runs one for every four cores, and every other configuration one. It prints the CPU time of each configuration and their sum, which CI must keep within 200 minutes, so that a machine of 2 cores finishes within CI's 120. In the CI run of commit 1859efd on 8 cores the macro's configuration took 35.2 minutes and the sum was 146.7 minutes of CPU. Its longest parts were these.
 
-| Bench | Corner | Simulated | CPU per simulated us | Time |
+| Bench | Corner | Simulated | CPU per simulated us | CPU |
 |---|---|---|---|---|
-| `wake` | typical | 270 us | 11.7 s | 53.6 min |
-| `hold` | each corner | 220 us | 11.8, 11.8 and 12.3 s | 44.6 to 47.3 min each |
-| configuration `taivar` | all | | | 55.1 min |
-| bad-input runs | typical | 40 us, 14 us for PD | | 21.8 min for the five, two at a time |
-| configuration `review` | all | | | 29.5 min |
+| `wake` | typical | 300 us | 6.71 s | 33.6 min |
+| `hold` | each corner | 85 us after a 16 us start run, with the trim search and two balance races | 7.88, 8.33 and 7.87 s | about 14 min each |
+| configuration `taivar` | all | | | 87.5 min |
+| configuration `review`, with the hold at 280 fF at fast | all | | | 24.7 min |
+| bad-input runs | typical | 26 us, 36 us for VTUNE high, 14 us for PD | | 16.9 min for the five |
+| configuration `loopfilter` | all | | | 11.4 min |
 
 ## Using it
 
