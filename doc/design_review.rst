@@ -146,22 +146,22 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The comparator's input pair ran in triode across the thresholds behind cascodes with their gates at VSS, so its input charge moved with the threshold and the corner (dQ/dV 14 to 89 fF against the law's 53 fF) and tilted the balance by up to 4.8 fF after trim.
      - serious
      - Attempted, not fixed. Input stages that kept the pair saturated (NMOS diode loads with a cross-coupled pair) held dQ/dV within 5.6 fF of the law at every corner and threshold and took the tilt out (trim errors within 1 fF at every corner, the crossed ones too), but put 2.2 to 2.7 mV of offset on each comparator, and ``balance_mismatch``, met before, then failed (sigma 6.4 fF, 8 of 60 beyond 10 fF). Every stage that matched better missed a delay row or let the pair into triode at the fast corner again (design notes, "Attempts on the comparator's offset" and "Resistor loads at the input pair's drains"). The block keeps its first-cut input stage, with its third inverter at half width.
-     - Bench ``comparator_charge`` of ``signoff/sensor.toml`` charges the sense node from a current into 300 fF and prints dQ/dV less the law's parasitic at 0.21, 0.25 and 0.29 V, with the row ``comparator_charge_slope`` (8 fF), which stays pending: with the first-cut stage it read 6.83, 0.03 and -10.95 fF at typical, -19.5 to -33.5 fF at slow and 41.1 to 49.6 fF at fast less the law's 58.4 fF in the CI run of commit 1859efd (schematic). With the sensor's blocks without their wire loads, the law at 58.4 fF, the reference at 316.5 fF and the balance deck at 1 ns steps, the trim read 0.07, 0.00 and -0.69 fF at typical (code 13), 3.90, 0.57 and -2.85 fF at slow (code 4) and -4.76, -0.31 and 3.48 fF at fast (code 24) at 280, 320 and 355 fF, and the 20 mismatch samples -6.94 to 4.88 fF, sigma 3.29 fF (scratch runs, schematic), so ``balance_280`` and ``balance_355`` stay pending and ``balance_mismatch`` holds.
+     - Bench ``comparator_charge`` of ``signoff/sensor.toml`` charges the sense node from a current into 300 fF and prints dQ/dV less the law's parasitic at 0.21, 0.25 and 0.29 V, with the row ``comparator_charge_slope`` (8 fF), which stays pending: with the first-cut stage it read 6.83, 0.03 and -10.95 fF at typical, -19.5 to -33.5 fF at slow and 41.1 to 49.6 fF at fast less the law's 58.4 fF in the CI run of commit 1859efd (schematic). With the sensor's blocks without their wire loads, the law at 58.4 fF, the reference at 316.5 fF and the balance deck at 1 ns steps, the trim read 0.07, 0.00 and -0.69 fF at typical (code 13), 3.90, 0.57 and -2.85 fF at slow (code 4) and -4.76, -0.31 and 3.48 fF at fast (code 24) at 280, 320 and 355 fF, and the 20 mismatch samples -6.94 to 4.88 fF (CI run of commit 8c671d9, schematic), so ``balance_280`` and ``balance_355`` stay pending and ``balance_mismatch`` holds.
    * - R23
      - The hold run's windows read a start error from the ideal duty law and a slow wander of 70 to 85 us period.
      - serious
      - The hold run measures its start in a short run of the whole circuit with the membrane pinned at the target and moves the control voltage by the drive's error along the law's slope. The wander came from the 20 ns time step, which put the PWM's comparator edges up to 10 ns off on their slow ramps, so the duty jumped by up to 1% from cycle to cycle; the whole-circuit decks now step at 5 ns at most.
-     - A traced hold run at typical (``benches/hold.py --trace``, ``python3 -m taivar.trace``) read the duty and the hold node cycle by cycle; the hold node stood within 0.1 mV while the duty jumped, and the PWM alone at a fixed control showed a spread of 1.9% at 20 ns steps and 0.09% at 5 ns (design notes). With the measured start the windows at typical differed by 0.039 fF and the error was 0.026 fF (scratch run, schematic, with the saturated comparator that was later taken out), against 0.886 fF apart from a drive map of the PWM alone. The hold run now also starts at the race's balance at the corner. In the CI run of commit 1859efd (schematic, first-cut comparator, 85 us runs against 220 us before) fast read -1.88 fF with its windows 0.145 fF apart, but typical and slow gave no figure, their 20 us windows 0.363 and 0.200 fF apart: the capacitance still wanders by about 0.5 fF with a period near 80 us, and single cycles' duty still drops by up to 1.4% where the hold node explains 0.13%, for a cause no run has shown. ``loop_corners`` stays pending with these figures.
+     - A traced hold run at typical (``benches/hold.py --trace``, ``python3 -m taivar.trace``) read the duty and the hold node cycle by cycle; the hold node stood within 0.1 mV while the duty jumped, and the PWM alone at a fixed control showed a spread of 1.9% at 20 ns steps and 0.09% at 5 ns (design notes). With the measured start the windows at typical differed by 0.039 fF and the error was 0.026 fF (scratch run, schematic, with the saturated comparator that was later taken out), against 0.886 fF apart from a drive map of the PWM alone. The hold run now also starts at the race's balance at the corner. In the CI run of commit 8c671d9 (schematic, first-cut comparator, 85 us runs against 220 us before) no corner gave a figure, the 20 us windows 0.226, 0.255 and 0.223 fF apart at typical, slow and fast (fast had read -1.88 fF, 0.145 fF apart, in the CI run of commit 1859efd): the capacitance still wanders by about 0.5 fF with a period near 80 us, and single cycles' duty still drops by up to 1.4% where the hold node explains 0.13%, for a cause no run has shown. ``loop_corners`` stays pending with these figures.
    * - R24
      - The dead band's fix, UP and DN ended at a delayed AND of both comparators, kept both high for about 1 ns and added it to the WINDOW timing node, so the window fell to 1.05 to 1.25 ns.
      - serious
      - UP and DN rise at their comparators' edges and both end a short reset delay after the second edge; WINDOW's timing node discharges on UP xor DN only. The width row reads the difference of UP and DN less the edge difference.
-     - Bench ``race`` at every corner (scratch runs, schematic, macro_bias): window 2.16, 2.45 and 2.43 ns, width error at most 0.010 ns, both high 0.347, 0.492 and 0.292 ns at typical, slow and fast. Bench ``balance_sweep`` of ``signoff/review.toml`` sweeps one race through the 280 fF balance at typical in steps of 0.2 fF: 44.1 uV per fF through zero, worst distance from the line 0.045 fF, no flat step (scratch run, schematic, the balance deck at 1 ns steps), against 1.2 fF flat before. The CI run of commit 1859efd, with the deck at 3 ns steps, read a staircase, 0.222 fF (design notes).
+     - Bench ``race`` at every corner (scratch runs, schematic, macro_bias): window 2.16, 2.45 and 2.43 ns, width error at most 0.010 ns, both high 0.347, 0.492 and 0.292 ns at typical, slow and fast. Bench ``balance_sweep`` of ``signoff/review.toml`` sweeps one race through the 280 fF balance at typical in steps of 0.2 fF: 44.1 uV per fF through zero, worst distance from the line 0.045 fF, no flat step (CI run of commit 8c671d9, schematic, the balance deck at 1 ns steps), against 1.2 fF flat before. The CI run of commit 1859efd, with the deck at 3 ns steps, read a staircase, 0.222 fF (design notes).
    * - R25
      - The PWM's servo rang with a period of two cycles at the fast corner and its mode could flip near 50%, where 280 fF sits at the fast corner.
      - serious
      - The servo's pumps copy the ramp current, and the first-edge window is about 8 ns wide.
-     - Bench ``pwm`` at every corner on the macro's own bias: duty error 0.61, 1.27 and 0.50%, gap 0.15, 0.25 and 0.12%, and a control held at 50% for 20 cycles spread by 0.47, 0.11 and 0.03% (row ``pwm_half_spread``, 1%), met in the CI run of commit 1859efd (schematic). The hold run at 280 fF at the fast corner, the row ``hold_280_fast`` of ``signoff/review.toml``, started at the race's balance of 274.71 fF in the same CI run and gave no figure, its windows 0.258 fF apart, the wander of R23; it is pending.
+     - Bench ``pwm`` at every corner on the macro's own bias: duty error 0.61, 1.27 and 0.50%, gap 0.15, 0.25 and 0.12%, and a control held at 50% for 20 cycles spread by 0.47, 0.11 and 0.03% (row ``pwm_half_spread``, 1%), met in the CI run of commit 1859efd (schematic). The hold run at 280 fF at the fast corner, the row ``hold_280_fast`` of ``signoff/review.toml``, started at the race's balance of 274.91 fF in the CI run of commit 8c671d9 and gave no figure, its windows 0.329 fF apart, the wander of R23; it is pending.
    * - R26
      - The constant-gm unit, which spreads 2.7 times, is the sensor's time base, and eight block rows missed at slow or fast.
      - serious

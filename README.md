@@ -15,7 +15,7 @@ CLK --> race logic <-- comparator <-- sense ramp ---- SENSE (MEMS sense electrod
 
 ## Results
 
-The figures below come from the CI run of commit 1859efd on this machine, a clean clone running `.ci/run` on 8 cores, unless a row says otherwise. It ended in SIGNOFF PASS for the loop filter, power and bad-input configurations, SIGNOFF OPEN for the macro, the sensor block and the drawn sensor, and SIGNOFF FAIL for the review configuration, whose new sweep through the balance read a staircase from the balance deck's 3 ns time step; the deck now steps at 1 ns, and the balance figures below come from scratch runs of `signoff sim` with it. Every figure is from the schematic. None is from an extracted layout: the sensor core is drawn and checked on its own, but its extracted netlist is not yet in the macro's benches. None is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
+The figures below come from the CI run of commit 8c671d9 on this machine, a clean clone running `.ci/run` on 8 cores, which exited 0 in about 41 minutes with 160.1 minutes of CPU over every bench. It ended in SIGNOFF PASS for the loop filter, power and bad-input configurations, and in SIGNOFF OPEN for the macro, the review runs, the sensor block and the drawn sensor. Every figure is from the schematic. None is from an extracted layout: the sensor core is drawn and checked on its own, but its extracted netlist is not yet in the macro's benches. None is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
 
 | Specification row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -24,7 +24,7 @@ The figures below come from the CI run of commit 1859efd on this machine, a clea
 | Balance error after trim, 355 fF | within 3 fF | 3.48 fF | fast | missed, pending |
 | Untrimmed balance error, 20 mismatch samples | within 10 fF | -6.94 fF | typical | met on the schematic |
 | Settled capacitance after wake-up, whole circuit | within 3 fF | -0.46 fF | typical | met on the schematic |
-| Settled capacitance while holding, whole circuit | within 3 fF | -1.88 fF at fast | every corner | not settled at typical and slow, pending |
+| Settled capacitance while holding, whole circuit | within 3 fF | none | every corner | not settled at any corner, pending |
 | Active power, from the hold run | 600 uW | 216.0 uW | typical | met on the schematic |
 | Power-down current | 2 uA | 0.829 uA | fast | met on the schematic |
 | Integrator amplifier phase margin | 45 deg | 54.5 deg | slow | met on the schematic |
@@ -35,8 +35,8 @@ The figures below come from the CI run of commit 1859efd on this machine, a clea
 
 - The balance rows come from a deck that holds the bias, sensor, race, pump, integrator and common-mode buffer as wired in the macro. The comparator's input pair runs in triode across the thresholds behind its cascodes, so the charge it draws from the ramp moves with the threshold and the corner and tilts the balance with VTUNE, which the trim at 27 C cannot take out. Input stages that kept the pair saturated took the tilt out, but doubled the comparator's offset and broke the untrimmed mismatch row, so the first-cut stage stays and the outer rows are pending (design notes, "The comparator keeps its first-cut input stage").
 - The trim picked codes 13, 4 and 24 at typical, slow and fast, each at least three codes from either end of the range.
-- The wake run released the integrator 64 cycles after PD release, raised LOCK 164.5 us after it, and read an error of -0.46 fF with its last two 10 us windows 0.044 fF apart (300 us run, code 13, 216.0 uW, 6.71 s of CPU per simulated us).
-- The hold runs start at the race's balance at the corner with a measured drive. Their 20 us windows from 45 to 85 us differed by 0.363, 0.200 and 0.145 fF at typical, slow and fast, so only fast gave a figure. The capacitance still wanders by about 0.5 fF with a period near 80 us, from duty jumps of single cycles whose cause is unknown (design notes, "The hold run after the new start").
+- The wake run released the integrator 64 cycles after PD release, raised LOCK 164.5 us after it, and read an error of -0.46 fF with its last two 10 us windows 0.044 fF apart (300 us run, code 13, 216.0 uW, 7.28 s of CPU per simulated us).
+- The hold runs start at the race's balance at the corner with a measured drive. Their 20 us windows from 45 to 85 us differed by 0.226, 0.255 and 0.223 fF at typical, slow and fast, against 0.15 fF, so none gave a figure; in the CI run of commit 1859efd, whose balance deck stepped at 3 ns and started the fast run elsewhere, fast had read -1.88 fF. The capacitance still wanders by about 0.5 fF with a period near 80 us, from duty jumps of single cycles whose cause is unknown (design notes, "The hold run after the new start").
 - On the macro's own bias every block row of the sensor and the loop filter is met at every corner but the comparator's offset (1.71 mV against 0.8 mV) and its input charge slope, which carry the cause above.
 
 `signoff/pending` lists every row that is not met and every part not yet built, with its reason.
@@ -45,7 +45,7 @@ The figures below come from the CI run of commit 1859efd on this machine, a clea
 
 Each bad input is one whole-circuit run at the typical corner, in `signoff/misuse.toml`, with the sequencer past its bias wait so that the run stays short. A run ends 8 cycles after LOCK could first have risen, at 26 us, and the run with VTUNE above its range at 36 us, since the loop goes down more slowly there.
 
-| Case | Expected | Result in the CI run of commit 1859efd (schematic, typical) |
+| Case | Expected | Result in the CI run of commit 1859efd (schematic, typical), the same in that of 8c671d9 |
 |---|---|---|
 | VTUNE at 0.15 V, below its range | the loop goes to full drive and LOCK stays low | duty 99.5% at the end, LOCK at most 0.002% of VDD |
 | VTUNE at 0.35 V, above its range | the loop goes to no drive and LOCK stays low | duty 1.3% at the end, LOCK at most 0.002% of VDD |
@@ -68,16 +68,16 @@ The hold run starts where its loop will settle. It finds the race's balance at t
 
 d_cosim prints "Error: time reversal" when ngspice rejects an analog step just after the sequencer's output changed, since Icarus cannot step back. The benches accept a lead of the digital side under 100 ps, which changes no level that the sequencer samples, and fail on any larger one; the wake run prints their count as `time_reversals`.
 
-`.ci/run` takes its job counts from the machine's core count: the macro's configuration gets one simulation a core, the bad-input runs one for every four cores, and every other configuration one. It prints the CPU time of each configuration and their sum, which CI must keep within 200 minutes, so that a machine of 2 cores finishes within CI's 120. In the CI run of commit 1859efd on 8 cores the macro's configuration took 35.2 minutes and the sum was 146.7 minutes of CPU. Its longest parts were these.
+`.ci/run` takes its job counts from the machine's core count: the macro's configuration gets one simulation a core, the bad-input runs one for every four cores, and every other configuration one. It prints the CPU time of each configuration and their sum, which CI must keep within 200 minutes, so that a machine of 2 cores finishes within CI's 120. In the CI run of commit 8c671d9 on 8 cores the macro's configuration took 39.3 minutes and the sum was 160.1 minutes of CPU. Its longest parts were these.
 
 | Bench | Corner | Simulated | CPU per simulated us | CPU |
 |---|---|---|---|---|
-| `wake` | typical | 300 us | 6.71 s | 33.6 min |
-| `hold` | each corner | 85 us after a 16 us start run, with the trim search and two balance races | 7.88, 8.33 and 7.87 s | about 14 min each |
-| configuration `taivar` | all | | | 87.5 min |
-| configuration `review`, with the hold at 280 fF at fast | all | | | 24.7 min |
-| bad-input runs | typical | 26 us, 36 us for VTUNE high, 14 us for PD | | 16.9 min for the five |
-| configuration `loopfilter` | all | | | 11.4 min |
+| `wake` | typical | 300 us | 7.28 s | 36.4 min |
+| `hold` | each corner | 85 us after a 16 us start run, with the trim search and two balance races | 7.22, 7.41 and 7.03 s | about 14 min each |
+| configuration `taivar` | all | | | 99.6 min |
+| configuration `review`, with the hold at 280 fF at fast | all | | | 25.2 min |
+| bad-input runs | typical | 26 us, 36 us for VTUNE high, 14 us for PD | | 16.6 min for the five |
+| configuration `loopfilter` | all | | | 11.0 min |
 
 ## Using it
 
