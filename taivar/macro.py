@@ -88,7 +88,6 @@ def cycles_after(edge_s, start_us, period_us=1.0):
     return math.ceil(elapsed / period_us - 1e-9)
 
 
-
 def corrected_control(control_v, measured, wanted):
     """The control voltage that moves the drive's mean square over VDDH squared from measured to wanted, on the
     PWM law's slope of 1 / 0.3 V."""

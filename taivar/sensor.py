@@ -61,15 +61,21 @@ def balance_capacitance(points):
         raise ValueError("a balance needs at least two simulated capacitances")
     if not all(math.isfinite(c) and math.isfinite(d) for c, d in points):
         raise ValueError(f"points {points} are not all finite")
+    slope, intercept = least_squares(points)
+    if slope <= 0:
+        raise ValueError(f"the change falls with capacitance ({slope:.3g} a fF): an edge or sign is swapped")
+    return -intercept / slope
+
+
+def least_squares(points):
+    """Slope and intercept of the least-squares line through (capacitance_ff, change) pairs of floats."""
     mean_c = sum(c for c, _ in points) / len(points)
     mean_d = sum(d for _, d in points) / len(points)
     spread = sum((c - mean_c) ** 2 for c, _ in points)
     if spread == 0:
         raise ValueError("the capacitances are all equal")
     slope = sum((c - mean_c) * (d - mean_d) for c, d in points) / spread
-    if slope <= 0:
-        raise ValueError(f"the change falls with capacitance ({slope:.3g} a fF): an edge or sign is swapped")
-    return mean_c - mean_d / slope
+    return slope, mean_d - slope * mean_c
 
 
 def worst_error(errors):

@@ -2,6 +2,8 @@
 
 import math
 
+from taivar import sensor
+
 STEP_FF = 0.2
 COUNT = 12
 # A step whose change grows by less than this share of the line's own growth counts as flat.
@@ -36,12 +38,7 @@ def checked(points):
 
 def line(points):
     """Least-squares slope (change per fF) and intercept of the change against capacitance."""
-    points = checked(points)
-    mean_c = sum(c for c, _ in points) / len(points)
-    mean_d = sum(d for _, d in points) / len(points)
-    spread = sum((c - mean_c) ** 2 for c, _ in points)
-    slope = sum((c - mean_c) * (d - mean_d) for c, d in points) / spread
-    return slope, mean_d - slope * mean_c
+    return sensor.least_squares(checked(points))
 
 
 def worst_deviation_ff(points):
