@@ -639,3 +639,11 @@ At typical the capacitance still wanders by about 0.5 fF with a period near 80 u
 ## The balance deck's time step after the wire loads left
 
 In the CI run of commit 1859efd the sweep through the 280 fF balance (`balance_sweep` of `signoff/review.toml`, schematic) read a staircase: the integrator's change per race stood still over 0.2 to 0.4 fF and then jumped by about 50 uV, and the least-squares slope came out at 113 uV per fF against the 44 uV per fF of the pump's law, so the row's 0.2 fF missed with 0.222 fF. The same sweep had been a straight line (0.058 fF) before the sensor's blocks lost their estimated wire loads for the drawing. With the balance deck stepped at 1 ns in place of 3 ns the sweep read 0.045 fF and 44.1 uV per fF (scratch run, 59 s of CPU against about 50 s), so the deck now steps at 1 ns. The trim's errors moved with it: 0.07, 0.00 and -0.69 fF at typical, 3.90, 0.57 and -2.85 fF at slow and -4.76, -0.31 and 3.48 fF at fast (codes 13, 4 and 24), against -0.88, -0.19 and -0.65, 4.34, 0.58 and -3.47 and -7.44, -0.49 and 3.40 fF with 3 ns steps. The 20 mismatch samples read -6.94 to 4.88 fF, sigma 3.29 fF, against -7.39 to 5.06 fF (scratch runs of `signoff sim`, schematic).
+
+## The sequencer's bench and reset test in Icarus
+
+The bench drives the sequencer with races of four kinds (good, valid outside the window, in the window but not valid, neither) and compares both outputs with a scoreboard 1 ns after every CLK rise, at every CLK fall and 1 ns after every PD edge. It also fails any output that moves more than 1 ns after a CLK or PD rise. Directed parts check the release at the 64th CLK rise after PD falls, LOCK after 16 good races and not 15, its loss after 16 bad races of each kind and not 15, and PD in the wait, the count and the lock, with CLK high or low and held across CLK rises. A random run with a fixed seed fills the rest of 40,000 cycles, and too little coverage of any of these cases counts as a failure. The reset test starts two copies from unknown flip-flops, one with CLK stopped through PD and one with it running, and counts the outputs still unknown from PD on through the wait, a lock and its loss.
+
+Both run on the RTL and on the gate netlist that `make rtl` makes, read with the kit's standard-cell Verilog models. Icarus reads those models but not their timing paths ("sorry: ifnone with an edge-sensitive path is not supported"), so the gates run with zero delay, and the messages stay in the compile log. `signoff sim signoff/taivar.toml sequencer --corner tt` read 0 failures in 161,131 checks on the RTL and 161,189 on the gates, and 0 unknown outputs on either, in 1.9 s of CPU.
+
+- In a scratch copy of the RTL with the counter left out of PD's reset, the reset test on the RTL read no unknown output. Verilog takes an unknown `if` condition as false, so the wait never ended and both outputs stayed known, at the wrong level once the wait should have ended. The bench failed that copy on 98,933 checks. The same copy's gate netlist read all four outputs unknown, and for this the reset test also runs on the gates.
