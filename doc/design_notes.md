@@ -639,3 +639,24 @@ At typical the capacitance still wanders by about 0.5 fF with a period near 80 u
 ## The balance deck's time step after the wire loads left
 
 In the CI run of commit 1859efd the sweep through the 280 fF balance (`balance_sweep` of `signoff/review.toml`, schematic) read a staircase: the integrator's change per race stood still over 0.2 to 0.4 fF and then jumped by about 50 uV, and the least-squares slope came out at 113 uV per fF against the 44 uV per fF of the pump's law, so the row's 0.2 fF missed with 0.222 fF. The same sweep had been a straight line (0.058 fF) before the sensor's blocks lost their estimated wire loads for the drawing. With the balance deck stepped at 1 ns in place of 3 ns the sweep read 0.045 fF and 44.1 uV per fF (scratch run, 59 s of CPU against about 50 s), so the deck now steps at 1 ns. The trim's errors moved with it: 0.07, 0.00 and -0.69 fF at typical, 3.90, 0.57 and -2.85 fF at slow and -4.76, -0.31 and 3.48 fF at fast (codes 13, 4 and 24), against -0.88, -0.19 and -0.65, 4.34, 0.58 and -3.47 and -7.44, -0.49 and 3.40 fF with 3 ns steps. The 20 mismatch samples read -6.94 to 4.88 fF, sigma 3.29 fF, against -7.39 to 5.06 fF (scratch runs of `signoff sim`, schematic).
+
+## The sequencer through the stock flow
+
+`benches/sequencer_flow.py` takes `taivar_sequencer` through the stock OpenROAD flow for IHP SG13G2 (configuration and constraints in `flow/`), with work and results under `build/sequencer_flow`, which each run starts afresh. Synthesis reads the RTL with Yosys's built-in `read_slang`, which the flow selects with `SYNTH_HDL_FRONTEND = slang`; the bench fails if the synthesis log names another reader. It gives 37 cells, 8 of them flip-flops, 677 um2. The flow repairs at the slow and fast corners together with a hold margin of 0.2 ns, and the clock tree step inserted 10 hold buffers for 8 endpoints. We then time the routed design once for each corner, with only that corner's Liberty loaded, parasitics extracted afresh with the kit's OpenRCX rules (maximum at slow, minimum at fast) and 5% derates early and late.
+
+| Figure | slow | fast |
+|---|---|---|
+| worst hold slack, ns | 0.6167 | 0.2112 |
+| worst setup slack, ns | 38.11 | 39.12 |
+| routing violations | 0 | |
+
+These come from `signoff sim signoff/taivar.toml sequencer_flow --corner tt`, on the routed sequencer, not a schematic, in 40 s of CPU on one thread. The worst hold path is between two bits of the counter at both corners, and the worst setup path is the integrator's reset to its port, whose budget ends 40 ns after the rising edge. Two runs gave the same databases at every step. The flow's own report, all corners in one session, nominal parasitics and no derate, read a hold slack of 0.197 ns.
+
+The constraints read VALID and WINDOW from 40 to 510 ns after the rising edge, the race's release to the window's end at CLK fall, and give the outputs 40 ns, before the ramps start. PD is asynchronous: its release must reach every register's reset within 50 ns, and it has no hold check. The budgets count from the clock port, so the flow does not source the constraints again after the clock tree; its 0.3 ns of latency is small against them.
+
+Failures met on the way:
+- At 30% utilisation the core was 47 um wide and the stock power grid stopped (PDN-0185), since its TopMetal1 straps need about 54 um. The die is now 100 um square with a 65 um core.
+- The platform's Liberty files are older copies (revision 0.1.3) of the kit's (0.1.4). The flow and the slack check both read the kit's.
+- The detailed router's first iteration left three violations on Metal2 (two spacing, one short), and its second cleared them.
+
+The layout is not checked by DRC or LVS here, and the flow's own LVS does not run as installed.
