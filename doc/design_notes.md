@@ -647,3 +647,24 @@ The bench drives the sequencer with races of four kinds (good, valid outside the
 Both run on the RTL and on the gate netlist that `make rtl` makes, read with the kit's standard-cell Verilog models. Icarus reads those models but not their timing paths ("sorry: ifnone with an edge-sensitive path is not supported"), so the gates run with zero delay, and the messages stay in the compile log. `signoff sim signoff/taivar.toml sequencer --corner tt` read 0 failures in 161,131 checks on the RTL and 161,189 on the gates, and 0 unknown outputs on either, in 1.9 s of CPU.
 
 - In a scratch copy of the RTL with the counter left out of PD's reset, the reset test on the RTL read no unknown output. Verilog takes an unknown `if` condition as false, so the wait never ended and both outputs stayed known, at the wrong level once the wait should have ended. The bench failed that copy on 98,933 checks. The same copy's gate netlist read all four outputs unknown, and for this the reset test also runs on the gates.
+
+## The sequencer through the stock flow
+
+`benches/sequencer_flow.py` takes `taivar_sequencer` through the stock OpenROAD flow for IHP SG13G2 (configuration and constraints in `flow/`), with work and results under `build/sequencer_flow`, which each run starts afresh. Synthesis reads the RTL with Yosys's built-in `read_slang`, which the flow selects with `SYNTH_HDL_FRONTEND = slang`; the bench fails if the synthesis log names another reader. It gives 37 cells, 8 of them flip-flops, 677 um2. The flow repairs at the slow and fast corners together with a hold margin of 0.2 ns, and the clock tree step inserted 10 hold buffers for 8 endpoints. We then time the routed design once for each corner, with only that corner's Liberty loaded, parasitics extracted afresh with the kit's OpenRCX rules (maximum at slow, minimum at fast) and 5% derates early and late.
+
+| Figure | slow | fast |
+|---|---|---|
+| worst hold slack, ns | 0.6167 | 0.2112 |
+| worst setup slack, ns | 38.11 | 39.12 |
+| routing violations | 0 | |
+
+These come from `signoff sim signoff/taivar.toml sequencer_flow --corner tt`, on the routed sequencer, not a schematic, in 40 s of CPU on one thread. The worst hold path is between two bits of the counter at both corners, and the worst setup path is the integrator's reset to its port, whose budget ends 40 ns after the rising edge. Two runs gave the same databases at every step. The flow's own report, all corners in one session, nominal parasitics and no derate, read a hold slack of 0.197 ns.
+
+The constraints read VALID and WINDOW from 40 to 510 ns after the rising edge, the race's release to the window's end at CLK fall, and give the outputs 40 ns, before the ramps start. PD is asynchronous: its release must reach every register's reset within 50 ns, and it has no hold check. The budgets count from the clock port, so the flow does not source the constraints again after the clock tree; its 0.3 ns of latency is small against them.
+
+Failures met on the way:
+- At 30% utilisation the core was 47 um wide and the stock power grid stopped (PDN-0185), since its TopMetal1 straps need about 54 um. The die is now 100 um square with a 65 um core.
+- The platform's Liberty files are older copies (revision 0.1.3) of the kit's (0.1.4). The flow and the slack check both read the kit's.
+- The detailed router's first iteration left three violations on Metal2 (two spacing, one short), and its second cleared them.
+
+The layout is not checked by DRC or LVS here, and the flow's own LVS does not run as installed.
