@@ -639,3 +639,57 @@ At typical the capacitance still wanders by about 0.5 fF with a period near 80 u
 ## The balance deck's time step after the wire loads left
 
 In the CI run of commit 1859efd the sweep through the 280 fF balance (`balance_sweep` of `signoff/review.toml`, schematic) read a staircase: the integrator's change per race stood still over 0.2 to 0.4 fF and then jumped by about 50 uV, and the least-squares slope came out at 113 uV per fF against the 44 uV per fF of the pump's law, so the row's 0.2 fF missed with 0.222 fF. The same sweep had been a straight line (0.058 fF) before the sensor's blocks lost their estimated wire loads for the drawing. With the balance deck stepped at 1 ns in place of 3 ns the sweep read 0.045 fF and 44.1 uV per fF (scratch run, 59 s of CPU against about 50 s), so the deck now steps at 1 ns. The trim's errors moved with it: 0.07, 0.00 and -0.69 fF at typical, 3.90, 0.57 and -2.85 fF at slow and -4.76, -0.31 and 3.48 fF at fast (codes 13, 4 and 24), against -0.88, -0.19 and -0.65, 4.34, 0.58 and -3.47 and -7.44, -0.49 and 3.40 fF with 3 ns steps. The 20 mismatch samples read -6.94 to 4.88 fF, sigma 3.29 fF, against -7.39 to 5.06 fF (scratch runs of `signoff sim`, schematic).
+
+## The loop model
+
+The loop model (`taivar/model.py`) runs the loop one 1 us clock period at a time, with every parameter taken from block runs at the corner (`taivar/characterise.py`), and the `model` bench prints the step, wake-up and linearity rows from it. Each period it does the following.
+
+- Race. The sense comparator's edge comes t_s(C) after the ramps' release and the reference comparator's edge t_r(VTUNE) after it, each a quadratic fitted through five races of the sensor and race logic at the corner (270 to 365 fF against 0.21 to 0.29 V, code 13). The fits carry the ramp current, the input charge of R22 and the comparators' delays. Their slope is K_s = VTH / I_ramp. The pump sees t_s - t_r; a comparator that has not fired by CLK fall ends the race there, and VALID and WINDOW follow from both edges and the race bench's window threshold.
+- Trim. The reference side is moved by a capacitance dC_ref, t_r + dC_ref VTUNE / I_ramp, so that the race balances at 320 fF at the corner. Code 13 leaves the balance about 30 fF off at slow and fast (see below), and the trim bench judges the codes themselves.
+- Pump. The integrator output moves by I_int (t_s - t_r) / C_int each race, with the up or down current by sign, plus I_leak x 1 us / C_int of leakage. The proportional charge I_p (t_s - t_r) lifts the hold node by Q / C_hold and the low-pass output by Q / C_lp, since the hold capacitor sits in series with the low-pass capacitor. The next race's short of the hold node leaves the low-pass share, which drains through R_lp.
+- Low-pass and PWM. The low-pass output follows the integrator with R_lp C_lp. The duty of the period is the PWM's measured map at the hold node's voltage at CLK fall, a piecewise line through the measured points in each mode, the two modes changing between the two points nearest 50%, so the gap at the change of mode is the measured one.
+- Membrane. The varactor's own equations, read from its Verilog-A source: y' = w0 u and u' = w0 (F - k(T) y - u / Q), with F = compliance (V_D - V_off)^2 / (1 - y / g)^2 - compliance g (C_s / C_d) V_S^2 / (1 + y)^2, taken as mean squares over each 50 ns substep of fourth-order Runge-Kutta. DRIVE is high from CLK fall for D periods below 50% duty, and above it stays high through the race and takes its low gap from CLK fall. The sense voltage's mean square is the race runs' rms at that capacitance, and the charging offset V_off follows its own time constant. The race reads the membrane 250 ns after CLK rise.
+- Leakage into the hold node is left out. The node is shorted to the low-pass output every period, so its leakage acts for under one period and only offsets the duty by a constant, which the integral path removes; the pump bench does not measure it apart.
+- Sequencer. During wake-up `rtl/sequencer.sv` runs in Icarus through cocotb. Each CLK rise the model reads INTEGRATOR_RESET and LOCK, races with the integrator held at the common mode while the reset is high, and sets VALID and WINDOW before the next rise. PD is released one period before the first CLK rise. The ramps race only once the bias start-up time of the corner's bias run has passed, and DRIVE follows the PWM only after the PWM's servo has acquired.
+
+| Parameter | Read from | tt | slow | fast |
+|---|---|---|---|---|
+| ramp release after CLK rise, ns | race runs | 57.27 | 71.83 | 44.07 |
+| K_s, ns per fF (I_ramp, uA) | race runs | 0.3363 (0.743) | 0.5338 (0.468) | 0.2031 (1.231) |
+| comparator delay, sense and reference, ns | race runs | 3.23, 3.24 | 4.41, 4.48 | 2.75, 2.72 |
+| sense electrode rms at 315 fF, V | race runs | 0.314 | 0.188 | 0.519 |
+| lock window, ns | race bench | 2.160 | 2.454 | 2.432 |
+| integral pump up and down, uA | pump bench | 1.799, 1.819 | 1.106, 1.128 | 3.003, 3.045 |
+| proportional pump up and down, uA | pump bench | 2.731, 2.785 | 1.694, 1.764 | 4.571, 4.559 |
+| leakage out of the integrator's input, nA | pump bench | -0.0003 | 0.0002 | -0.058 |
+| integrating capacitor, pF | cmim of xcint as drawn | 13.10 | 14.41 | 11.80 |
+| hold capacitor, pF | cmim of xh1 as drawn | 0.825 | 0.907 | 0.743 |
+| low-pass, kohm and pF | taivar_lowpass charged by 1 uA | 195.6, 4.57 | 213.0, 5.02 | 179.7, 4.11 |
+| PWM gain, 1/V, and gap at 50%, % | PWM at 8 control voltages | 3.368, -0.105 | 3.345, 0.175 | 3.316, -0.160 |
+| PWM servo acquired after, us | the same run | 14 | 14 | 11 |
+| bias start-up from PD release, us | bias bench | 1.65 | 1.93 | 1.30 |
+| reference moved by the model's trim, fF | | 0.03 | -30.72 | 30.57 |
+
+The target is the tuning law's VTUNE for 280, 320 or 355 fF. The step row is the last period whose capacitance lies more than 4 fF from where the run settles (the mean of its last 100 of 1000 periods), after a step of VTUNE from the settled state at 280 fF to 355 fF. The linearity row sweeps nine points over the VTUNE of 280 to 355 fF, 400 periods each from the last point's state, and takes the worst distance of the last 100 periods' mean from the least-squares line in percent of the line's span. `Loop.settled_state` gives the settled capacitance, membrane position, duty, integrator and low-pass output voltages at a target, and `settled_at_corner` makes the block runs for a bench that needs it.
+
+Figures of `signoff sim signoff/taivar.toml model --corner C` (schematic blocks, model):
+
+| Row (limit) | tt | slow | fast |
+|---|---|---|---|
+| settle_us (400, stretch 200) | 135 | 219 | 114 |
+| wake_lock_us (500) | 116 | 109 | 112 |
+| linearity_pct (1) | 0.217 | 0.228 | 0.098 |
+| settled at 280 / 320 / 355 fF | 280.17 / 320.00 / 354.33 | 283.31 / 320.00 / 351.71 | 275.24 / 320.10 / 359.08 |
+| CPU of the bench, s | 128.8 | 115.5 | 127.2 |
+
+In the tests a Q of 0.8, 1.0 and 1.2 settles the step in 144, 135 and 186 us at tt, 214, 219 and 218 us at slow and 119, 114 and 180 us at fast, on the parameters of these runs (`tests/cases/`). The planted fault that cuts the integral source to a quarter of its width reads 551 us at tt (the pump's down current 0.534 uA against 1.819 uA) and fails the step row.
+
+Failures and limits met while building the model:
+
+- Code 13 leaves the race's balance far from the target at slow and fast. The model's trim moves the reference by -30.7 and +30.6 fF there, about ten codes, which matches the trim bench's codes 4 and 24. At code 13 the 355 fF target would lie beyond the membrane's rest position at slow, so the model trims at the corner instead.
+- The settled capacitances carry the comparator's tilt of R22: 283.31 and 351.71 fF at slow and 275.24 and 359.08 fF at fast for the 280 and 355 fF targets, close to the trim bench's balance errors at those corners. The tilt is a straight line in VTUNE, so it does not reach the linearity row.
+- With the tuning law as it now stands (58.4 fF parasitic, 316.5 fF reference), 0.21 to 0.29 V asks for 256.5 to 376.5 fF, beyond the membrane's reach of about 270 (full drive, slow) to 370 fF (at rest, with the sense electrode's pull). A sweep over the whole 0.21 to 0.29 V at tt read 3.37% from a line, since the top point stays at 369.45 fF. The linearity row therefore sweeps the VTUNE of the specified targets, 280 to 355 fF.
+- The stretch row misses at slow by 19 us. The slow corner has the lowest plant gain (100 fF per unit duty at 320 fF against 133 at tt) and the smallest pump current over the ramp's, so Ki there is 0.014 a race against 0.021 at tt and the slow pole (1 + Kp) / Ki lies near 96 us.
+- Kp at 355 fF at the fast corner reads 0.96 from these parameters, above the loop budget's 0.9, with the hold capacitor at 0.743 pF. The step still settles at Q 1.2 in 180 us with no sign of ringing past 4 fF.
+- Started at rest at its static position, the membrane rang by about 0.2 fF, because DRIVE's pulse comes in the second half of each period. The settled start now runs the membrane for 400 periods at the settled duty first.
+- The wake-up from rest, with the integrator held at the common mode for 64 periods, brings the membrane to about 292 to 295 fF at tt by the integrator's release (proportional path alone), where the whole-circuit wake run of the README had it near 301 fF. No run has compared the two yet.
