@@ -26,7 +26,7 @@ def deck(header, netlist):
 .include {netlist}
 .include {ngspice.standard_cells()}
 .include {ROOT}/spice/taivar.spice
-.include {ROOT}/spice/taivar_sensor.spice
+{ngspice.schematic_unless_given(netlist, "taivar_sensor")}
 .include {GATES}
 {(ROOT / "benches/powerdown.spice").read_text()}
 .end

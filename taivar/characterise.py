@@ -167,14 +167,16 @@ def characterise(folder, header, netlist, vdd, vddh, temp):
     """Run every block deck at the corner and return the model's parameters and the CPU seconds spent."""
     folder = Path(folder)
     text = Path(netlist).read_text()
-    sensor_cell = ROOT / "spice/taivar_sensor.spice"
+    # The drawn sensor comes in the netlist; where it is not drawn, its schematic is included.
+    drawn = not ngspice.schematic_unless_given(netlist, "taivar_sensor")
+    sensor_cell = [] if drawn else [ROOT / "spice/taivar_sensor.spice"]
     cpu_s = 0.0
     parameters = {"vdd_v": vdd, "vddh_v": vddh, "temp_c": temp}
 
     # RACE
     race_names = ["race_capacitance_ff", "race_tuning_v", "release_ns", "window_end_ns", "sense_cross_ns",
                   "sense_edge_ns", "reference_cross_ns", "reference_edge_ns", "sense_rms_v"]
-    figures = ngspice.run(bench_deck("loop model races", "model_race.sp", header, netlist, [sensor_cell]),
+    figures = ngspice.run(bench_deck("loop model races", "model_race.sp", header, netlist, sensor_cell),
                           folder, "model_race", race_names)
     cpu_s += figures["cpu_s"]
     printed = ngspice.figures((folder / "model_race.log").read_text())

@@ -34,7 +34,7 @@ def deck(title, header, netlist, parameters, stop_us, control, initial="", seque
 .include {netlist}
 .include {ngspice.standard_cells()}
 .include {ROOT}/spice/taivar.spice
-.include {ROOT}/spice/taivar_sensor.spice
+{ngspice.schematic_unless_given(netlist, "taivar_sensor")}
 {cosim}
 .param {settings}
 .options {options}

@@ -33,6 +33,19 @@ class SimulationError(RuntimeError):
     pass
 
 
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.M | re.I)
+
+
+def schematic_unless_given(netlist, cell):
+    """An include of the cell's schematic from spice/, or nothing where signoff's netlist already holds the cell,
+    as it holds the drawn sensor's extracted netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SimulationError(f"signoff's netlist is not at {path}")
+    given = {name.lower() for name in SUBCIRCUIT.findall(path.read_text())}
+    return "" if cell.lower() in given else f".include {ROOT}/spice/{cell}.spice"
+
+
 def figures(text):
     """{name: [values]} of every line 'name = number' in ngspice's output, names in lower case."""
     found = {}

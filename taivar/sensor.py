@@ -11,8 +11,13 @@ from taivar import ngspice
 ROOT = Path(__file__).resolve().parent.parent
 
 VTH_V = 0.25
-REFERENCE_FF = 316.5  # reference node at code 13 as the race sees it at the typical corner (the capacitor alone is 320 fF)
-PARASITIC_FF = 58.4  # dQ/dV of the sense node at 0.25 V (ramp drain, comparator input, leakage copies, wire), typical corner
+# The law's two capacitances are those of the drawn sensor at the typical corner, fitted to the trim bench's
+# balances at 280 and 355 fF at code 13 on its extracted netlist.
+REFERENCE_FF = 315.7  # reference node at code 13 as the race sees it
+PARASITIC_FF = 81.1  # sense node's dQ/dV at 0.25 V, devices and wiring
+# dQ/dV of the sense node's devices alone at 0.25 V (ramp drain, comparator input, leakage copies), from the
+# input charge bench on the schematic at the typical corner
+SENSE_DEVICES_FF = 58.4
 PAD_FF = 50.0  # sense pad of the bench, a kit parasitic capacitor
 TARGETS_FF = (280.0, 320.0, 355.0)
 NOMINAL_CODE = 13
@@ -158,7 +163,7 @@ BENCH = """* sensor balance through the loop filter, {name}
 .include {header}
 .include {netlist}
 .include {cells}
-.include {root}/spice/taivar_sensor.spice
+{sensor}
 {circuit}
 .options {options}
 .param {code}
@@ -256,7 +261,8 @@ def race_deck(name, header, netlist, code, jobs, options=None):
                        before=f"{BEFORE_NS:g}", after=f"{AFTER_NS:g}", index=index)
             for index, (cmems_ff, vtune_v) in enumerate(jobs)]
     circuit = balance_circuit((ROOT / "spice/taivar.spice").read_text())
-    return BENCH.format(name=name, header=header, netlist=netlist, cells=ngspice.standard_cells(), root=ROOT,
+    return BENCH.format(name=name, header=header, netlist=netlist, cells=ngspice.standard_cells(),
+                        sensor=ngspice.schematic_unless_given(netlist, "taivar_sensor"),
                         circuit=circuit, code=settings, vth=VTH_V, pad=PAD_FF, trims=trims, clock=f"{CLOCK_NS:g}",
                         high=f"{PERIOD_NS / 2 - 0.2:g}", period=f"{PERIOD_NS:g}", release=f"{RELEASE_NS:g}",
                         release_end=f"{RELEASE_NS + 0.2:g}", jobs="\n".join(runs), options=options or SOLVER_OPTIONS[0])
@@ -440,8 +446,9 @@ def charge_slopes(thresholds_v, crossings_ns, current_ua, capacitor_ff):
     return slopes
 
 
-def charge_figures(text, parasitic_ff=PARASITIC_FF):
-    """Lines "charge_slope_ff" and "charge_slope_error_ff" (dQ/dV less the tuning law's parasitic) for each
+def charge_figures(text, parasitic_ff=SENSE_DEVICES_FF):
+    """Lines "charge_slope_ff" and "charge_slope_error_ff" (dQ/dV less the devices' share of the law's parasitic)
+    for each
     threshold of a run log of the input charge bench."""
     figures = printed_figures(text, ("threshold_v", "crossing_ns", "charge_current_ua", "charge_capacitor_ff"))
     if len(figures["charge_current_ua"]) != 1 or len(figures["charge_capacitor_ff"]) != 1:

@@ -1,10 +1,14 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from taivar import macro
 
 FF = 1e-15
+
+
+BLOCKS = Path(__file__).parent / "cases/blocks_schematic.spice"
 
 
 def test_the_error_is_the_last_window_less_the_target():
@@ -75,10 +79,18 @@ def test_a_start_position_at_or_past_the_sense_electrode_fails(position):
         macro.pins(0.25, 13, start_position=position)
 
 
+def test_the_sensor_schematic_goes_in_only_where_the_netlist_lacks_it():
+    parameters = macro.pins(0.25, 13)
+    schematic = macro.deck("schematic", "header.spice", BLOCKS, parameters, 1.0, "run")
+    drawn = macro.deck("drawn", "header.spice", BLOCKS.parent / "blocks_drawn_sensor.spice", parameters, 1.0, "run")
+    assert "spice/taivar_sensor.spice" in schematic
+    assert "spice/taivar_sensor.spice" not in drawn
+
+
 def test_the_gate_netlist_stands_in_for_the_rtl():
     parameters = macro.pins(0.25, 13)
-    rtl = macro.deck("rtl", "header.spice", "cells.spice", parameters, 1.0, "run")
-    gates = macro.deck("gates", "header.spice", "cells.spice", parameters, 1.0, "run", sequencer=macro.GATES)
+    rtl = macro.deck("rtl", "header.spice", BLOCKS, parameters, 1.0, "run")
+    gates = macro.deck("gates", "header.spice", BLOCKS, parameters, 1.0, "run", sequencer=macro.GATES)
     assert "d_cosim" in rtl and str(macro.GATES) not in rtl
     assert "d_cosim" not in gates and f".include {macro.GATES}" in gates
 

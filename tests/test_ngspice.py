@@ -1,4 +1,5 @@
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -100,3 +101,20 @@ def test_trim_bits_put_the_least_significant_bit_on_trim0():
 def test_a_run_that_stops_early_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(RC_DECK.replace("r1 a b 1k", "r1 a b 1k\nb1 b 0 i=1/0"), tmp_path, "stops", ["tau"])
+
+
+# SCHEMATIC OR DRAWN CELL
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_a_drawn_cell_in_the_netlist_keeps_its_schematic_out():
+    assert ngspice.schematic_unless_given(CASES / "blocks_drawn_sensor.spice", "taivar_sensor") == ""
+    include = ngspice.schematic_unless_given(CASES / "blocks_schematic.spice", "taivar_sensor")
+    assert include == f".include {ngspice.ROOT}/spice/taivar_sensor.spice"
+    assert ngspice.schematic_unless_given(CASES / "blocks_drawn_sensor.spice", "taivar_race") == ""
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.schematic_unless_given(tmp_path / "absent.spice", "taivar_sensor")

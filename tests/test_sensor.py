@@ -5,6 +5,8 @@ import pytest
 
 from taivar import ngspice, sensor
 
+NETLIST = Path(__file__).parent / "cases/blocks_schematic.spice"
+
 
 # TUNING LAW
 
@@ -151,10 +153,10 @@ def cells(monkeypatch, tmp_path):
 def test_balance_errors_with_pad_scale(monkeypatch, tmp_path):
     model = Model(short_ff=0.0, pad_scale=0.9)
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
-    errors = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)[0]
+    errors = sensor.balance_errors(tmp_path, "check", "header", NETLIST, 13)[0]
     assert errors == pytest.approx([0.0, 0.0, 0.0], abs=0.005)
     model.short_ff = 4.0
-    errors, slopes = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)
+    errors, slopes = sensor.balance_errors(tmp_path, "check", "header", NETLIST, 13)
     assert slopes == pytest.approx([SLOPE_V] * 3)
     assert errors[1] == pytest.approx(-4.0 * sensor.tuning_voltage(320.0) / sensor.VTH_V, abs=0.005)
     assert errors[0] > errors[1] > errors[2]
@@ -163,7 +165,7 @@ def test_balance_errors_with_pad_scale(monkeypatch, tmp_path):
 def test_balance_errors_race_four_times_near_the_balance(monkeypatch, tmp_path):
     model = Model(short_ff=1.0, bend=0.1)
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
-    errors = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)[0]
+    errors = sensor.balance_errors(tmp_path, "check", "header", NETLIST, 13)[0]
     assert model.jobs == [2, 2]
     expected = [(model.balance(sensor.tuning_voltage(target), 13) - target) for target in sensor.TARGETS_FF]
     assert errors == pytest.approx(expected, abs=0.06)
@@ -172,20 +174,20 @@ def test_balance_errors_race_four_times_near_the_balance(monkeypatch, tmp_path):
 def test_far_balance_gets_a_third_race(monkeypatch, tmp_path):
     model = Model(short_ff=9.0, bend=0.1)
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
-    errors = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)[0]
+    errors = sensor.balance_errors(tmp_path, "check", "header", NETLIST, 13)[0]
     assert model.jobs == [2, 3]
     expected = [(model.balance(sensor.tuning_voltage(target), 13) - target) for target in sensor.TARGETS_FF]
     assert errors[1] == pytest.approx(expected[1], abs=0.02)
     assert errors == pytest.approx(expected, abs=0.1)
     model.short_ff = -9.0
-    assert sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)[0][1] == pytest.approx(-expected[1],
+    assert sensor.balance_errors(tmp_path, "check", "header", NETLIST, 13)[0][1] == pytest.approx(-expected[1],
                                                                                                    abs=0.3)
 
 
 def test_trim_search_finds_the_code(monkeypatch, tmp_path, header):
     model = Model(short_ff=6.9)
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
-    code, errors = sensor.trim_search(tmp_path, header, "netlist")
+    code, errors = sensor.trim_search(tmp_path, header, NETLIST)
     assert code == 16
     assert max(map(abs, errors)) < 0.01
     assert model.decks[:3] == ["trim13_0", "trim13_more_0", "trim21_0"] and model.decks[-1] == "trim16_targets_0"
@@ -197,7 +199,7 @@ def test_trim_search_finds_the_code(monkeypatch, tmp_path, header):
 def test_trim_search_with_a_large_pad_and_a_bend(monkeypatch, tmp_path, header):
     model = Model(short_ff=-20.0, pad_scale=1.1, bend=0.1)
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
-    code, errors = sensor.trim_search(tmp_path, header, "netlist")
+    code, errors = sensor.trim_search(tmp_path, header, NETLIST)
     assert code == 4
     expected = [model.balance(sensor.tuning_voltage(target), code) - target for target in sensor.TARGETS_FF]
     assert errors == pytest.approx(expected, abs=0.1)
@@ -206,7 +208,7 @@ def test_trim_search_with_a_large_pad_and_a_bend(monkeypatch, tmp_path, header):
 def test_trim_search_keeps_code_13_when_it_is_best(monkeypatch, tmp_path, header):
     model = Model(short_ff=0.3)
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
-    code, errors = sensor.trim_search(tmp_path, header, "netlist")
+    code, errors = sensor.trim_search(tmp_path, header, NETLIST)
     assert code == 13 and model.decks == ["trim13_0", "trim13_more_0", "trim21_0"]
     assert errors[1] == pytest.approx(-0.3 * sensor.tuning_voltage(320.0) / sensor.VTH_V, abs=0.005)
 
@@ -214,7 +216,7 @@ def test_trim_search_keeps_code_13_when_it_is_best(monkeypatch, tmp_path, header
 def test_trim_search_downward(monkeypatch, tmp_path, header):
     model = Model(short_ff=-9.2)
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
-    assert sensor.trim_search(tmp_path, header, "netlist")[0] == 9
+    assert sensor.trim_search(tmp_path, header, NETLIST)[0] == 9
 
 
 @pytest.mark.parametrize("short_ff, code", [(-28.4, 3), (34.7, 25)])
@@ -222,7 +224,7 @@ def test_trim_search_at_the_cap_corners(monkeypatch, tmp_path, header, short_ff,
     # The reference as at the cmim's wcs and bcs corners, with the refcap's step of about 2.9 fF
     model = Model(short_ff=short_ff, step_ff=2.9)
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
-    found, errors = sensor.trim_search(tmp_path, header, "netlist")
+    found, errors = sensor.trim_search(tmp_path, header, NETLIST)
     assert found == code
     assert max(map(abs, errors)) < 2.9 / 2 * 1.1
 
@@ -230,14 +232,14 @@ def test_trim_search_at_the_cap_corners(monkeypatch, tmp_path, header, short_ff,
 def test_unfired_comparator_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(sensor.ngspice, "run", Model(short_ff=0.0, fired=0).run)
     with pytest.raises(ngspice.SimulationError):
-        sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)
+        sensor.balance_errors(tmp_path, "check", "header", NETLIST, 13)
 
 
 def test_stopped_transient_fails(monkeypatch, tmp_path):
     log = "doAnalyses: TRAN:  Timestep too small; time = 3.15e-07\ntran simulation(s) aborted\n"
     monkeypatch.setattr(sensor.ngspice, "run", Model(short_ff=0.0, log=log).run)
     with pytest.raises(ngspice.SimulationError, match="too small"):
-        sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)
+        sensor.balance_errors(tmp_path, "check", "header", NETLIST, 13)
 
 
 def test_header_without_temperature_fails(monkeypatch, tmp_path):
@@ -245,11 +247,11 @@ def test_header_without_temperature_fails(monkeypatch, tmp_path):
     path.write_text(".param vdd=1.08\n")
     monkeypatch.setattr(sensor.ngspice, "run", Model(short_ff=0.0).run)
     with pytest.raises(ngspice.SimulationError):
-        sensor.trim_search(tmp_path, path, "netlist")
+        sensor.trim_search(tmp_path, path, NETLIST)
 
 
 def test_race_deck_lists_every_job():
-    deck = sensor.race_deck("check", "header", "netlist", 31, [(230.0, 0.23), (236.0, 0.23), (300.0, 0.27)])
+    deck = sensor.race_deck("check", "header", NETLIST, 31, [(230.0, 0.23), (236.0, 0.23), (300.0, 0.27)])
     assert deck.count("\ntran 0.1n") == 3
     assert "echo \"change2 = $&change\"" in deck
     assert ".param trim0=1 trim1=1 trim2=1 trim3=1 trim4=1" in deck
@@ -259,7 +261,7 @@ def test_race_deck_lists_every_job():
 
 
 def test_race_reads_the_integrating_capacitor_around_the_race():
-    deck = sensor.race_deck("check", "header", "netlist", 13, [(270.0, 0.25)])
+    deck = sensor.race_deck("check", "header", NETLIST, 13, [(270.0, 0.25)])
     assert "let held = v(xdut.integrator_out) - v(xdut.integral)" in deck
     assert "let change = after - before" in deck
     release_ns, fall_ns = sensor.CLOCK_NS + 50, sensor.CLOCK_NS + sensor.PERIOD_NS / 2
@@ -272,13 +274,13 @@ def test_one_race_a_target_with_known_slopes(monkeypatch, tmp_path):
     model = Model(short_ff=2.0)
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
     centres = [283.0, 318.0, 350.0]
-    errors, _ = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13, centres, [SLOPE_V] * 3)
+    errors, _ = sensor.balance_errors(tmp_path, "check", "header", NETLIST, 13, centres, [SLOPE_V] * 3)
     assert model.jobs == [3]
     assert errors[1] == pytest.approx(-2.0 * sensor.tuning_voltage(320.0) / sensor.VTH_V, abs=0.005)
     with pytest.raises(ValueError, match="swapped"):
-        sensor.balance_errors(tmp_path, "check", "header", "netlist", 13, centres, [-SLOPE_V] * 3)
+        sensor.balance_errors(tmp_path, "check", "header", NETLIST, 13, centres, [-SLOPE_V] * 3)
     with pytest.raises(ValueError):
-        sensor.balance_errors(tmp_path, "check", "header", "netlist", 13, centres[:2], [SLOPE_V] * 3)
+        sensor.balance_errors(tmp_path, "check", "header", NETLIST, 13, centres[:2], [SLOPE_V] * 3)
 
 
 def test_swapped_sign_of_the_change_fails(monkeypatch, tmp_path):
@@ -286,7 +288,7 @@ def test_swapped_sign_of_the_change_fails(monkeypatch, tmp_path):
     model.change = lambda offset_ff: -SLOPE_V * offset_ff
     monkeypatch.setattr(sensor.ngspice, "run", model.run)
     with pytest.raises(ValueError, match="swapped"):
-        sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)
+        sensor.balance_errors(tmp_path, "check", "header", NETLIST, 13)
 
 
 def test_stopped_deck_runs_again_with_the_next_setting(monkeypatch, tmp_path):
@@ -300,7 +302,7 @@ def test_stopped_deck_runs_again_with_the_next_setting(monkeypatch, tmp_path):
         return model.run(deck, folder, name, wanted)
 
     monkeypatch.setattr(sensor.ngspice, "run", run)
-    errors, _ = sensor.balance_errors(tmp_path, "check", "header", "netlist", 13)
+    errors, _ = sensor.balance_errors(tmp_path, "check", "header", NETLIST, 13)
     assert calls == ["check_0", "check_1", "check_more_0"]
     assert errors == pytest.approx([0.0, 0.0, 0.0], abs=0.005)
 
@@ -410,7 +412,7 @@ def test_charge_figures_refuse_missing_or_garbled_logs(text):
 
 def test_charge_main_prints_figures_and_fails_without_a_log(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text(log_of([0.24, 0.26], [sensor.PARASITIC_FF + 2.0] * 2))
+    (tmp_path / "run.log").write_text(log_of([0.24, 0.26], [sensor.SENSE_DEVICES_FF + 2.0] * 2))
     assert sensor.main(["charge", "run.log"]) == 0
     assert "charge_slope_error_ff = 2.0000" in capsys.readouterr().out
     assert sensor.main(["charge", "missing.log"]) == 1
