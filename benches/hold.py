@@ -1,6 +1,6 @@
-"""Whole circuit holding a target after the corner's trim, started at the race's balance at the corner with the
-control voltage that gives its drive on the corner's own PWM and driver, as a short run with the membrane pinned
-measures it."""
+"""Whole circuit holding a target after the corner's trim, started from the loop model's settled state at the
+corner and trim code, with the control voltage moved to give the model's drive on the corner's own PWM and driver
+as a short run with the membrane pinned measures it, and compared with the model once settled."""
 
 import argparse
 import math
@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from taivar import loop, macro, ngspice, sensor  # noqa: E402
+from taivar import loop, macro, model, ngspice, sensor  # noqa: E402
 from taivar.varactor import Varactor  # noqa: E402
 
 PD_RELEASE_US = 1.0
@@ -61,15 +61,14 @@ echo "start_sense_rms = $&sense_rms"
 """
 
 
-def start_control(folder, header, netlist, target_ff, start_ff, vddh, temp, varactor, code):
-    """The drive that holds the membrane at start_ff, the control voltage that gives it, the first guess and what
-    it gave, and the sense electrode's rms voltage, from a run of the whole circuit with VTUNE at the target's and
-    the membrane pinned at start_ff.
+def start_control(folder, header, netlist, target_ff, start_ff, guess_v, vddh, temp, varactor, code):
+    """The drive that holds the membrane at start_ff, the control voltage that gives it, what the guess gave, and
+    the sense electrode's rms voltage, from a run of the whole circuit with VTUNE at the target's, the membrane
+    pinned at start_ff and the integrator at guess_v.
 
-    At the law's control voltage the corner's own PWM and driver gave drives up to 0.04 of VDDH squared away from
-    the law's, so the guess from the law is run once and moved along the law's slope."""
+    The model's PWM comes from a run of the PWM alone, whose drive the whole circuit need not repeat exactly, so
+    the guess is run once and moved along the law's slope."""
     start = start_ff * 1e-15
-    guess_v = loop.control_voltage(varactor.duty(start, vddh, temp, sensor.sense_rms_v(start_ff)))
     parameters = macro.pins(sensor.tuning_voltage(target_ff), code, 0.0, PD_RELEASE_US,
                             start_position=varactor.position(start), start_release_us=1e6)
     end = MEMBRANE_RELEASE_US
@@ -79,7 +78,7 @@ def start_control(folder, header, netlist, target_ff, start_ff, vddh, temp, vara
     sense_v = figures["start_sense_rms"]
     duty = varactor.duty(start, vddh, temp, sense_v)
     control_v = macro.corrected_control(guess_v, figures["start_drive_square"], duty)
-    return duty, control_v, guess_v, figures["start_drive_square"], sense_v, figures["cpu_s"]
+    return duty, control_v, figures["start_drive_square"], sense_v, figures["cpu_s"]
 
 
 def initial(control_v):
@@ -101,19 +100,20 @@ def main():
     target = arguments.target_ff * 1e-15
 
     code = sensor.trim_code(header, netlist, folder) if arguments.code is None else arguments.code
-    # The loop settles where the race is even, the target plus the trim's balance error at the corner.
-    balance_ff = arguments.target_ff + sensor.balance_errors(folder, "balance", header, netlist, code,
-                                                             targets=(arguments.target_ff,))[0][0]
+    settled, model_cpu_s = model.settled_at_corner(folder, header, netlist, vdd, vddh, temp, arguments.target_ff, code)
+    model_ff = settled["capacitance_ff"]
     varactor = Varactor.from_source()
-    duty, control_v, guess_v, guess_square, sense_v, start_cpu_s = start_control(
-        folder, header, netlist, arguments.target_ff, balance_ff, vddh, temp, varactor, code)
+    guess_v = settled["integrator_v"]
+    duty, control_v, guess_square, sense_v, start_cpu_s = start_control(
+        folder, header, netlist, arguments.target_ff, model_ff, guess_v, vddh, temp, varactor, code)
     stop = SETTLE_US + 2 * WINDOW_US
     first, second = SETTLE_US, SETTLE_US + WINDOW_US
     parameters = macro.pins(sensor.tuning_voltage(arguments.target_ff), code, arguments.coupling_ff * 1e-15,
-                            PD_RELEASE_US, start_position=varactor.position(balance_ff * 1e-15),
+                            PD_RELEASE_US, start_position=varactor.position(model_ff * 1e-15),
                             start_release_us=MEMBRANE_RELEASE_US)
     print(f"code = {code}")
-    print(f"start_ff = {balance_ff:.3f}")
+    print(f"model_ff = {model_ff:.3f}")
+    print(f"model_cpu_s = {model_cpu_s:.1f}")
     print(f"drive_duty = {duty:.4f}")
     print(f"guess_control_v = {guess_v:.4f}")
     print(f"guess_drive_square = {guess_square:.4f}")
@@ -138,6 +138,8 @@ def main():
     print(f"integrator_drift_mv = {abs(figures['v_second'] - figures['v_first']) * 1e3:.4f}")
     print(f"lock_us = {figures.get('lock_s', math.nan) * 1e6:.3f}")
     print(f"error_ff = {error_ff:.4f}")
+    # Like the error, the difference from the model is nan unless the run settled.
+    print(f"model_delta_ff = {error_ff + arguments.target_ff - model_ff:.4f}")
     print(f"power_uw = {-(figures['core_a'] * vdd + figures['high_a'] * vddh) * 1e6:.3f}")
 
 

@@ -37,7 +37,10 @@ def main():
         print(f"settled_{target:.0f}_ff = {settled['capacitance_ff']:.3f}")
         print(f"settled_{target:.0f}_duty = {settled['duty']:.4f}")
 
-    settle_us, final_ff, _ = model.step_settling(loop)
+    settle_us, final_ff, trace = model.step_settling(loop)
+    # The step's capacitance cycle by cycle, for the datasheet's plot
+    rows = [f"{(number + 1) * model.PERIOD_NS / 1000:g} {cycle.capacitance_ff:.4f}" for number, cycle in enumerate(trace)]
+    (folder / "model_step.txt").write_text("time_us capacitance_ff\n" + "\n".join(rows) + "\n")
     print(f"step_final_ff = {final_ff:.3f}")
     print(f"settle_us = {settle_us:g}")
 

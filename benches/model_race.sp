@@ -1,5 +1,5 @@
 Loop model: race times against the sense capacitance and the tuning voltage
-* One race a point, each with its own sense capacitance and tuning voltage, at the nominal trim code.
+* One race a point, each with its own sense capacitance and tuning voltage, at one trim code.
 * Each run prints the times from the ramps' release to each comparator's input crossing and to its
 * edge, and the sense electrode's rms voltage over the period.
 
@@ -24,14 +24,18 @@ vth threshold_source 0 0.25
 rth threshold_source VTH 1k
 vtune tune_source 0 0.25
 rtune tune_source VTUNE 1k
-* code 13
-vtrim trim_source 0 {vdd}
-rtrim0 trim_source TRIM0 1k
-rtrim2 trim_source TRIM2 1k
-rtrim3 trim_source TRIM3 1k
-vtrim_low trim_low 0 0
-rtrim1 trim_low TRIM1 1k
-rtrim4 trim_low TRIM4 1k
+* The trim code's bits, code 13 unless the script sets them
+.param trim_bit0=1 trim_bit1=0 trim_bit2=1 trim_bit3=1 trim_bit4=0
+vtrim0 trim0_source 0 {vdd * trim_bit0}
+rtrim0 trim0_source TRIM0 1k
+vtrim1 trim1_source 0 {vdd * trim_bit1}
+rtrim1 trim1_source TRIM1 1k
+vtrim2 trim2_source 0 {vdd * trim_bit2}
+rtrim2 trim2_source TRIM2 1k
+vtrim3 trim3_source 0 {vdd * trim_bit3}
+rtrim3 trim3_source TRIM3 1k
+vtrim4 trim4_source 0 {vdd * trim_bit4}
+rtrim4 trim4_source TRIM4 1k
 
 * The varactor at a fixed position, pad included
 cmems SENSE VSS 320f

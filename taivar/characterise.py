@@ -5,7 +5,7 @@ import math
 import re
 from pathlib import Path
 
-from taivar import loopfilter, ngspice
+from taivar import loop, loopfilter, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -154,6 +154,13 @@ echo "lowpass_early_v = $&lowpass_early"
 """
 
 
+def race_body(code):
+    """The race deck with its trim pins at this code."""
+    bits = " ".join(f"{name}={value}" for name, value in loop.trim_bits(code).items())
+    return ngspice.replace_once((ROOT / "benches/model_race.sp").read_text(),
+                                ".param trim_bit0=1 trim_bit1=0 trim_bit2=1 trim_bit3=1 trim_bit4=0", f".param {bits}")
+
+
 def lowpass_capacitance_pf(resistance_kohm, start_v, early_v, span_s=50e-9, current_a=1e-6):
     """The low-pass capacitor from its voltage 50 ns apart early in a 1 uA charge: dV = (I - V / R) dt / C."""
     mean_v = (start_v + early_v) / 2
@@ -163,8 +170,9 @@ def lowpass_capacitance_pf(resistance_kohm, start_v, early_v, span_s=50e-9, curr
     return (current_a - mean_v / (resistance_kohm * 1e3)) * span_s / rise_v * 1e12
 
 
-def characterise(folder, header, netlist, vdd, vddh, temp):
-    """Run every block deck at the corner and return the model's parameters and the CPU seconds spent."""
+def characterise(folder, header, netlist, vdd, vddh, temp, code=loop.TRIM_NOMINAL):
+    """Run every block deck at the corner, the races at this trim code, and return the model's parameters and the
+    CPU seconds spent."""
     folder = Path(folder)
     text = Path(netlist).read_text()
     # The drawn sensor comes in the netlist; where it is not drawn, its schematic is included.
@@ -176,7 +184,7 @@ def characterise(folder, header, netlist, vdd, vddh, temp):
     # RACE
     race_names = ["race_capacitance_ff", "race_tuning_v", "release_ns", "window_end_ns", "sense_cross_ns",
                   "sense_edge_ns", "reference_cross_ns", "reference_edge_ns", "sense_rms_v"]
-    figures = ngspice.run(bench_deck("loop model races", "model_race.sp", header, netlist, sensor_cell),
+    figures = ngspice.run(deck(f"loop model races at trim code {code}", race_body(code), header, netlist, sensor_cell),
                           folder, "model_race", race_names)
     cpu_s += figures["cpu_s"]
     printed = ngspice.figures((folder / "model_race.log").read_text())

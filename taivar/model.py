@@ -233,12 +233,16 @@ class Cycle:
 
 
 class Loop:
-    def __init__(self, parameters, membrane=None):
+    """The loop at one corner. trimmed: the reference moved so that the race balances at 320 fF at the corner, a
+    trim without its quantization; otherwise the race as the corner's runs found it at their trim code."""
+
+    def __init__(self, parameters, membrane=None, trimmed=True):
         self.parameters = check_parameters(parameters)
         p = self.parameters
         self.membrane = membrane or Membrane.from_source()
         self.race = Race(p["race"], p["release_ns"], p["window_end_ns"], p["window_ns"])
-        self.race.trim_at(sensor.TARGETS_FF[1])
+        if trimmed:
+            self.race.trim_at(sensor.TARGETS_FF[1])
         self.pwm = Pwm(p["pwm"]["control_v"], p["pwm"]["duty"])
         self.vddh = p["vddh_v"]
         self.stiffness = self.membrane.varactor.stiffness(p["temp_c"])
@@ -362,11 +366,11 @@ class Loop:
         return state
 
 
-def settled_at_corner(folder, header, netlist, vdd, vddh, temp, target_ff):
-    """The settled state of Loop.settled_state at target_ff, from block runs of the corner made in folder, for
-    benches that start the transistor loop where the model settles."""
-    parameters, _ = characterise(folder, header, netlist, vdd, vddh, temp)
-    return Loop(parameters).settled_state(target_ff)
+def settled_at_corner(folder, header, netlist, vdd, vddh, temp, target_ff, code):
+    """The settled state of Loop.settled_state at target_ff and the CPU seconds of the block runs of the corner,
+    made in folder at this trim code, for benches that start the transistor loop where the model settles."""
+    parameters, cpu_s = characterise(folder, header, netlist, vdd, vddh, temp, code)
+    return Loop(parameters, trimmed=False).settled_state(target_ff), cpu_s
 
 
 # FIGURES

@@ -256,3 +256,10 @@ def test_pwm_points_from_a_stepped_waveform():
     assert controls == pytest.approx([0.13, 0.19, 0.31, 0.37])
     assert duties == pytest.approx([(v - 0.1) / 0.3 for v in controls], abs=0.01)
     assert acquire_us == pytest.approx(1.0)
+
+
+def test_the_race_deck_takes_the_trim_code():
+    assert ".param trim_bit0=1 trim_bit1=0 trim_bit2=1 trim_bit3=0 trim_bit4=1" in characterise.race_body(21)
+    assert ".param trim_bit0=1 trim_bit1=0 trim_bit2=1 trim_bit3=1 trim_bit4=0" in characterise.race_body(13)
+    with pytest.raises(ValueError):
+        characterise.race_body(32)
