@@ -27,6 +27,9 @@ ITEM_GAP = 0.9
 # The ramp nodes get two empty tracks on each side, since every fF on SENSE moves the target.
 QUIET = ("SENSE", "reference")
 QUIET_SPACE = 2.0
+BOTTOM = "xreference_capacitor.bottom"
+# Bit 0's switches stand under its only lane, near the middle of the array.
+TRIM_ORDER = (4, 3, 2, 1, 0)
 GROUP_GAP = 2.5
 TAP_HEIGHT = 0.36
 TAP_CLEARANCE = 0.6
@@ -202,12 +205,48 @@ def place_row(placer, groups, y):
 # CAPACITOR ARRAY
 
 def place_array(placer, slots, y0):
-    """Units on a grid, each bottom plate carried by a Metal5 tab to a Metal4 wire in the gap to its left.
-    Every top plate joins one TopMetal1 comb, which is TOP. Dummies have both plates on TOP."""
+    """Units on a grid, each bottom plate carried by a Metal5 tab to a Metal4 lane of its bit in a gap beside it.
+    Every top plate joins one TopMetal1 comb, which is TOP. Dummies have both plates on TOP.
+
+    An off bit's plates sit on TOP, so whatever its lane couples to, other than TOP, moves the other codes.
+    Lanes of different nets in one gap have a TOP shield between them, and the fixed part's VSS lane has a gap
+    of its own, so a column that sends VSS to its left gap sends its units to the gap on its right."""
     d = placer.d
     pitch_x, pitch_y, gap = 6.65, 4.0, 4.0
     columns = max(c for c, _ in slots) + 1
     rows = max(r for _, r in slots) + 1
+    top = y0 + 1.0 + rows * pitch_y
+    vss_columns = {c for (c, _), s in slots.items() if s and s["net"] == "VSS"}
+
+    def gap_of(c, net):
+        return c + 1 if c in vss_columns and net != "VSS" else c
+
+    lanes, side = {}, {}
+    for (c, r), s in slots.items():
+        if s and s["net"]:
+            g = gap_of(c, s["net"])
+            lanes.setdefault(g, set()).add(s["net"])
+            side[s["net"], g] = min(side.get((s["net"], g), 1), int(g == c))
+    lane_x = {}
+    for g, nets in lanes.items():
+        # A gap that serves the columns on both sides has the left column's lanes on its left, so that
+        # no two tabs meet.
+        nets = sorted(nets, key=lambda n: (side[n, g], n))
+        # Lanes and shields alternate, spread over the gap.
+        wires = 2 * len(nets) - 1
+        for k, net in enumerate(nets):
+            lane_x[(g, net)] = g * pitch_x + 0.4 + (2 * k + 0.5) * (gap - 0.8) / wires
+        shields = [g * pitch_x + 0.4 + (2 * k + 1.5) * (gap - 0.8) / wires for k in range(len(nets) - 1)]
+        if "VSS" in nets:
+            shields = [g * pitch_x + 0.6, g * pitch_x + gap - 0.6]
+            lane_x[(g, "VSS")] = g * pitch_x + gap / 2
+        for x in shields:
+            d.rect("m4", x - WIRE / 2, y0 - 0.5, x + WIRE / 2, top + 1.4 + 0.145)
+            d.m4.append((x, y0 - 0.5, top + 1.545, "reference"))
+            d.square("v4", x, top + 1.4, VIA)
+        if shields:
+            d.rect("m5", min(shields) - 0.5, top + 0.8, max(shields) + 0.5, top + 2.0)
+            d.square("tv1", (min(shields) + max(shields)) / 2, top + 1.4, 0.42)
     for (c, r), slot in sorted(slots.items(), key=lambda s: (s[0][0], s[0][1])):
         if slot is None:
             continue
@@ -222,19 +261,25 @@ def place_array(placer, slots, y0):
         ox, oy = cx - size / 2, cy - size / 2
         placer.reference(slot["variant"], (ox, oy))
         plate_left = ox - 0.6
+        plate_right = ox + size + 0.6
         plate_bottom = oy - 0.6
         if slot["net"] is None:
             d.rect("m5", ox - 0.6, plate_bottom - 0.7, ox + size + 0.6, plate_bottom)
             d.square("tv1", cx, plate_bottom - 0.3, 0.42)
             continue
-        nets = sorted({s["net"] for (sc, _), s in slots.items() if s and sc == c and s["net"]})
-        lane = nets.index(slot["net"])
-        lx = c * pitch_x + 0.4 + (lane + 0.5) * (gap - 0.8) / len(nets)
-        d.rect("m5", lx - 0.15, cy - 0.2, plate_left + 0.1, cy + 0.2)
+        if slot.get("span"):
+            # TopMetal1 over the whole fixed part, joined to the comb's teeth beside it
+            left = cx - slot["span"][0] * pitch_x / 2 - 1.325
+            d.rect("tm1", left, oy - 0.6, left + slot["span"][0] * pitch_x + 2.65, oy + size + 0.6)
+        lg = gap_of(c, slot["net"])
+        lx = lane_x[(lg, slot["net"])]
+        if lg == c:
+            d.rect("m5", lx - 0.15, cy - 0.2, plate_left + 0.1, cy + 0.2)
+        else:
+            d.rect("m5", plate_right - 0.1, cy - 0.2, lx + 0.15, cy + 0.2)
         d.square("v4", lx, cy, VIA)
         d.pin(slot["net"], lx, cy, level=5)
     width = gap + columns * pitch_x
-    top = y0 + 1.0 + rows * pitch_y
     for c in range(columns):
         cx = gap + c * pitch_x + 1.325
         d.rect("tm1", cx - 1.325, y0 - 0.2, cx + 1.325, top + 2.3)
@@ -251,11 +296,9 @@ def wire(d, channels):
     """Each pin climbs (Metal2) or falls (Metal4) to its net's Metal3 track; Metal4 spines join a net's tracks."""
     tracks = {}
     lanes = {}
-    for index, (y0, pins) in enumerate(channels):
-        nets = sorted({p[0] for p in pins}, key=lambda n: (n not in QUIET, n))
-        for k, net in enumerate(nets):
-            spacing = k + 2 * sum(1 for q in nets[:k + 1] if q in QUIET)
-            tracks.setdefault(net, []).append([index, y0 + 0.4 + spacing * PITCH, [p[1] for p in pins if p[0] == net]])
+    for index, (y0, pins, slots) in enumerate(channels):
+        for net, slot in sorted(slots.items(), key=lambda s: s[1]):
+            tracks.setdefault(net, []).append([index, y0 + 0.4 + slot * PITCH, [p[1] for p in pins if p[0] == net]])
         for net, x, y, level in pins:
             ty = tracks[net][-1][1]
             if level == 1:
@@ -286,6 +329,39 @@ def wire(d, channels):
                 x1 = x0 + 0.8
             d.rect("m3", x0, y - WIRE / 2, x1, y + WIRE / 2)
     return tracks
+
+
+def track_slots(pins):
+    """Track of each net in a channel, the quiet nets with two empty tracks below them."""
+    nets = sorted({p[0] for p in pins}, key=lambda n: (n not in QUIET, n))
+    return {net: k + 2 * sum(1 for q in nets[:k + 1] if q in QUIET) for k, net in enumerate(nets)}
+
+
+def trim_slots(pins):
+    """Tracks of the switch channel. Nets that stay among the switches share tracks where they do not overlap,
+    then come the reference node and the bottom plates, three empty tracks apart, bit 4 nearest the array.
+
+    An off bit's bottom plate sits on the reference node, so its track must not run beside another bit's or VSS."""
+    nets = {p[0] for p in pins}
+    bottoms = sorted((n for n in nets if n.startswith(BOTTOM)), reverse=True)
+    rows = []
+    slots = {}
+    spans = {n: (min(p[1] for p in pins if p[0] == n) - 0.8, max(p[1] for p in pins if p[0] == n) + 0.8)
+             for n in nets}
+    for net in sorted(nets - set(bottoms) - {"reference"}, key=lambda n: spans[n]):
+        x0, x1 = spans[net]
+        for k, end in enumerate(rows):
+            if end < x0:
+                rows[k] = x1
+                slots[net] = k
+                break
+        else:
+            slots[net] = len(rows)
+            rows.append(x1)
+    slots["reference"] = len(rows) + 1
+    for k, net in enumerate(reversed(bottoms)):
+        slots[net] = len(rows) + 3 + 4 * k
+    return slots
 
 
 def spine_space(net, other):
@@ -371,9 +447,9 @@ def floorplan(devices, variant_of):
         {"taps": ("n", "VDD"), "items": centroid("xsense_ramp.xsource", "xreference_ramp.xsource",
                                                  "ABBAABBAABBA", "VDD", turned=True)},
     ]
-    switches = [item(f"xreference_capacitor.x{kind}{k}{s}") for k in range(5) for kind in ("ground", "short")
+    switches = [item(f"xreference_capacitor.x{kind}{k}{s}") for k in TRIM_ORDER for kind in ("ground", "short")
                 for s in "ab"]
-    inverters = [inverter_item(by_name[f"xreference_capacitor.xinvert{k}"]) for k in range(5)]
+    inverters = [inverter_item(by_name[f"xreference_capacitor.xinvert{k}"]) for k in TRIM_ORDER]
     trim = [{"taps": ("p", "VSS"), "items": switches}, {"items": inverters}]
     # SENSE's parasitic adds to the target itself, so its pair sits next to the ramps.
     return [sense["loads"], sense["stages"], sense["tail"], sense["pair"], ramps,
@@ -479,9 +555,9 @@ def main():
         before = len(d.pins)
         channel = place_row(placer, row, y)
         pins = d.pins[before:]
-        channels.append([channel, pins])
-        count = len({p[0] for p in pins}) + 2 * len({p[0] for p in pins} & set(QUIET))
-        y = channel + 0.8 + count * PITCH
+        assigned = trim_slots(pins) if row is rows[-1] else track_slots(pins)
+        channels.append([channel, pins, assigned])
+        y = channel + 0.8 + (max(assigned.values()) + 1) * PITCH
     before = len(d.pins)
     top_pin, top = place_array(placer, slots, y + 1.0)
     channels[-1][1] = channels[-1][1] + d.pins[before:] + [(top_net, top_pin[0], top_pin[1], 5)]

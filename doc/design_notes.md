@@ -621,6 +621,28 @@ The row is met at every corner, with 14 ns to spare at slow, but its bench also 
 - A gate contact 0.28 um beside a 0.15 um device's dogbone drain left 0.176 um of Metal1 space (M1.b), and the ring dummies' TopVia1 lay 0.1 um inside the TopMetal1 comb (TV1.d). The gate contact moved 0.05 um out and the comb down.
 - Splitting the ramp sources into single fingers makes each drain its own diffusion: 6.1 um2 of drain diffusion on SENSE against the 3.42 um2 of the schematic's shared fingers.
 
+## The drawn trim is not monotonic
+
+The trim steps of the drawn sensor are now a bench of `signoff/sensor_layout.toml`, `trim_steps`, with rows that each code step lie between 2 and 4 fF. It reads the extracted netlist and sums, for each code, every capacitance between the nets on the reference node (the node, and the bottom plates and short nodes of the off bits) and all other nets. The cmim follows the kit's area and edge law, with the area scaled by the corner's cornerCAP factor. The trim switches enter by the kit's typical sg13_lv_nmos parameters at zero bias: junctions from as, ad, ps and pd, gate overlaps, and the channel of a conducting switch at the oxide capacitance. An off bit then carries 1.15 fF of switch, which the units' extra 1 fF was sized for. The nodes between two stacked switches that are both off are taken as AC ground. On the first drawing (commit c6f4fc5) it reads steps from -18.21 to +34.08 fF at tt, a span of 39.57 fF and 350.78 fF at code 13 (347.57 fF by wiring and cmim alone, without the switches).
+
+- An off bit's plates sit on the reference node, so whatever its wiring couples to, other than that node, is charged in the race: VSS takes weight from the bit when it turns on, and a neighbouring bit's net adds charge while exactly one of the two is on. The second is not linear in the code and no unit size takes it out. Most of it came from the switch channel, where the five bottom-plate tracks ran side by side at 0.5 um pitch beside the VSS track for about 40 um, and from the fixed part's VSS lane beside bits 2 and 3 in the gap left of its column.
+- The drawing now keeps the fixed part's VSS lane alone in its gap between two reference-node shields, and that column's units take the gap on their right. Lanes of different bits in one gap have a reference-node shield between them, joined to the comb at the top of the array. In the switch channel the nets among the switches share tracks where they do not overlap, and the bottom-plate tracks lie above them and the reference node, three empty tracks apart, bit 4 nearest the array. The switches stand in the order of bits 4 to 0, so bit 0's sit under its only lane.
+- The fixed part had shrunk to 10.405 um without a new DRC run, and the comb's teeth then came within 0.12 um of its MIM (MIM.e, TM1.b). A TopMetal1 plate now covers the fixed part and joins the three teeth over it. DRC is clean and LVS matches.
+
+`signoff sim signoff/sensor_layout.toml trim_steps --corner C` (extracted, static), in fF:
+
+| Corner | Smallest step | Largest step | Span | Code 13 |
+|---|---|---|---|---|
+| tt | -1.83 | 16.10 | 113.81 | 358.38 |
+| slow | -1.45 | 16.19 | 122.96 | 378.54 |
+| fast | -2.20 | 16.01 | 104.66 | 338.21 |
+
+Both rows still miss. The coupling between bits fell from 5 to 10 fF to 0.5 to 3.3 fF (bottom3 to bottom4 3.28 fF, bottom1 to bottom2 1.84 fF), and bit 0 to VSS from 7.3 to 1.7 fF, but the largest step comes from what is left between bits: at code 8 the bits 0 to 2 that turn off leave 4.4 fF of that charge. Each unit's plate also carries about 1.5 fF of wiring to the reference node (the bottom plate's margin under the comb), so the bits now weigh 0.54, 7.8, 20.9, 40.9 and 64.0 fF against 3, 6, 12, 24 and 48 fF. Unit sizes can set those weights, but with the bits' coupling as it stands no set of sizes brings every step within 2 to 4 fF, so the coupling comes first. The lanes and tabs are the suspects: a unit's Metal5 tab crosses the lanes of other bits between its lane and its plate, units of bits 3 and 4 alternate down a column 1.2 um apart, and the bottom-plate tracks in the channel are not shielded. The fixed part stays at 10.405 um until the unit sizes are set again, although code 13 moved by 7.6 fF.
+
+The reference node's wiring grew from 91.9 to 150.4 fF, of which 68.9 fF is to the bottom plates, which is trim weight (17.4 fF before). Its wiring to other nets went from 74.4 to 81.5 fF. SENSE is unchanged at 39.6 fF.
+
+A scratch race probe at fast (27 C, the trim bench's cells, the drawing above) put the balance at 317.62, 329.48, 329.27 and 331.64 fF at codes 19 to 22, steps of 11.86, -0.21 and 2.37 fF. The static bench reads 12.24, -0.44 and 2.43 fF for the same steps at fast, so it agrees within 0.4 fF (the race's steps are on the sense side, about 1% larger). 97 s of CPU.
+
 ## The hold run after the new start
 
 The hold run now starts at the race's balance at the corner, from two races of the balance deck, with the membrane pinned there and the control voltage measured by the start run. Scratch runs of `signoff sim` (schematic, 20 us windows from 45 to 85 us, limit 0.15 fF between them):
