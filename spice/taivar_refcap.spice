@@ -3,7 +3,7 @@
 .subckt taivar_refcap VDD VSS TOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * FIXED PART
-xmain TOP VSS cap_cmim w=10.405u l=10.405u  $ sets 320 fF at code 13 with the drawn wiring
+xmain TOP VSS cap_cmim w=13.425u l=13.425u  $ sets 320 fF at code 13 with the parasitics below
 
 * TRIM UNITS
 * A unit that is on has its bottom plate at VSS. A unit that is off has its

@@ -11,13 +11,12 @@ from taivar import ngspice
 ROOT = Path(__file__).resolve().parent.parent
 
 VTH_V = 0.25
-# The law's two capacitances are those of the drawn sensor at the typical corner, fitted to the trim bench's
-# balances at 280 and 355 fF at code 13 on its extracted netlist.
-REFERENCE_FF = 315.7  # reference node at code 13 as the race sees it
-PARASITIC_FF = 81.1  # sense node's dQ/dV at 0.25 V, devices and wiring
-# dQ/dV of the sense node's devices alone at 0.25 V (ramp drain, comparator input, leakage copies), from the
-# input charge bench on the schematic at the typical corner
+# dQ/dV of the sense node's devices at 0.25 V (ramp drain, comparator input, leakage copies), from the input
+# charge bench on the schematic at the typical corner
 SENSE_DEVICES_FF = 58.4
+REFERENCE_FF = 316.5  # reference node at code 13 as the race sees it at the typical corner (the capacitor alone is 320 fF)
+# The loop's benches hold the sensor's schematic, which carries no wiring.
+PARASITIC_FF = SENSE_DEVICES_FF
 PAD_FF = 50.0  # sense pad of the bench, a kit parasitic capacitor
 TARGETS_FF = (280.0, 320.0, 355.0)
 NOMINAL_CODE = 13
