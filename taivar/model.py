@@ -437,7 +437,7 @@ async def wake(dut):
     races with the integrator reset that the sequencer gives, and hands it VALID and WINDOW before the next
     rise. Writes the cycle of LOCK's rise and of the integrator's release."""
     parameters = read_parameters(os.environ["TAIVAR_MODEL_PARAMETERS"])
-    loop = Loop(parameters)
+    loop = Loop(parameters, trimmed=os.environ["TAIVAR_MODEL_TRIMMED"] == "1")
     state = State(position=0.0)
     vtune = sensor.tuning_voltage(WAKE_TARGET_FF)
     half = int(HALF_NS)
@@ -473,9 +473,9 @@ async def wake(dut):
     Path(os.environ["TAIVAR_MODEL_RESULT"]).write_text(json.dumps(result))
 
 
-def wake_with_sequencer(parameter_path, folder):
+def wake_with_sequencer(parameter_path, folder, trimmed=True):
     """Run the wake-up with the sequencer's RTL in Icarus and return (lock time in us from PD release, release
-    cycles, capacitance trace). The lock time is nan when LOCK never rose."""
+    cycles, capacitance trace), the loop trimmed as Loop takes it. The lock time is nan when LOCK never rose."""
     from cocotb_tools.runner import get_results, get_runner
     folder = Path(folder)
     result_path = folder / "wake_result.json"
@@ -485,7 +485,7 @@ def wake_with_sequencer(parameter_path, folder):
     runner.build(sources=[ROOT / "rtl/sequencer.sv"], hdl_toplevel="taivar_sequencer", build_dir=build,
                  always=True, log_file=folder / "sequencer_build.log")
     environment = {"TAIVAR_MODEL_PARAMETERS": str(Path(parameter_path).resolve()),
-                   "TAIVAR_MODEL_RESULT": str(result_path.resolve())}
+                   "TAIVAR_MODEL_RESULT": str(result_path.resolve()), "TAIVAR_MODEL_TRIMMED": "1" if trimmed else "0"}
     # The runner hands its own sys.path to the simulator's Python, which must import this module.
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
@@ -496,4 +496,6 @@ def wake_with_sequencer(parameter_path, folder):
         raise RuntimeError(f"the wake-up with the sequencer failed; see {folder / 'sequencer.log'}")
     result = json.loads(result_path.read_text())
     lock_us = math.nan if result["lock_cycle"] is None else (result["lock_cycle"] + 1) * PERIOD_NS / 1000
-    return lock_us, result["release_cycle"], result["capacitance_ff"]
+    # Cycles count CLK rises from PD release, the first being cycle 1, as the transistor wake run counts them.
+    release = None if result["release_cycle"] is None else result["release_cycle"] + 1
+    return lock_us, release, result["capacitance_ff"]
