@@ -204,15 +204,18 @@ def place_row(placer, groups, y):
 
 # CAPACITOR ARRAY
 
-def place_array(placer, slots, y0):
+def place_array(placer, slots, y0, shield_tracks):
     """Units on a grid, each bottom plate carried by a Metal5 tab to a Metal4 lane of its bit in a gap beside it.
     Every top plate joins one TopMetal1 comb, which is TOP. Dummies have both plates on TOP.
 
     An off bit's plates sit on TOP, so whatever its lane couples to, other than TOP, moves the other codes.
-    Lanes of different nets in one gap have a TOP shield between them, and the fixed part's VSS lane has a gap
-    of its own, so a column that sends VSS to its left gap sends its units to the gap on its right."""
+    Lanes of different nets in one gap have a TOP shield between them, and the shields run on down through the
+    switch channel, where they join the TOP tracks between the bottom-plate tracks (`shield_tracks`, their
+    heights), as does the comb's wire down to the channel at the array's left edge. The fixed part's
+    VSS lane has a gap of its own, so a column that sends VSS to its left gap sends its units to the gap on
+    its right."""
     d = placer.d
-    pitch_x, pitch_y, gap = 6.65, 4.0, 4.0
+    pitch_x, pitch_y, gap = 7.65, 4.0, 5.0
     columns = max(c for c, _ in slots) + 1
     rows = max(r for _, r in slots) + 1
     top = y0 + 1.0 + rows * pitch_y
@@ -240,10 +243,14 @@ def place_array(placer, slots, y0):
         if "VSS" in nets:
             shields = [g * pitch_x + 0.6, g * pitch_x + gap - 0.6]
             lane_x[(g, "VSS")] = g * pitch_x + gap / 2
+        low = y0 - 0.5 if "VSS" in nets else min(shield_tracks) - 0.145
         for x in shields:
-            d.rect("m4", x - WIRE / 2, y0 - 0.5, x + WIRE / 2, top + 1.4 + 0.145)
-            d.m4.append((x, y0 - 0.5, top + 1.545, "reference"))
+            d.rect("m4", x - WIRE / 2, low, x + WIRE / 2, top + 1.4 + 0.145)
+            d.m4.append((x, low, top + 1.545, "reference"))
             d.square("v4", x, top + 1.4, VIA)
+            if "VSS" not in nets:
+                for ty in shield_tracks:
+                    d.square("v3", x, ty, VIA)
         if shields:
             d.rect("m5", min(shields) - 0.5, top + 0.8, max(shields) + 0.5, top + 2.0)
             d.square("tv1", (min(shields) + max(shields)) / 2, top + 1.4, 0.42)
@@ -280,6 +287,8 @@ def place_array(placer, slots, y0):
         d.square("v4", lx, cy, VIA)
         d.pin(slot["net"], lx, cy, level=5)
     width = gap + columns * pitch_x
+    for ty in shield_tracks:
+        d.rect("m3", 0.2, ty - WIRE / 2, width, ty + WIRE / 2)
     for c in range(columns):
         cx = gap + c * pitch_x + 1.325
         d.rect("tm1", cx - 1.325, y0 - 0.2, cx + 1.325, top + 2.3)
@@ -287,6 +296,8 @@ def place_array(placer, slots, y0):
     d.rect("m5", 0.3, top + 0.8, 1.5, top + 2.0)
     d.square("tv1", 0.9, top + 1.4, 0.42)
     d.square("v4", 0.9, top + 1.4, VIA)
+    for ty in shield_tracks:
+        d.square("v3", 0.9, ty, VIA)
     return (0.9, top + 1.4), top + 2.3
 
 
@@ -339,7 +350,8 @@ def track_slots(pins):
 
 def trim_slots(pins):
     """Tracks of the switch channel. Nets that stay among the switches share tracks where they do not overlap,
-    then come the reference node and the bottom plates, three empty tracks apart, bit 4 nearest the array.
+    then come the reference node and the bottom plates, bit 4 nearest the array, each between two TOP shield
+    tracks (`shield_slots`) with an empty track either side.
 
     An off bit's bottom plate sits on the reference node, so its track must not run beside another bit's or VSS."""
     nets = {p[0] for p in pins}
@@ -360,8 +372,13 @@ def trim_slots(pins):
             rows.append(x1)
     slots["reference"] = len(rows) + 1
     for k, net in enumerate(reversed(bottoms)):
-        slots[net] = len(rows) + 3 + 4 * k
+        slots[net] = len(rows) + 5 + 6 * k
     return slots
+
+
+def shield_slots(slots):
+    bottoms = sorted(v for n, v in slots.items() if n.startswith(BOTTOM))
+    return [v - 3 for v in bottoms] + [bottoms[-1] + 3]
 
 
 def spine_space(net, other):
@@ -447,8 +464,9 @@ def floorplan(devices, variant_of):
         {"taps": ("n", "VDD"), "items": centroid("xsense_ramp.xsource", "xreference_ramp.xsource",
                                                  "ABBAABBAABBA", "VDD", turned=True)},
     ]
-    switches = [item(f"xreference_capacitor.x{kind}{k}{s}") for k in TRIM_ORDER for kind in ("ground", "short")
-                for s in "ab"]
+    # Each bit's two bottom-plate contacts sit inside its four switches, so no two bits' risers stand side by side.
+    switches = [item(f"xreference_capacitor.x{name}") for k in TRIM_ORDER
+                for name in (f"short{k}a", f"short{k}b", f"ground{k}a", f"ground{k}b")]
     inverters = [inverter_item(by_name[f"xreference_capacitor.xinvert{k}"]) for k in TRIM_ORDER]
     trim = [{"taps": ("p", "VSS"), "items": switches}, {"items": inverters}]
     # SENSE's parasitic adds to the target itself, so its pair sits next to the ramps.
@@ -557,9 +575,13 @@ def main():
         pins = d.pins[before:]
         assigned = trim_slots(pins) if row is rows[-1] else track_slots(pins)
         channels.append([channel, pins, assigned])
-        y = channel + 0.8 + (max(assigned.values()) + 1) * PITCH
+        if row is rows[-1]:
+            shield_tracks = [channel + 0.4 + k * PITCH for k in shield_slots(assigned)]
+            y = shield_tracks[-1] + 1.2
+        else:
+            y = channel + 0.8 + (max(assigned.values()) + 1) * PITCH
     before = len(d.pins)
-    top_pin, top = place_array(placer, slots, y + 1.0)
+    top_pin, top = place_array(placer, slots, y + 1.0, shield_tracks)
     channels[-1][1] = channels[-1][1] + d.pins[before:] + [(top_net, top_pin[0], top_pin[1], 5)]
     tracks = wire(d, [tuple(c) for c in channels])
     for port in ports:

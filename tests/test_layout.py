@@ -130,3 +130,19 @@ def test_trim_units_about_the_centre():
             assert sum(r for _, r in places) / len(places) == 4
     ring = [s for (c, r), s in slots.items() if c in (0, 8) or r in (0, 8)]
     assert ring and all(s["net"] is None for s in ring)
+
+
+def test_bottom_tracks_lie_between_shields():
+    pins = [(f"{sensor.BOTTOM}{k}", 2.0 * k, 0.0, 1) for k in range(5)]
+    pins += [("reference", 1.0, 0.0, 1), ("VSS", 0.5, 0.0, 1), ("TRIM0", 9.0, 0.0, 1)]
+    slots = sensor.trim_slots(pins)
+    shields = sensor.shield_slots(slots)
+    bottoms = [slots[f"{sensor.BOTTOM}{k}"] for k in range(5)]
+    assert bottoms == sorted(bottoms)
+    assert len(shields) == 6
+    for low, high in zip(bottoms, bottoms[1:]):
+        assert sum(low < s < high for s in shields) == 1
+    assert min(shields) < bottoms[0] and max(shields) > bottoms[-1]
+    assert min(shields) > slots["reference"] > max(slots["VSS"], slots["TRIM0"]) - 1
+    used = set(slots.values())
+    assert not used & set(shields)

@@ -643,6 +643,46 @@ The reference node's wiring grew from 91.9 to 150.4 fF, of which 68.9 fF is to t
 
 A scratch race probe at fast (27 C, the trim bench's cells, the drawing above) put the balance at 317.62, 329.48, 329.27 and 331.64 fF at codes 19 to 22, steps of 11.86, -0.21 and 2.37 fF. The static bench reads 12.24, -0.44 and 2.43 fF for the same steps at fast, so it agrees within 0.4 fF (the race's steps are on the sense side, about 1% larger). 97 s of CPU.
 
+## Shields for the trim's bottom plates
+
+Magic couples same-layer edges up to 8 um apart (its side halo), so any two bottom-plate wires of different bits that face each other with nothing between them couple, however far apart within that reach. Scratch drawings, each extracted and read by the static trim bench's own sum, found where the coupling of the drawing above sat (schematic sizes, tt):
+
+| Change tried | bottom3 to bottom4, fF | Pairs over 1 fF |
+|---|---|---|
+| drawing above | 3.28 | 4 |
+| bottom-plate tracks 4.5 um apart instead of 2 um | 3.01 | 4 |
+| rows of the array 6 um apart instead of 4 um | 2.93 | 4 |
+| gaps between columns 7 um instead of 4 um | 3.36 | 4 |
+| switches in the order 4, 2, 0, 3, 1 | 3.03 | 4 |
+| array 20 um higher (longer bare lanes below it) | 5.86 | 5 |
+| shields in the gaps run on down through the switch channel | 3.08 | 4 |
+
+None of the spacings helped, and the largest pairs were neighbours in bit order, which are neighbours in the switch channel: the bottom-plate tracks there run about 60 um side by side with no conductor between them. The drawing now has
+
+- a reference-node track on Metal3 between each two bottom-plate tracks and on either side of the five, each bottom-plate track three empty tracks from its shields, the shields joined by the gaps' shields, which now run down through the channel, and by the comb's wire at the array's left edge,
+- gaps of 5 um between columns (7.65 um pitch), so lanes and shields stand further apart,
+- each bit's switches in the order short, short, ground, ground, so that its two bottom-plate contacts lie inside its own four switches and no two bits' risers stand side by side.
+
+`signoff sim signoff/sensor_layout.toml trim_steps --corner C` (extracted, static, unit and fixed-part sizes unchanged), in fF:
+
+| Corner | Smallest step | Largest step | Span | Code 13 |
+|---|---|---|---|---|
+| tt | -3.54 | 12.31 | 121.98 | 377.39 |
+| slow | -3.55 | 12.48 | 131.13 | 397.55 |
+| fast | -3.53 | 12.13 | 112.83 | 357.23 |
+
+Both rows still miss. Between bits the coupling is now 0.03 to 2.21 fF, 5.7 fF over all ten pairs against 10.2 fF (bottom3 to bottom4 2.21, bottom2 to bottom4 1.01, bottom1 to bottom4 0.69, the rest 0.44 or less). The bits weigh 1.01, 9.49, 21.66, 37.92 and 63.36 fF. DRC is clean, LVS matches and the planted fault is caught (`signoff run signoff/sensor_layout.toml`). SENSE keeps 39.6 fF of wiring. The reference node's wiring to nets other than the bottom plates is 98.9 fF (VSS 64.2 fF, the rest 34.7 fF) against 81.5 fF, most of the growth being the six shield tracks over the substrate, and to the bottom plates 77.9 fF.
+
+What else was tried:
+
+- A shield on both sides of every lane in the array, as well as between lanes, took bottom3 to bottom4 to 1.62 fF and every other pair to 0.51 fF or less, but a lane 0.27 um from its shields carries about 0.3 fF a um to the reference node. The bits then weighed 6.8, 20.1, 35.2, 50.9 and 90.3 fF, and in the same drawing with closer channel shields even units of the kit's smallest cmim (1.14 um, 2.13 fF) left bits 1 to 4 at 17.8, 30.9, 43.9 and 77.3 fF, up to 29 fF over their binary weights, so no unit size sets them. The drawing keeps the shields between lanes only.
+- Reference-node tracks 1 um from the bottom-plate tracks, instead of 1.5 um, gave bits 1 and 2 1.6 and 1.2 fF more weight and the same coupling.
+
+The unit sizes stay as they were, since the coupling is not yet down to the 0.15 fF a pair that sizing needs. A scratch fit of the sizes to this drawing (3, 6, 12, 24 and 48 fF at tt) shows the next limit: with the smallest cmim bits 2 and 3 still weigh 17.2 and 29.8 fF, 5 and 6 fF heavy, since their wiring to the reference node, mostly their channel tracks and long lanes, adds 2.2 and 1.6 fF a unit, and bit 0 needs a 1.95 um unit to reach 3 fF because about 3 fF of its net sits on the switches and their gates. What is left to do:
+
+- bottom3 to bottom4 (2.2 fF): units of the two bits alternate down columns 2 and 6, and a lane of one bit in a gap faces the plates of the other bit's units in the column to its left across the gap; a shield at the gap's edge takes it away but costs too much wiring at this gap width, so the lanes want wider gaps or fewer, shorter lanes (for example all of a column's units of one bit on one lane, and the low bits placed near the switches),
+- the low bits' channel tracks run the whole array's width, which is their wiring to the reference node; shorter tracks need the low bits' lanes near their switches.
+
 ## The hold run after the new start
 
 The hold run now starts at the race's balance at the corner, from two races of the balance deck, with the membrane pinned there and the control voltage measured by the start run. Scratch runs of `signoff sim` (schematic, 20 us windows from 45 to 85 us, limit 0.15 fF between them):
