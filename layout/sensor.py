@@ -28,8 +28,16 @@ ITEM_GAP = 0.9
 QUIET = ("SENSE", "reference")
 QUIET_SPACE = 2.0
 BOTTOM = "xreference_capacitor.bottom"
-# Bit 0's switches stand under its only lane, near the middle of the array.
-TRIM_ORDER = (4, 3, 2, 1, 0)
+LOCAL = "xreference_capacitor."
+TRIM_ORDER = (4, 2, 0, 1, 3)
+# Bit 0's switches stand under its unit in the array's middle column.
+TRIM_START = 28.0
+# Column and rows of one bit's units, counted from the bottom row. Bits 3 and 4 stand point-symmetric about
+# the middle column, the low bits nearest the switch channel and their switches.
+ARRAY_COLUMNS = {(1, 4): 3, (2, 4): 4, (3, 4): 4, (4, 2): 2, (5, 1): 1, (6, 1): 0, (7, 1): 1, (8, 2): 2,
+                 (9, 4): 4, (10, 4): 4, (11, 4): 3}
+ARRAY_SIZE = (13, 5)
+FIXED = (5, 1)
 GROUP_GAP = 2.5
 TAP_HEIGHT = 0.36
 TAP_CLEARANCE = 0.6
@@ -173,9 +181,9 @@ class Placer:
 DRAW = {"mos": Placer.mos, "turned": Placer.mos_turned, "resistor": Placer.resistor, "inverter": Placer.inverter}
 
 
-def place_row(placer, groups, y):
-    """Groups left to right; a MOS or resistor group gets tap strips at its bottom and top. Returns the row's top."""
-    x = 0.0
+def place_row(placer, groups, y, x=0.0):
+    """Groups left to right from x; a MOS or resistor group gets tap strips at its bottom and top. Returns the
+    row's top."""
     laid = []
     for group in groups:
         taps = group.get("taps")
@@ -205,55 +213,15 @@ def place_row(placer, groups, y):
 # CAPACITOR ARRAY
 
 def place_array(placer, slots, y0, shield_tracks):
-    """Units on a grid, each bottom plate carried by a Metal5 tab to a Metal4 lane of its bit in a gap beside it.
-    Every top plate joins one TopMetal1 comb, which is TOP. Dummies have both plates on TOP.
-
-    An off bit's plates sit on TOP, so whatever its lane couples to, other than TOP, moves the other codes.
-    Lanes of different nets in one gap have a TOP shield between them, and the shields run on down through the
-    switch channel, where they join the TOP tracks between the bottom-plate tracks (`shield_tracks`, their
-    heights), as does the comb's wire down to the channel at the array's left edge. The fixed part's
-    VSS lane has a gap of its own, so a column that sends VSS to its left gap sends its units to the gap on
-    its right."""
+    """Units on a grid. Each column holds one bit's units from the bottom row up, and the bit's Metal4 lane runs
+    up the column's middle under its own bottom plates, with a Via4 in each plate's lower margin, so a lane
+    faces nothing but its own plates. Every top plate joins one TopMetal1 comb, which is TOP. Dummies have both
+    plates on TOP. The fixed part's VSS lane stands alone in the gap left of its span."""
     d = placer.d
     pitch_x, pitch_y, gap = 7.65, 4.0, 5.0
     columns = max(c for c, _ in slots) + 1
     rows = max(r for _, r in slots) + 1
     top = y0 + 1.0 + rows * pitch_y
-    vss_columns = {c for (c, _), s in slots.items() if s and s["net"] == "VSS"}
-
-    def gap_of(c, net):
-        return c + 1 if c in vss_columns and net != "VSS" else c
-
-    lanes, side = {}, {}
-    for (c, r), s in slots.items():
-        if s and s["net"]:
-            g = gap_of(c, s["net"])
-            lanes.setdefault(g, set()).add(s["net"])
-            side[s["net"], g] = min(side.get((s["net"], g), 1), int(g == c))
-    lane_x = {}
-    for g, nets in lanes.items():
-        # A gap that serves the columns on both sides has the left column's lanes on its left, so that
-        # no two tabs meet.
-        nets = sorted(nets, key=lambda n: (side[n, g], n))
-        # Lanes and shields alternate, spread over the gap.
-        wires = 2 * len(nets) - 1
-        for k, net in enumerate(nets):
-            lane_x[(g, net)] = g * pitch_x + 0.4 + (2 * k + 0.5) * (gap - 0.8) / wires
-        shields = [g * pitch_x + 0.4 + (2 * k + 1.5) * (gap - 0.8) / wires for k in range(len(nets) - 1)]
-        if "VSS" in nets:
-            shields = [g * pitch_x + 0.6, g * pitch_x + gap - 0.6]
-            lane_x[(g, "VSS")] = g * pitch_x + gap / 2
-        low = y0 - 0.5 if "VSS" in nets else min(shield_tracks) - 0.145
-        for x in shields:
-            d.rect("m4", x - WIRE / 2, low, x + WIRE / 2, top + 1.4 + 0.145)
-            d.m4.append((x, low, top + 1.545, "reference"))
-            d.square("v4", x, top + 1.4, VIA)
-            if "VSS" not in nets:
-                for ty in shield_tracks:
-                    d.square("v3", x, ty, VIA)
-        if shields:
-            d.rect("m5", min(shields) - 0.5, top + 0.8, max(shields) + 0.5, top + 2.0)
-            d.square("tv1", (min(shields) + max(shields)) / 2, top + 1.4, 0.42)
     for (c, r), slot in sorted(slots.items(), key=lambda s: (s[0][0], s[0][1])):
         if slot is None:
             continue
@@ -267,25 +235,25 @@ def place_array(placer, slots, y0, shield_tracks):
             cy += slot["span"][1] * pitch_y / 2
         ox, oy = cx - size / 2, cy - size / 2
         placer.reference(slot["variant"], (ox, oy))
-        plate_left = ox - 0.6
-        plate_right = ox + size + 0.6
         plate_bottom = oy - 0.6
         if slot["net"] is None:
             d.rect("m5", ox - 0.6, plate_bottom - 0.7, ox + size + 0.6, plate_bottom)
             d.square("tv1", cx, plate_bottom - 0.3, 0.42)
             continue
         if slot.get("span"):
-            # TopMetal1 over the whole fixed part, joined to the comb's teeth beside it
+            # TopMetal1 over the whole fixed part, joined to the comb's teeth over it
             left = cx - slot["span"][0] * pitch_x / 2 - 1.325
             d.rect("tm1", left, oy - 0.6, left + slot["span"][0] * pitch_x + 2.65, oy + size + 0.6)
-        lg = gap_of(c, slot["net"])
-        lx = lane_x[(lg, slot["net"])]
-        if lg == c:
-            d.rect("m5", lx - 0.15, cy - 0.2, plate_left + 0.1, cy + 0.2)
-        else:
-            d.rect("m5", plate_right - 0.1, cy - 0.2, lx + 0.15, cy + 0.2)
-        d.square("v4", lx, cy, VIA)
-        d.pin(slot["net"], lx, cy, level=5)
+            lx = c * pitch_x + gap / 2
+            ty = plate_bottom + 0.5
+            d.rect("m5", lx - 0.15, ty - 0.2, ox, ty + 0.2)
+            d.square("v4", lx, ty, VIA)
+            d.rect("m4", lx - 0.15, ty - 0.2, lx + 0.15, ty + 0.2)
+            d.pin(slot["net"], lx, ty, level=5)
+            continue
+        d.square("v4", cx, plate_bottom + 0.3, VIA)
+        d.rect("m4", cx - 0.15, plate_bottom + 0.1, cx + 0.15, plate_bottom + 0.5)
+        d.pin(slot["net"], cx, plate_bottom + 0.3, level=5)
     width = gap + columns * pitch_x
     for ty in shield_tracks:
         d.rect("m3", 0.2, ty - WIRE / 2, width, ty + WIRE / 2)
@@ -296,9 +264,7 @@ def place_array(placer, slots, y0, shield_tracks):
     d.rect("m5", 0.3, top + 0.8, 1.5, top + 2.0)
     d.square("tv1", 0.9, top + 1.4, 0.42)
     d.square("v4", 0.9, top + 1.4, VIA)
-    for ty in shield_tracks:
-        d.square("v3", 0.9, ty, VIA)
-    return (0.9, top + 1.4), top + 2.3
+    return (0.9, top + 1.4), top + 2.3, width
 
 
 # WIRING
@@ -356,11 +322,17 @@ def trim_slots(pins):
     An off bit's bottom plate sits on the reference node, so its track must not run beside another bit's or VSS."""
     nets = {p[0] for p in pins}
     bottoms = sorted((n for n in nets if n.startswith(BOTTOM)), reverse=True)
-    rows = []
     slots = {}
     spans = {n: (min(p[1] for p in pins if p[0] == n) - 0.8, max(p[1] for p in pins if p[0] == n) + 0.8)
              for n in nets}
-    for net in sorted(nets - set(bottoms) - {"reference"}, key=lambda n: spans[n]):
+    # VSS and the nets that leave the channel have tracks of their own, since a spine can stretch a track
+    # beyond its pins.
+    alone = sorted(n for n in nets - set(bottoms) - {"reference"} if not n.startswith(LOCAL))
+    alone.remove("VSS")
+    rows = [math.inf] * (len(alone) + 1)
+    slots["VSS"] = 0
+    slots.update({net: k + 1 for k, net in enumerate(alone)})
+    for net in sorted(nets - set(bottoms) - set(slots) - {"reference"}, key=lambda n: spans[n]):
         x0, x1 = spans[net]
         for k, end in enumerate(rows):
             if end < x0:
@@ -486,7 +458,9 @@ def inverter_item(device):
 
 
 def array_slots(devices, variant_of):
-    """Common-centroid placement of the trim units about the fixed part, one ring of dummies outside."""
+    """Whole columns of one bit from the bottom row up, point-symmetric about the array's middle column for bits
+    3 and 4, mirrored about it for bits 1 and 2 in the bottom rows, bit 0 in the middle of the bottom row under
+    the fixed part, and dummies in every other slot."""
     units = {}
     main = None
     for d in devices:
@@ -495,42 +469,23 @@ def array_slots(devices, variant_of):
         variant = variant_of("cap_cmim", d["parameters"]["w"], d["parameters"]["l"])
         top, bottom = d["nets"]
         if bottom == "VSS":
-            main = {"variant": variant, "net": "VSS", "span": (2, 4), "top": top}
+            main = {"variant": variant, "net": "VSS", "span": (2, 3), "top": top}
         else:
-            units.setdefault(bottom, []).append({"variant": variant, "net": bottom})
-    columns, rows = 9, 9
-    centre = ((columns - 1) / 2, (rows - 1) / 2)
-    fixed = {(c, r) for c in (3, 4, 5) for r in range(2, 7)}
-    inner = [(c, r) for c in range(1, columns - 1) for r in range(1, rows - 1) if (c, r) not in fixed]
-    pairs = []
-    for c, r in sorted(inner, key=lambda s: math.atan2(s[1] - centre[1], s[0] - centre[0])):
-        mirror = (columns - 1 - c, rows - 1 - r)
-        if (mirror, (c, r)) not in pairs and (c, r) != mirror:
-            pairs.append(((c, r), mirror))
-    bits = sorted(units, key=lambda b: -len(units[b]))
-    order = []
-    counts = {b: len(units[b]) for b in bits}
-    while any(v > 1 for v in counts.values()):
-        for b in bits:
-            if counts[b] > 1:
-                order.append(b)
-                counts[b] -= 2
-    order += [b for b in bits if counts[b] == 1]
+            units.setdefault(int(bottom[len(BOTTOM):]), []).append({"variant": variant, "net": bottom})
     slots = {}
-    step = len(pairs) / len(order)
-    chosen = [pairs[int(k * step)] for k in range(len(order))]
-    for (first, second), bit in zip(chosen, order):
-        slots[first] = units[bit].pop()
-        slots[second] = units[bit].pop() if units[bit] else None
-    dummy_variant = variant_of("cap_cmim", "1.23u", "1.23u")
-    for c in range(columns):
+    for (c, rows), bit in ARRAY_COLUMNS.items():
         for r in range(rows):
-            if (c, r) in fixed or (c, r) in slots and slots[(c, r)] is not None:
-                continue
-            slots[(c, r)] = {"variant": dummy_variant, "net": None}
-    for s in fixed:
-        slots.pop(s, None)
-    slots[(3, 2)] = main
+            slots[(c, r)] = units[bit].pop()
+    left = [bit for bit, found in units.items() if found]
+    if left:
+        raise ValueError(f"no slot for units of bits {left}")
+    dummy_variant = variant_of("cap_cmim", "1.23u", "1.23u")
+    fixed = {(c, r) for c in range(FIXED[0], FIXED[0] + 3) for r in range(FIXED[1], FIXED[1] + 4)}
+    for c in range(ARRAY_SIZE[0]):
+        for r in range(ARRAY_SIZE[1]):
+            if (c, r) not in slots and (c, r) not in fixed:
+                slots[(c, r)] = {"variant": dummy_variant, "net": None}
+    slots[FIXED] = main
     return slots
 
 
@@ -571,7 +526,7 @@ def main():
     y = 0.0
     for row in rows:
         before = len(d.pins)
-        channel = place_row(placer, row, y)
+        channel = place_row(placer, row, y, TRIM_START if row is rows[-1] else 0.0)
         pins = d.pins[before:]
         assigned = trim_slots(pins) if row is rows[-1] else track_slots(pins)
         channels.append([channel, pins, assigned])
@@ -581,7 +536,10 @@ def main():
         else:
             y = channel + 0.8 + (max(assigned.values()) + 1) * PITCH
     before = len(d.pins)
-    top_pin, top = place_array(placer, slots, y + 1.0, shield_tracks)
+    top_pin, top, width = place_array(placer, slots, y + 1.0, shield_tracks)
+    # The shield tracks join the comb's wire down the array's left edge.
+    for ty in shield_tracks:
+        d.square("v3", top_pin[0], ty, VIA)
     channels[-1][1] = channels[-1][1] + d.pins[before:] + [(top_net, top_pin[0], top_pin[1], 5)]
     tracks = wire(d, [tuple(c) for c in channels])
     for port in ports:

@@ -115,21 +115,28 @@ def test_resistor_loads_use_their_own_model():
     assert resistors[1]["nets"] == {"a": "xsense_comparator.db", "b": "VSS"}
 
 
-def test_trim_units_about_the_centre():
+def test_trim_units_in_columns_of_one_bit():
     _, devices = netlist.sensor_devices(ROOT)
     slots = sensor.array_slots(devices, variant_of)
     bits = {}
     for (c, r), slot in slots.items():
         if slot and slot["net"] and slot["net"] != "VSS":
-            bits.setdefault(slot["net"], []).append((c, r))
-    counts = sorted(len(v) for v in bits.values())
-    assert counts == [1, 2, 4, 8, 16]
-    for net, places in bits.items():
-        if len(places) > 1:
-            assert sum(c for c, _ in places) / len(places) == 4
-            assert sum(r for _, r in places) / len(places) == 4
-    ring = [s for (c, r), s in slots.items() if c in (0, 8) or r in (0, 8)]
-    assert ring and all(s["net"] is None for s in ring)
+            bits.setdefault(int(slot["net"][-1]), []).append((c, r))
+    assert sorted(len(v) for v in bits.values()) == [1, 2, 4, 8, 16]
+    middle = (sensor.ARRAY_SIZE[0] - 1) / 2
+    for bit, places in bits.items():
+        # each column of a bit starts in the bottom row and holds nothing else below its top unit
+        for c in {c for c, _ in places}:
+            rows = sorted(r for cc, r in places if cc == c)
+            assert rows == list(range(len(rows)))
+        assert sum(c for c, _ in places) / len(places) == middle
+    for bit in (3, 4):
+        assert sum(r for _, r in bits[bit]) / len(bits[bit]) == 1.5
+    assert bits[0] == [(middle, 0)]
+    for bit in (0, 1, 2):
+        assert max(r for _, r in bits[bit]) <= 1
+    edges = [s for (c, r), s in slots.items() if c in (0, sensor.ARRAY_SIZE[0] - 1) or r == sensor.ARRAY_SIZE[1] - 1]
+    assert edges and all(s["net"] is None for s in edges)
 
 
 def test_bottom_tracks_lie_between_shields():

@@ -683,6 +683,38 @@ The unit sizes stay as they were, since the coupling is not yet down to the 0.15
 - bottom3 to bottom4 (2.2 fF): units of the two bits alternate down columns 2 and 6, and a lane of one bit in a gap faces the plates of the other bit's units in the column to its left across the gap; a shield at the gap's edge takes it away but costs too much wiring at this gap width, so the lanes want wider gaps or fewer, shorter lanes (for example all of a column's units of one bit on one lane, and the low bits placed near the switches),
 - the low bits' channel tracks run the whole array's width, which is their wiring to the reference node; shorter tracks need the low bits' lanes near their switches.
 
+## Columns of one bit for the trim
+
+The array is now arranged by bit rather than by spacing. It replaces the 9 by 9 grid of "The drawn sensor core".
+
+- Each column holds the units of one bit from the bottom row up, and the bit's Metal4 lane runs up the middle of the column under its own bottom plates, with a Via4 in each plate's lower margin. A lane faces nothing but its own plates, and the Metal5 tabs and the lanes in the gaps are gone.
+- Bits 3 and 4 fill whole columns of four, point-symmetric about the middle column (bit 3 in columns 1 and 11, bit 4 in 2, 3, 9 and 10). Bit 2 takes the two bottom rows of columns 4 and 8, bit 1 the bottom row of columns 5 and 7, and bit 0 the bottom row of the middle column, under the fixed part, which spans columns 5 to 7 and rows 1 to 4. The low bits are mirrored about the middle column but not point-symmetric, since they stay in the rows nearest the switches. Dummies fill the rest, with a dummy column at each side and a dummy row on top.
+- The switches start 28 um in, in the order of bits 4, 2, 0, 1 and 3, so bit 0's stand under its unit and the low bits' channel tracks are short. The channel keeps its reference-node shields.
+- A Metal4 spine can stretch a track beyond its pins, and with the switches moved, VDD's track in the switch channel ran into the track it shared with ground nodes of the switches and shorted them (LVS, 10 switch terminals on VDD). In the switch channel only the refcap's own nets now share tracks, and every other net has one to itself.
+
+`signoff sim signoff/sensor_layout.toml trim_steps --corner C` (extracted, static, unit and fixed-part sizes unchanged), in fF:
+
+| Corner | Smallest step | Largest step | Span | Code 13 |
+|---|---|---|---|---|
+| tt | -3.01 | 20.81 | 72.35 | 444.50 |
+| slow | -2.63 | 20.81 | 81.50 | 475.46 |
+| fast | -3.39 | 20.82 | 63.20 | 413.55 |
+
+Both rows still miss, now because the bits weigh -2.20, 0.77, 8.10, 21.62 and 47.58 fF with the schematic's sizes, not because of coupling. Between bits the coupling is 0.07 to 0.52 fF a pair, 1.66 fF over all pairs against 5.7 fF (bottom3 to bottom4 0.52, bottom2 to bottom4 0.38, bottom0 to bottom1 0.30, bottom1 to bottom2 0.21, the rest 0.10 or less). What is left of it is plate to plate across the 5 um gaps between columns of different bits and the lanes' crossings of other bits' tracks in the channel. Each bit's net now carries about 4.4 fF to its own switches' nodes and gates and 2.3 to 13 fF to VSS, whatever its weight, so bit 0's 4 fF unit weighs less than nothing. DRC is clean, LVS matches and the planted fault is caught (`signoff run signoff/sensor_layout.toml`). SENSE keeps 39.6 fF. The reference node's wiring to nets other than the bottom plates is 91.6 fF (VSS 52.3 fF) against 98.9 fF, and to the bottom plates 26.2 fF against 77.9 fF.
+
+The unit sizes stay as they were, because the loop's benches run on the sensor's schematic, where sizes fitted to this drawing would break the trim. A scratch fit to this drawing's extracted network (the same sum as the bench, each bit's cmim set to a new size, weights of 3, 6, 12, 24 and 48 fF at tt) gives:
+
+| Shields in the switch channel | Units of bits 0 to 4, um | Fixed part, um | tt | slow | fast |
+|---|---|---|---|---|---|
+| reference node (this drawing) | 2.425, 1.97, 1.625, 1.46, 1.385 | 9.455 | 2.18 to 4.56 | 2.56 to 3.87 | 1.30 to 6.14 |
+| VSS (scratch drawing) | 2.535, 2.2, 1.835, 1.715, 1.5 | 9.215 | 2.19 to 4.42 | 1.86 to 3.96 | 1.22 to 6.99 |
+
+The fixed part puts code 13 at 319.0 fF at tt in both. The fit misses at tt by the coupling left (the step into code 16 changes four bits at once), and at fast by much more: every bit carries about the same few fF of switch and wiring that do not scale with the cmim, so bit 0's unit must be 2.5 times its weight and bit 4's units about 1.2 times theirs, and the 10% spread of the cmim then moves the step into code 16 by about 2 to 3 fF. VSS shields took the big bits' excess below their cmim, which lets their units stay above the kit's 1.14 um, but made every bit's fixed loss larger and the corners worse, so the drawing keeps the reference-node shields. What is left to do:
+
+- make each bit's fixed wiring scale with its weight, for example the low bits' channel tracks between reference-node shields long enough to cancel their switches' 4.4 fF, and the big bits' tracks shielded so that they carry little either way,
+- put a dummy or a reference-node shield in the gaps between columns of different bits (0.1 to 0.2 fF of each pair), and keep the lanes off other bits' tracks in the channel,
+- then set the unit sizes and the fixed part in the schematic and the drawing together, with the loop's trim rerun on the schematic.
+
 ## The hold run after the new start
 
 The hold run now starts at the race's balance at the corner, from two races of the balance deck, with the membrane pinned there and the control voltage measured by the start run. Scratch runs of `signoff sim` (schematic, 20 us windows from 45 to 85 us, limit 0.15 fF between them):
