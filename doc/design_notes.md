@@ -816,3 +816,25 @@ Failures and limits met while building the model:
 - Kp at 355 fF at the fast corner reads 0.96 from these parameters, above the loop budget's 0.9, with the hold capacitor at 0.743 pF. The step still settles at Q 1.2 in 180 us with no sign of ringing past 4 fF.
 - Started at rest at its static position, the membrane rang by about 0.2 fF, because DRIVE's pulse comes in the second half of each period. The settled start now runs the membrane for 400 periods at the settled duty first.
 - The wake-up from rest, with the integrator held at the common mode for 64 periods, brings the membrane to about 292 to 295 fF at tt by the integrator's release (proportional path alone), where the whole-circuit wake run of the README had it near 301 fF. No run has compared the two yet.
+
+## The hold run from the model's settled state
+
+The hold run now starts from the loop model's settled state at the corner and trim code (`model.settled_at_corner`, the model's block runs made inside the bench): the membrane is pinned at the model's settled capacitance, the integrator at the model's control voltage for that drive, and the start run moves the control voltage by the drive's error as before. The run prints `model_ff` and `model_delta_ff`, the last window less the model's settled capacitance, which is nan like the error when the run did not settle. The two balance races that set the start before are gone.
+
+Scratch runs at typical, 320 fF, code 13, 20 us windows from 45 to 85 us (`signoff sim`):
+
+| Run | Model, fF | Windows apart, fF | CPU per simulated us |
+|---|---|---|---|
+| drawn sensor's extracted netlist, first drawing | 320.17 | 0.156 | 12.03 s |
+| schematic, with a breakpoint grid of 1 ns over the 40 ns around the PWM's falling edge | 319.96 | 0.187 | 9.58 s |
+
+- The model put its guess of the control voltage at 0.1925 V (drawn) and 0.1940 V (schematic), from the PWM's own duty map. The start run read 0.2959 and 0.3004 of VDDH squared there against 0.3055 and 0.3113 needed, so the whole circuit's drive lay about 0.01 below the PWM's duty, which is the driver's edges and the level shifter's delay, not in the map. The start run's correction takes it out.
+- A traced run (the schematic one above) shows where the wander comes from. The integrator stands at 195.4 mV through the pinned start. When the membrane is let go at 16 us the capacitance falls from 319.96 to 319.46 fF by 33 us and comes back to 320.0 fF by 70 us, while the integrator moves by only 0.35 mV. The cycles' duty read 0.3148 just after the release against the 0.3113 that the static equations ask for at that capacitance, so the membrane is let go with about 0.4% more drive than holds it, and the loop takes that out at its slow pole. The 0.5 fF wander of the windows is this start transient, not an oscillation of the duty path.
+- In the traced schematic run of the earlier start (at the race's balance, no grid) the falling edge of PWM landed at 811.4, 816.4 or 822.6 ns after its cycle's start, jumps of about the 5 ns largest time step, and the cycles' duty changed by 0.28% on average from one cycle to the next (largest 1.4%). With the 1 ns grid around that edge the changes were about the same, 0.25% on average and 1.6% at most, so they are not the time step's alone. The servo's ramp gate moved by about 0.5 mV from cycle to cycle in a pattern of about three cycles in the same trace, which at the ramp device's overdrive is a few tenths of a percent of duty, but no run has shown that it is their source. The grid costs half as much again, so it is not in the bench.
+- A scratch run with `reltol=1e-4` for the whole-circuit deck cost 18.19 s per simulated us and left its start: the duty was 0.47 at 20 us and falling, 5.9 fF between the windows. It was not pursued.
+
+`loop_corners` and `hold_280_fast` stay pending. What is left is a start whose drive matches the membrane's balance under the PWM to better than 0.1% of duty, or windows later in the run, which the CPU budget does not allow.
+
+## The extracted sensor's cost in the whole circuit
+
+The drawn sensor's extracted netlist (790 wiring capacitors, 140 devices) made the whole-circuit decks about twice as dear: the first 40 us of a hold run at typical cost 9.15 s of CPU per simulated us against 5.42 s on the schematic, and a full hold run 12.03 s (scratch runs of `signoff sim`, same code and start). The number of time points grew by only 7%, so the cost is in each point's solution. With the trim steps not monotonic the loop's benches hold the schematic, but the extracted sensor would put the CI run over its 200 minutes of CPU as the benches stand (about 40 more minutes for the wake, hold and bad-input runs), so the whole-circuit runs need to get cheaper before it goes in.
