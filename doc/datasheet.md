@@ -1,0 +1,72 @@
+# Taivar datasheet
+
+Taivar is an analog macro for IHP SG13G2 that holds an off-die MEMS varactor at a programmed sense capacitance from -40 to 125 C. Each rising edge of the 1 MHz clock races two matched current-charged ramps, one on the varactor's sense electrode up to VTH and one on a trimmed cap_cmim up to VTUNE. Their time difference drives a charge pump into a PI loop filter, whose output sets the duty cycle of a 3.3 V push-pull driver on the varactor's bias electrode. The loop settles where the race is even:
+
+    C_sense + C_par = (C_ref + C_par) * VTUNE / VTH
+
+so the held capacitance is a straight line in VTUNE, set by a capacitor ratio and trimmed once per part. A SystemVerilog sequencer holds the integrator in reset while the bias settles, releases it, and raises LOCK after 16 consecutive valid races closer than the lock window.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.2 V +-10% | core |
+| VDDH | supply | 3.3 V +-10% | level shifter and driver |
+| CLK | input | core | 1 MHz, 50% |
+| PD | input | core | high removes every bias, stops CLK inside, resets the sequencer, drives DRIVE low |
+| VTH | analog input | 0.25 V | race threshold and the loop's common mode, no DC current |
+| VTUNE | analog input | 0.228 to 0.276 V for 280 to 355 fF | tuning voltage, no DC current, up to 100 kohm of source resistance |
+| TRIM[4:0] | input | core | reference trim, code 13 nominal |
+| SENSE | analog | 0 to 0.3 V | sense electrode pad, at VSS in power-down |
+| DRIVE | output | 0 to VDDH | bias electrode, about 2 pF |
+| LOCK | output | core | 16 consecutive valid races within the window |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Core supply | 1.08 to 1.32 V |
+| Driver supply | 2.97 to 3.63 V |
+| Temperature | -40 to 125 C |
+| Sense capacitance, pad included | 280 to 355 fF held; the bench varactor spans about 270 to 365 fF |
+| Clock | 1 MHz |
+
+The corners of every run are typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss with wcs passives, 1.08 V, 2.97 V, -40 C) and fast (ff with bcs passives, 1.32 V, 3.63 V, 125 C).
+
+## Results
+
+RESULTS
+
+## Trim
+
+The reference carries a 5-bit binary trim of about 2.9 fF a code (31 units of cap_cmim in common centroid about the fixed part). Trim once at 27 C and nominal supply: hold the target of 320 fF and pick the code whose race balances nearest it, searching from code 13. The trim bench does this on transistors (the balance deck races the sensor, race logic, pump and integrator as wired in the macro) and picked codes 13, 4 and 24 at typical, slow and fast, each at least three codes from either end of the range. The tuning law in `taivar/sensor.py` maps a target to VTUNE.
+
+## Power-down and wake-up
+
+PD high removes every bias, clamps PWM and DRIVE low, holds SENSE at VSS, and puts the sequencer's logic behind its own header. On PD release the bias starts within about 2 us, the sequencer holds the integrator in reset for 64 clock cycles and then lets it go, and LOCK rises after 16 consecutive good races.
+
+## Bad inputs
+
+| Case | Behaviour |
+|---|---|
+| VTUNE below its range | the loop goes to full drive and LOCK stays low |
+| VTUNE above its range | the loop goes to no drive and LOCK stays low |
+| VTUNE above the reference ramp's reach | no race is valid and LOCK stays low |
+| Open SENSE | the loop saturates at one end with LOCK low |
+| PD in the middle of a run | DRIVE low within a clock period, every bias off |
+| Power-up with PD low | the power-on reset clears the sequencer from any state |
+
+Each is one whole-circuit run at the typical corner in `signoff/misuse.toml` and `signoff/review.toml`, with figures in the README.
+
+## Limitations
+
+- A stopped clock is not simulated. The sequencer and DRIVE then hold their state, and the bench varactor has no pull-in at 3.63 V and 125 C.
+- The balance tilts with VTUNE at the slow and fast corners (about 4 fF at 280 and 355 fF), since the comparator's input pair runs in triode across the thresholds and its input charge moves with the threshold. The trim at 27 C cannot take it out, and the 280 and 355 fF balance rows miss at slow and fast.
+- The comparator's offset is sigma 1.71 mV against 0.8 mV aimed at. The untrimmed balance over 20 mismatch samples still meets its 10 fF.
+- The hold runs on transistors do not settle to within 0.15 fF between their two windows in the simulated 85 us, from a start transient of about 0.5 fF, so the whole-circuit hold rows and the model's agreement have no figure.
+- The sensor core is drawn and passes DRC and LVS, but its trim is not monotonic, so the loop's figures are from the sensor's schematic, which carries no estimated wire loads.
+- The capacitance noise is an estimate from .noise with a loop bandwidth of 18 kHz taken by hand, not from the loop model.
+
+## Plots
+
+PLOTS
