@@ -17,21 +17,21 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, vddh, temp = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VDDH", "TEMP"))
 
-    # The model races at the code that the trim search picks at 27 C, as the transistor benches do.
-    code = sensor.trim_code(header, netlist, folder)
-    print(f"code = {code}")
-    parameters, simulation_cpu_s = characterise.characterise(folder, header, netlist, vdd, vddh, temp, code)
+    # The races run at the nominal code, and the model moves its reference so that the race balances at 320 fF at
+    # the corner: a trim without its quantization. The hold bench runs the model at the trim search's own code.
+    parameters, simulation_cpu_s = characterise.characterise(folder, header, netlist, vdd, vddh, temp)
     path = folder / "model_parameters.json"
     characterise.write_parameters(parameters, path)
     for name in characterise.SCALARS:
         print(f"{name} = {parameters[name]:.6g}")
 
-    loop = model.Loop(characterise.read_parameters(path), trimmed=False)
+    loop = model.Loop(characterise.read_parameters(path))
     race, pwm = loop.race, loop.pwm
     print(f"ramp_ns_per_ff = {race.ns_per_ff:.5f}")
     print(f"ramp_ua = {race.ramp_ua:.4f}")
     print(f"sense_delay_ns = {race.sense_delay_ns:.3f}")
     print(f"reference_delay_ns = {race.reference_delay_ns:.3f}")
+    print(f"trim_ff = {race.trim_ff:.3f}")
     print(f"pwm_gain_per_v = {pwm.gain_per_v:.4f}")
     print(f"pwm_gap_pct = {pwm.gap * 100:.3f}")
     for target in sensor.TARGETS_FF:
@@ -51,7 +51,7 @@ def main():
         print(f"linearity_point = {vtune:.5f} V {capacitance:.3f} fF")
     print(f"linearity_pct = {model.linearity_pct(tunings, settled):.4f}")
 
-    lock_us, release_cycles, _ = model.wake_with_sequencer(path, folder, trimmed=False)
+    lock_us, release_cycles, _ = model.wake_with_sequencer(path, folder)
     print(f"release_cycles = {release_cycles}")
     print(f"wake_lock_us = {lock_us:g}")
 

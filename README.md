@@ -90,7 +90,7 @@ Two commands do all set-up on a fresh machine of this project's kind:
 
 `.ci/run` installs what it needs, runs `make check`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
-The project needs `signoff`, the sign-off command of this machine, besides ngspice, OpenVAF, Yosys, Icarus Verilog, gcc, KLayout with a Python that has its `klayout` module in `$PYTHON_EXE`, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `gdstk` comes from PyPI. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command of this machine, besides ngspice, OpenVAF, Yosys, Icarus Verilog, gcc, KLayout with a Python that has its `klayout` module in `$PYTHON_EXE`, Magic and Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `gdstk`, `cocotb` (which runs the sequencer's RTL under the loop model in Icarus), `numpy` and `matplotlib` (the datasheet's plots) come from PyPI. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the project
 
@@ -102,8 +102,9 @@ The project needs `signoff`, the sign-off command of this machine, besides ngspi
 | `layout/` | the gdstk script that draws the sensor core from the kit's PCells, and its picture's renderer |
 | `models/` | `varactor.va`, the MEMS bench model |
 | `rtl/` | `sequencer.sv` |
+| `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow, and its timing script |
 | `sizing/` | gm/ID and delay tables from ngspice sweeps |
-| `taivar/` | the project's Python: measurements, whole-circuit decks, netlist checks, gate netlist writer, varactor equations, cycle-by-cycle trace reader |
+| `taivar/` | the project's Python: the loop model and its block runs, measurements, whole-circuit decks, netlist checks, gate netlist writer, varactor equations, cycle-by-cycle trace reader, the drawn trim's steps, the flow's report readers |
 | `signoff/` | `taivar.toml` with the locked limits, block configurations, the drawn sensor's configuration, the bad-input runs, `pending` |
-| `doc/` | block ports, design review, design notes |
+| `doc/` | datasheet, block ports, design review, design notes, the plots and the script that makes them |
 | `tests/` | tests of the project's code, `cases/`, `fixtures/`, `faults/` |
