@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from taivar import loop, macro, model, ngspice, sensor  # noqa: E402
+from taivar import macro, model, ngspice, sensor  # noqa: E402
 from taivar.varactor import Varactor  # noqa: E402
 
 PD_RELEASE_US = 1.0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and who had only the specification and the plan. Each finding below names the case that fails, its severity, the fix that was folded into the plan, and the run that covers it. R1 to R12 come from the first review, A1 to A5 from a second reading of the plan, R13 to R21 from the review of the first transistor-level cut, and R22 to R28 from the review of the second landing. Results name their run and say whether they come from the schematic; nothing here is from an extracted layout yet.
+The plan was reviewed before any design work by readers who had no part in it and who had only the specification and the plan. Each finding below names the case that fails, its severity, the fix that was folded into the plan, and the run that covers it. R1 to R12 come from the first review, A1 to A5 from a second reading of the plan, R13 to R21 from the review of the first transistor-level cut, and R22 to R28 from the review of the second landing. Results name their run and say whether they come from the schematic or the loop model; nothing here is from an extracted layout yet, since the drawn sensor's trim is not monotonic and the loop's benches hold its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - A pure integral loop was barely damped at the fast end and settled in 430 to 510 us.
      - serious
      - A true PI with a proportional pump onto a hold capacitor, crossover 3 kHz with the zero near 3 kHz.
-     - The model's step row at every corner and a Q sweep in its tests. Not run yet, because the loop model is not built.
+     - Bench ``model`` of ``signoff/taivar.toml``, the loop model parameterised from block runs at each corner: the 280 to 355 fF step settled to 4 fF in 135, 219 and 114 us at typical, slow and fast (CI run of commit 8b8a53d, model from the schematic's blocks). ``tests/test_model.py`` sweeps Q from 0.8 to 1.2 and holds the step's settling within 400 us. The planted fault that cuts the integral pump's source to a quarter moves the step to 411 to 681 us, caught by ``step_settling``.
    * - R5
      - Comparator delay against slope and threshold was missing from the balance budget.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Kp near 1.1 at 320 fF typical and 2.0 at 355 fF fast puts the crossover near the membrane's resonance.
      - serious
      - The pump's proportional mirror is twice its integral one, not four times, for Kp near 0.55 at 320 fF typical and 1.0 at 355 fF fast. Kp and Ki are still to be set from the loop model.
-     - Bench ``chargepump`` in the CI run of commit c471e4b: proportional currents 2.09 to 2.21 uA over the corners (schematic). The wake run at typical settled to -1.30 fF with the new gain. The hold run now prints ``ringing_ff``, the spread of the capacitance over its last window. The noise bench takes the loop's noise bandwidth from a continuous approximation of the loop budget, at most 18 kHz at 355 fF fast and 7.9 kHz at 320 fF typical, and uses the widest at every corner: 0.157, 0.122 and 0.213 fF at typical, slow and fast (scratch runs of ``signoff sim signoff/taivar.toml noise``, schematic), against 0.17 fF at most with the 3 kHz crossover before.
+     - Bench ``chargepump`` in the CI run of commit c471e4b: proportional currents 2.09 to 2.21 uA over the corners (schematic). The wake run at typical settled to -1.30 fF with the new gain. The hold run now prints ``ringing_ff``, the spread of the capacitance over its last window. The noise bench takes the loop's noise bandwidth from a continuous approximation of the loop budget, at most 18 kHz at 355 fF fast and 7.9 kHz at 320 fF typical, and uses the widest at every corner: 0.157, 0.122 and 0.213 fF at typical, slow and fast (scratch runs of ``signoff sim signoff/taivar.toml noise``, schematic), against 0.17 fF at most with the 3 kHz crossover before. The loop model now takes Ki and Kp from the corner's own pump, ramp, capacitor and PWM runs, and its step settles at every corner (R4); the noise bench still takes its 18 kHz from the continuous approximation, not from the model, and reads 0.208, 0.157 and 0.277 fF at typical, slow and fast (CI run of commit 8b8a53d, schematic).
    * - R19
      - The hold run starts with the membrane at rest and judges a loop that has not settled, and the wake run judged 319 fF against 320 fF.
      - serious
@@ -151,7 +151,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The hold run's windows read a start error from the ideal duty law and a slow wander of 70 to 85 us period.
      - serious
      - The hold run measures its start in a short run of the whole circuit with the membrane pinned at the target and moves the control voltage by the drive's error along the law's slope. The wander came from the 20 ns time step, which put the PWM's comparator edges up to 10 ns off on their slow ramps, so the duty jumped by up to 1% from cycle to cycle; the whole-circuit decks now step at 5 ns at most.
-     - A traced hold run at typical (``benches/hold.py --trace``, ``python3 -m taivar.trace``) read the duty and the hold node cycle by cycle; the hold node stood within 0.1 mV while the duty jumped, and the PWM alone at a fixed control showed a spread of 1.9% at 20 ns steps and 0.09% at 5 ns (design notes). With the measured start the windows at typical differed by 0.039 fF and the error was 0.026 fF (scratch run, schematic, with the saturated comparator that was later taken out), against 0.886 fF apart from a drive map of the PWM alone. The hold run now also starts at the race's balance at the corner. In the CI run of commit 8c671d9 (schematic, first-cut comparator, 85 us runs against 220 us before) no corner gave a figure, the 20 us windows 0.226, 0.255 and 0.223 fF apart at typical, slow and fast (fast had read -1.88 fF, 0.145 fF apart, in the CI run of commit 1859efd): the capacitance still wanders by about 0.5 fF with a period near 80 us, and single cycles' duty still drops by up to 1.4% where the hold node explains 0.13%, for a cause no run has shown. ``loop_corners`` stays pending with these figures.
+     - A traced hold run at typical (``benches/hold.py --trace``, ``python3 -m taivar.trace``) read the duty and the hold node cycle by cycle; the hold node stood within 0.1 mV while the duty jumped, and the PWM alone at a fixed control showed a spread of 1.9% at 20 ns steps and 0.09% at 5 ns (design notes). With the measured start the windows at typical differed by 0.039 fF and the error was 0.026 fF (scratch run, schematic, with the saturated comparator that was later taken out), against 0.886 fF apart from a drive map of the PWM alone. The hold run now also starts at the race's balance at the corner. In the CI run of commit 8c671d9 (schematic, first-cut comparator, 85 us runs against 220 us before) no corner gave a figure, the 20 us windows 0.226, 0.255 and 0.223 fF apart at typical, slow and fast (fast had read -1.88 fF, 0.145 fF apart, in the CI run of commit 1859efd): the capacitance still wanders by about 0.5 fF with a period near 80 us, and single cycles' duty still drops by up to 1.4% where the hold node explains 0.13%, for a cause no run has shown. ``loop_corners`` stays pending with these figures. The hold run now starts from the loop model's settled state at the corner's trim code. In the CI run of commit 8b8a53d (schematic) it read 0.22 fF at typical, 0.25 fF above the model, with its windows 0.047 fF apart, but 0.291 and 0.166 fF apart at slow and fast. A traced run at typical found the wander's source: when the membrane is let go it carries about 0.4% of duty more drive than holds it, and the capacitance dips by about 0.5 fF and recovers at the loop's slow pole, while the integrator moves by 0.35 mV. The single cycles' duty jumps (0.25 to 0.28% on average) stayed with a 1 ns breakpoint grid at the PWM's edge, so they are not the time step's alone (design notes, "The hold run from the model's settled state"). The transient is not removed yet.
    * - R24
      - The dead band's fix, UP and DN ended at a delayed AND of both comparators, kept both high for about 1 ns and added it to the WINDOW timing node, so the window fell to 1.05 to 1.25 ns.
      - serious
@@ -161,7 +161,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The PWM's servo rang with a period of two cycles at the fast corner and its mode could flip near 50%, where 280 fF sits at the fast corner.
      - serious
      - The servo's pumps copy the ramp current, and the first-edge window is about 8 ns wide.
-     - Bench ``pwm`` at every corner on the macro's own bias: duty error 0.61, 1.27 and 0.50%, gap 0.15, 0.25 and 0.12%, and a control held at 50% for 20 cycles spread by 0.47, 0.11 and 0.03% (row ``pwm_half_spread``, 1%), met in the CI run of commit 1859efd (schematic). The hold run at 280 fF at the fast corner, the row ``hold_280_fast`` of ``signoff/review.toml``, started at the race's balance of 274.91 fF in the CI run of commit 8c671d9 and gave no figure, its windows 0.329 fF apart, the wander of R23; it is pending.
+     - Bench ``pwm`` at every corner on the macro's own bias: duty error 0.61, 1.27 and 0.50%, gap 0.15, 0.25 and 0.12%, and a control held at 50% for 20 cycles spread by 0.47, 0.11 and 0.03% (row ``pwm_half_spread``, 1%), met in the CI run of commit 1859efd (schematic). The hold run at 280 fF at the fast corner, the row ``hold_280_fast`` of ``signoff/review.toml``, started from the model's settled state of 274.76 fF in the CI run of commit 8b8a53d and gave no figure, its windows 0.297 fF apart (0.329 fF from the race's balance in that of 8c671d9), the start transient of R23; it is pending.
    * - R26
      - The constant-gm unit, which spreads 2.7 times, is the sensor's time base, and eight block rows missed at slow or fast.
      - serious

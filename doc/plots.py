@@ -42,7 +42,9 @@ def step(run, corner, out):
     means = [capacitance_ff[(time_us >= p) & (time_us < p + 1)].mean() for p in periods]
     figure, (left, right) = plot.subplots(1, 2, figsize=(8, 3.2), dpi=110)
     left.plot(model[:, 0], model[:, 1], color="C0")
-    left.axhspan(355 - 4, 355 + 4, color="0.85")
+    left.axhspan(355 - 4, 355 + 4, color="0.85", label="within 4 fF of 355 fF")
+    left.set_xlim(0, 500)
+    left.legend(fontsize=8, loc="lower right")
     left.set_xlabel("time after the target step, us")
     left.set_ylabel("sense capacitance, fF")
     left.set_title(f"280 to 355 fF step, model at {corner}", fontsize=9)

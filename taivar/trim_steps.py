@@ -18,6 +18,8 @@ import re
 import sys
 from pathlib import Path
 
+from taivar.netlist import statements
+
 BITS = 5
 CODES = 1 << BITS
 REFERENCE_NET = "reference"
@@ -43,20 +45,6 @@ def number(text):
     if not match:
         raise ValueError(f"not a number: {text!r}")
     return float(match.group(1)) * UNITS.get(match.group(2) or "", 1.0)
-
-
-def statements(text):
-    joined = []
-    for line in text.split("\n"):
-        line = line.split("$")[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:]
-        else:
-            joined.append(stripped)
-    return joined
 
 
 def bottom_net(bit):

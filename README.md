@@ -15,7 +15,7 @@ CLK --> race logic <-- comparator <-- sense ramp ---- SENSE (MEMS sense electrod
 
 ## Results
 
-The figures below come from the CI run of commit 8c671d9 on this machine, a clean clone running `.ci/run` on 8 cores, which exited 0 in about 41 minutes with 160.1 minutes of CPU over every bench. It ended in SIGNOFF PASS for the loop filter, power and bad-input configurations, and in SIGNOFF OPEN for the macro, the review runs, the sensor block and the drawn sensor. Every figure is from the schematic. None is from an extracted layout: the sensor core is drawn and checked on its own, but its extracted netlist is not yet in the macro's benches. None is from the loop model, which is not built yet. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`.
+The figures below come from the CI run of commit 8b8a53d on this machine, a clean clone running `.ci/run` on 8 cores, which exited 0 in about 34 minutes with 132.5 minutes of CPU over every bench. It ended in SIGNOFF PASS for the loop filter, power and bad-input configurations, and in SIGNOFF OPEN for the macro, the review runs, the sensor block and the drawn sensor. Figures marked "model" come from the loop model, parameterised from block runs on the schematic at the same corner; the others are from the schematic. None is from an extracted layout: the sensor core is drawn and checked on its own, but its trim is not monotonic, so the loop's benches hold the sensor's schematic. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`, and `doc/datasheet.md` gives every row.
 
 | Specification row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -23,29 +23,36 @@ The figures below come from the CI run of commit 8c671d9 on this machine, a clea
 | Balance error after trim, 320 fF | within 3 fF | 0.57 fF | slow | met on the schematic |
 | Balance error after trim, 355 fF | within 3 fF | 3.48 fF | fast | missed, pending |
 | Untrimmed balance error, 20 mismatch samples | within 10 fF | -6.94 fF | typical | met on the schematic |
+| Step from 280 to 355 fF settled to 4 fF | 400 us (200 us stretch) | 219 us | slow | met by the model; the stretch missed |
+| Power-down release to lock, with the sequencer's RTL | 500 us | 116 us | typical | met by the model |
+| Settled capacitance against VTUNE, from a straight line | 1% of span | 0.228% | slow | met by the model |
 | Settled capacitance after wake-up, whole circuit | within 3 fF | -0.46 fF | typical | met on the schematic |
-| Settled capacitance while holding, whole circuit | within 3 fF | none | every corner | not settled at any corner, pending |
+| Settled capacitance while holding, whole circuit | within 3 fF | 0.22 fF at typical | typical | slow and fast not settled, pending |
+| Transistors less model, started from the model's settled state | within 2 fF | 0.25 fF at typical | typical | slow and fast not settled, pending |
 | Active power, from the hold run | 600 uW | 216.0 uW | typical | met on the schematic |
 | Power-down current | 2 uA | 0.829 uA | fast | met on the schematic |
 | Integrator amplifier phase margin | 45 deg | 54.5 deg | slow | met on the schematic |
 | Bias start-up from PD and from a supply ramp | 50 us | 5.49 us | slow | met on the schematic |
 | Capacitance noise, estimated from .noise (stretch) | 0.5 fF | 0.28 fF | fast | met on the schematic |
-| Step settling, wake-up to lock, linearity, agreement | see the specification | none | | the loop model is not built, pending |
-| Sequencer bench, reset test and flow | see the specification | none | | not built, pending |
+| Sequencer bench, failed checks | 0 | 0 | RTL and gates | met |
+| Sequencer reset test, unknown outputs | 0 | 0 | RTL and gates | met |
+| Sequencer through the stock flow: routing violations, slack at slow and fast with 5% derate | 0, 0 ns, 0 ns | 0, 0.617 ns, 0.211 ns | routed layout | met |
 
 - The balance rows come from a deck that holds the bias, sensor, race, pump, integrator and common-mode buffer as wired in the macro. The comparator's input pair runs in triode across the thresholds behind its cascodes, so the charge it draws from the ramp moves with the threshold and the corner and tilts the balance with VTUNE, which the trim at 27 C cannot take out. Input stages that kept the pair saturated took the tilt out, but doubled the comparator's offset and broke the untrimmed mismatch row, so the first-cut stage stays and the outer rows are pending (design notes, "The comparator keeps its first-cut input stage").
 - The trim picked codes 13, 4 and 24 at typical, slow and fast, each at least three codes from either end of the range.
-- The wake run released the integrator 64 cycles after PD release, raised LOCK 164.5 us after it, and read an error of -0.46 fF with its last two 10 us windows 0.044 fF apart (300 us run, code 13, 216.0 uW, 7.28 s of CPU per simulated us).
-- The hold runs start at the race's balance at the corner with a measured drive. Their 20 us windows from 45 to 85 us differed by 0.226, 0.255 and 0.223 fF at typical, slow and fast, against 0.15 fF, so none gave a figure; in the CI run of commit 1859efd, whose balance deck stepped at 3 ns and started the fast run elsewhere, fast had read -1.88 fF. The capacitance still wanders by about 0.5 fF with a period near 80 us, from duty jumps of single cycles whose cause is unknown (design notes, "The hold run after the new start").
+- The model's step settled in 135, 219 and 114 us at typical, slow and fast, its wake-up locked 116, 109 and 112 us after PD release with the integrator let go at the 64th CLK rise, and its settled capacitance lay within 0.216, 0.228 and 0.098% of span of a straight line in VTUNE. The model moves its reference so that the race balances at 320 fF at each corner, a trim without its quantization, and carries the comparator's tilt: it settles at 283.3 and 351.7 fF for the 280 and 355 fF targets at slow, and 275.2 and 359.1 fF at fast.
+- The wake run released the integrator 64 cycles after PD release, raised LOCK 164.5 us after it, and read an error of -0.46 fF with its last two 10 us windows 0.044 fF apart (300 us run, code 13, 5.44 s of CPU per simulated us).
+- The hold runs start from the loop model's settled state at the corner's trim code. At typical the 20 us windows from 45 to 85 us differed by 0.047 fF and read 0.22 fF above the target and 0.25 fF above the model's 319.96 fF. At slow and fast they differed by 0.291 and 0.166 fF against 0.15 fF, and the hold at 280 fF at fast by 0.297 fF, so those runs gave no figure. When the membrane is let go the capacitance dips by about 0.5 fF and recovers at the loop's slow pole (design notes, "The hold run from the model's settled state").
+- Four faults are planted and caught: the amplifier's Miller capacitor at a tenth (`ota_stability`, 31.3 deg at fast), the integral pump's source at a quarter of its width (`step_settling`, the model's step 411 to 681 us), the lock count one too long in the RTL (`sequencer_bench`, 5022 failed checks) and a dummy's drain strapped to the live finger beside it in the drawn sensor (LVS).
 - On the macro's own bias every block row of the sensor and the loop filter is met at every corner but the comparator's offset (1.71 mV against 0.8 mV) and its input charge slope, which carry the cause above.
-
-`signoff/pending` lists every row that is not met and every part not yet built, with its reason.
+- The drawn sensor passes DRC and LVS and its ramp race takes 184.8, 285.7 and 118.2 ns at typical, slow and fast on its extracted netlist against 300 ns (pending, since its bench also runs the race logic and bias, which are not drawn). Its trim steps read -3.39 to 20.82 fF against 2 to 4 fF: an off bit puts its bottom-plate wiring on the reference node, and three drawings of the array have not brought the steps within the rows (design notes).
+- The capacitance noise is still an estimate from .noise with a loop noise bandwidth of 18 kHz from a continuous approximation, not from the loop model.
 
 ## Bad inputs
 
 Each bad input is one whole-circuit run at the typical corner, in `signoff/misuse.toml`, with the sequencer past its bias wait so that the run stays short. A run ends 8 cycles after LOCK could first have risen, at 26 us, and the run with VTUNE above its range at 36 us, since the loop goes down more slowly there.
 
-| Case | Expected | Result in the CI run of commit 1859efd (schematic, typical), the same in that of 8c671d9 |
+| Case | Expected | Result in the CI run of commit 8b8a53d (schematic, typical) |
 |---|---|---|
 | VTUNE at 0.15 V, below its range | the loop goes to full drive and LOCK stays low | duty 99.5% at the end, LOCK at most 0.002% of VDD |
 | VTUNE at 0.35 V, above its range | the loop goes to no drive and LOCK stays low | duty 1.3% at the end, LOCK at most 0.002% of VDD |
@@ -64,20 +71,21 @@ Whole-circuit transients on the kit's PSP103 stop at a Newton run-away inside ki
 
 These benches also keep XSPICE's trtol of 1. With ngspice's own 7, one time step held both comparator edges of a race, the race gave no UP or DN pulse, and the loop showed a dead band of several fF that came from the simulator alone, and trtol 2 and 3 still lost races (design notes). They step at 5 ns at most, since steps of up to 20 ns put the PWM's comparator edges up to 10 ns off on their slow ramps and made the duty jump by up to 1% from cycle to cycle (design notes, "The hold run's slow wander came from the time step"). Each whole-circuit bench prints its `cpu_s_per_us`. The wake run needs 300 us, because the integrator is let go 64 us after PD release with the membrane near 301 fF and the loop's slow pole lies near 70 us, so it is the longest bench.
 
-The hold run starts where its loop will settle. It finds the race's balance at the corner with two races of the balance deck, pins the membrane there, and makes a short run of the whole circuit (16 us) with the integrator at the control voltage of the ideal law. That run measures the drive's mean square and the sense electrode's rms voltage, and the control voltage is moved along the law's slope by the drive's error. The hold run itself then pins the membrane for its first 16 us, while the PWM's servo acquires, and reads two 20 us windows from 45 to 85 us.
+The hold run starts where its loop will settle. It runs the loop model's block runs at the corner and the trim search's code inside the bench, pins the membrane at the model's settled capacitance, and makes a short run of the whole circuit (16 us) with the integrator at the model's control voltage. That run measures the drive's mean square and the sense electrode's rms voltage, and the control voltage is moved along the law's slope by the drive's error, since the model's PWM map comes from the PWM alone, without the driver's edges. The hold run itself then pins the membrane for its first 16 us, while the PWM's servo acquires, reads two 20 us windows from 45 to 85 us, and prints the last window less the model's settled capacitance as `model_delta_ff`.
 
 d_cosim prints "Error: time reversal" when ngspice rejects an analog step just after the sequencer's output changed, since Icarus cannot step back. The benches accept a lead of the digital side under 100 ps, which changes no level that the sequencer samples, and fail on any larger one; the wake run prints their count as `time_reversals`.
 
-`.ci/run` takes its job counts from the machine's core count: the macro's configuration gets one simulation a core, the bad-input runs one for every four cores, and every other configuration one. It prints the CPU time of each configuration and their sum, which CI must keep within 200 minutes, so that a machine of 2 cores finishes within CI's 120. In the CI run of commit 8c671d9 on 8 cores the macro's configuration took 39.3 minutes and the sum was 160.1 minutes of CPU. Its longest parts were these.
+`.ci/run` takes its job counts from the machine's core count. The macro's configuration runs with all cores but a quarter, beside one chain of the other configurations that takes the rest, so that no more simulations run than there are cores: with every configuration side by side, up to 15 simulations on 8 cores, the same hold run was charged up to half as much CPU again. It prints the CPU time of each configuration and their sum, which CI must keep within 200 minutes, so that a machine of 2 cores finishes within CI's 120. In the CI run of commit 8b8a53d on 8 cores the macro's configuration took 32.6 minutes and the sum was 132.5 minutes of CPU (200.8 minutes in that of 9aae5ea, before the chain). Its longest parts were these.
 
 | Bench | Corner | Simulated | CPU per simulated us | CPU |
 |---|---|---|---|---|
-| `wake` | typical | 300 us | 7.28 s | 36.4 min |
-| `hold` | each corner | 85 us after a 16 us start run, with the trim search and two balance races | 7.22, 7.41 and 7.03 s | about 14 min each |
-| configuration `taivar` | all | | | 99.6 min |
-| configuration `review`, with the hold at 280 fF at fast | all | | | 25.2 min |
-| bad-input runs | typical | 26 us, 36 us for VTUNE high, 14 us for PD | | 16.6 min for the five |
-| configuration `loopfilter` | all | | | 11.0 min |
+| `wake` | typical | 300 us | 5.44 s | 27.2 min |
+| `hold` | each corner | 85 us after a 16 us start run, with the trim search and the model's block runs | 5.29, 5.60 and 5.34 s | about 12 min each |
+| `model` | each corner, and again under its planted fault | the blocks' runs, then the model in Python and the sequencer's RTL in Icarus | | about 2 min each |
+| configuration `taivar` | all | | | 87.6 min |
+| configuration `review`, with the hold at 280 fF at fast | all | | | 19.9 min |
+| bad-input runs | typical | 26 us, 36 us for VTUNE high, 14 us for PD | | 11.2 min for the five |
+| configuration `loopfilter` | all | | | 9.0 min |
 
 ## Using it
 
@@ -85,7 +93,7 @@ Two commands do all set-up on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sizing tables, the varactor model, the sequencer and its gate netlist, the Newton limiting for whole-circuit runs and the drawn sensor core, then runs the wake bench, the whole circuit from power-down through lock at the typical corner, and prints its figures; the run takes about 40 minutes of one core |
+| `make` | builds the sizing tables, the varactor model, the sequencer and its gate netlist, the Newton limiting for whole-circuit runs and the drawn sensor core, then runs the wake bench, the whole circuit from power-down through lock at the typical corner, and prints its figures; the run takes about 30 minutes of one core |
 | `make check` | builds everything and runs the project's tests |
 
 `.ci/run` installs what it needs, runs `make check`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.

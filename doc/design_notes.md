@@ -827,10 +827,17 @@ Scratch runs at typical, 320 fF, code 13, 20 us windows from 45 to 85 us (`signo
 |---|---|---|---|
 | drawn sensor's extracted netlist, first drawing | 320.17 | 0.156 | 12.03 s |
 | schematic, with a breakpoint grid of 1 ns over the 40 ns around the PWM's falling edge | 319.96 | 0.187 | 9.58 s |
+| schematic, the start run 26 us long and read over its last 6 us, after the servo has acquired | 319.96 | 0.103 | 7.44 s |
+| schematic, CI run of commit 8b8a53d, typical | 319.96 | 0.047 | 5.29 s |
+| the same CI run, slow | 320.56 | 0.291 | 5.60 s |
+| the same CI run, fast | 319.72 | 0.166 | 5.34 s |
+| the same CI run, 280 fF at fast | 274.76 | 0.297 | 4.77 s |
 
 - The model put its guess of the control voltage at 0.1925 V (drawn) and 0.1940 V (schematic), from the PWM's own duty map. The start run read 0.2959 and 0.3004 of VDDH squared there against 0.3055 and 0.3113 needed, so the whole circuit's drive lay about 0.01 below the PWM's duty, which is the driver's edges and the level shifter's delay, not in the map. The start run's correction takes it out.
 - A traced run (the schematic one above) shows where the wander comes from. The integrator stands at 195.4 mV through the pinned start. When the membrane is let go at 16 us the capacitance falls from 319.96 to 319.46 fF by 33 us and comes back to 320.0 fF by 70 us, while the integrator moves by only 0.35 mV. The cycles' duty read 0.3148 just after the release against the 0.3113 that the static equations ask for at that capacitance, so the membrane is let go with about 0.4% more drive than holds it, and the loop takes that out at its slow pole. The 0.5 fF wander of the windows is this start transient, not an oscillation of the duty path.
 - In the traced schematic run of the earlier start (at the race's balance, no grid) the falling edge of PWM landed at 811.4, 816.4 or 822.6 ns after its cycle's start, jumps of about the 5 ns largest time step, and the cycles' duty changed by 0.28% on average from one cycle to the next (largest 1.4%). With the 1 ns grid around that edge the changes were about the same, 0.25% on average and 1.6% at most, so they are not the time step's alone. The servo's ramp gate moved by about 0.5 mV from cycle to cycle in a pattern of about three cycles in the same trace, which at the ramp device's overdrive is a few tenths of a percent of duty, but no run has shown that it is their source. The grid costs half as much again, so it is not in the bench.
+- The start run read the drive over its 13th to 16th us, while the PWM's servo still acquires (14 us at typical). Read over the 20th to 26th us it asked for 0.5 mV more control, and the windows then read 0.103 fF apart, 0.107 fF above the target and 0.142 fF above the model, but its trace showed the same dip, to 319.58 fF at 30 us and back to 320.13 fF at 70 us, so the windows only met the transient in another phase. The longer start costs about 90 s of CPU a run and is not in the bench.
+- In the CI run of commit 8b8a53d the run at typical settled 0.22 fF above the target and 0.25 fF above the model, its windows 0.047 fF apart; slow, fast and 280 fF at fast gave no figure. The fast run's capacitance spread by 0.69 fF over its last window, against 0.14 fF at typical.
 - A scratch run with `reltol=1e-4` for the whole-circuit deck cost 18.19 s per simulated us and left its start: the duty was 0.47 at 20 us and falling, 5.9 fF between the windows. It was not pursued.
 
 `loop_corners` and `hold_280_fast` stay pending. What is left is a start whose drive matches the membrane's balance under the PWM to better than 0.1% of duty, or windows later in the run, which the CPU budget does not allow.
@@ -838,3 +845,12 @@ Scratch runs at typical, 320 fF, code 13, 20 us windows from 45 to 85 us (`signo
 ## The extracted sensor's cost in the whole circuit
 
 The drawn sensor's extracted netlist (790 wiring capacitors, 140 devices) made the whole-circuit decks about twice as dear: the first 40 us of a hold run at typical cost 9.15 s of CPU per simulated us against 5.42 s on the schematic, and a full hold run 12.03 s (scratch runs of `signoff sim`, same code and start). The number of time points grew by only 7%, so the cost is in each point's solution. With the trim steps not monotonic the loop's benches hold the schematic, but the extracted sensor would put the CI run over its 200 minutes of CPU as the benches stand (about 40 more minutes for the wake, hold and bad-input runs), so the whole-circuit runs need to get cheaper before it goes in.
+
+## The CI run over its CPU budget
+
+The CI run of commit 9aae5ea, the first with the loop model, the sequencer's bench and flow and the model's start of the hold run, exited 0 in about 45 minutes on 8 cores but summed 200.8 minutes of CPU over every bench, over the 200 allowed. The macro's configuration took 135.0 minutes of it: the wake run about 35, each hold run about 19 (9.1 s of CPU per simulated us, against 5.4 to 6.5 s in scratch runs on a lightly loaded machine), the model bench at each corner and again under its planted fault about 4 each, and the 20 mismatch samples about 7. Two changes followed.
+
+- The model bench no longer runs the trim search. Its races run at code 13 and the model moves its reference so that the race balances at 320 fF at the corner, a trim without its quantization; the hold bench still runs the model at the trim search's own code. This took the bench at typical from 191 to 115 s of CPU (scratch runs of `signoff sim`), about 8 minutes over the six runs of CI.
+- All configurations ran side by side before, up to 15 simulations on 8 cores, and the same hold run cost up to half as much CPU again as on a quiet machine. `.ci/run` now runs the macro's configuration with all cores but a quarter, beside one chain of the other configurations that takes the rest.
+
+The CI run of commit 8b8a53d then summed 132.5 minutes of CPU in about 34 minutes on 8 cores, the macro's configuration 87.6 minutes of it. The hold runs cost 5.29 to 5.60 s of CPU per simulated us against 9.0 to 9.1 s in the run before, and the bad-input runs 11.2 minutes against 18.0, so most of the saving came from the lighter load, not from the model bench.
