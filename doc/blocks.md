@@ -7,7 +7,7 @@ Every block is one subcircuit in `spice/<name>.spice`. The macro's parents are `
 - Supplies are `VDD` and `VSS` for the core (1.08 to 1.32 V) and `VDDH` for the driver (2.97 to 3.63 V).
 - `PD` is high in power-down and `PDB` is its complement. Both come from the macro input through kit gates.
 - Bias is distributed as two gate voltages. A `sg13_lv_pmos` of w=2u l=4u with its source at VDD and its gate at `VBP` carries one unit of 0.5 uA. A `sg13_lv_nmos` of w=1u l=4u with its source at VSS and its gate at `VBN` sinks one unit. In power-down the bias pulls `VBP` to VDD and `VBN` to VSS. Every block also cuts its own current paths with a short-channel switch.
-- Every transistor has `as`, `ad`, `ps` and `pd` (0.34 um of diffusion beside a single finger), and every net that leaves a device has an estimated wire load, a `cparasitic` of 1 fF for a local net and 5 fF for a net that crosses the macro.
+- Every transistor has `as`, `ad`, `ps` and `pd` (0.34 um of diffusion beside a single finger), and every net that leaves a device has an estimated wire load, a `cparasitic` of 1 fF for a local net and 5 fF for a net that crosses the macro. The sensor core's blocks (`taivar_ramp`, `taivar_comparator`, `taivar_refcap`) lost theirs when the core was drawn, and the loop's benches still hold their schematic, so those nets carry no wiring there.
 - Logic levels are core levels unless the port says HV.
 
 ## Signals of one period
