@@ -2,14 +2,14 @@ Taivar capacitance noise, an estimate from .noise of one ramp and one comparator
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the
 * settled capacitance noise is estimated from the stationary noise of the parts at the crossing,
 * two comparators and two ramps. This is an estimate from .noise, not a noise simulation of the loop.
-.param vdd=1.2
 .options method=gear reltol=1e-4
 
 * BIAS
 vcore vdd 0 {vdd}
 vpd pd 0 0
 vpdb pdb 0 {vdd}
-xbias vdd 0 pd pdb vbp vbn taivar_bias
+.include "$ROOT/benches/macro_bias.spice"
+xbias vdd 0 pd pdb vbp vbn macro_bias
 
 * COMPARATOR AT ITS TRIP POINT
 vthreshold vth 0 0.25
@@ -35,16 +35,15 @@ noise v(out) vinput dec 20 1k 1g
 let gain = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]
 let comparator = noise2.onoise_total / gain
 set comparator_value = "$&comparator"
-* The loop's noise bandwidth, the integral of its closed-loop |T|^2, is at most 18 kHz, at 355 fF fast
-* (Kp 1.0, Ki 0.035 a cycle, the membrane at Q 1, 0.75 us of delay, a continuous approximation of the
-* loop budget), and 7.9 kHz at 320 fF typical. Every corner takes the widest. The ramp current's noise
-* inside it moves the balance as a current ratio does. Above it the loop averages.
-noise v(meter) vhold dec 20 10 18k
+* BANDWIDTH_HZ is the loop's noise bandwidth, which benches/noise.py takes from the loop model at the
+* corner. The ramp current's noise inside it moves the balance as a current ratio does. Above it the loop
+* averages.
+noise v(meter) vhold dec 20 10 BANDWIDTH_HZ
 let current = noise4.onoise_total
 * 320 fF and 160 fF of node parasitics charged at 0.5 uA, so 0.5 ns a fF and 1.04 mV/ns.
 let slope = 0.5e-6 / 480e-15
 let comparator_ff = sqrt(2) * $comparator_value / slope / 0.5e-9
-let comparator_loop_ff = comparator_ff * sqrt(2 * 18e3 / 1e6)
+let comparator_loop_ff = comparator_ff * sqrt(2 * BANDWIDTH_HZ / 1e6)
 let ramp_ff = sqrt(2) * 480 * current / 0.5e-6
 let c_rms = sqrt(comparator_loop_ff ^ 2 + ramp_ff ^ 2)
 let comparator_uv = 1e6 * $comparator_value

@@ -121,12 +121,12 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Block benches take an ideal 0.5 uA bias, while the macro's own unit runs from 0.32 to 0.86 uA.
      - serious
      - Every block bench is to take its bias from ``taivar_bias`` with the macro's gate load, ``benches/macro_bias.spice``.
-     - The sensor's benches take it. On it the ramp race time, the ramp match and the comparator delay miss at slow, and the release delay at slow and fast (scratch runs of ``signoff sim signoff/sensor.toml``, schematic, figures in the design notes); fixes that met them in a scratch copy wait for the loop to be set again, and the rows are on the pending list. The loop filter's benches take it too. There the amplifier's gain-bandwidth and the pump currents miss at slow, and the PWM's duty error and gap at slow and fast, where its servo acquires too slowly and rings with a period of two cycles. The noise bench still takes ``taivar_bias`` without the gate load; a scratch copy on ``macro_bias`` read 0.157, 0.122 and 0.214 fF at typical, slow and fast, against 0.157, 0.122 and 0.213 fF (schematic), and is to replace it. The whole-circuit benches take the macro's own bias.
+     - The sensor's benches take it. On it the ramp race time, the ramp match and the comparator delay miss at slow, and the release delay at slow and fast (scratch runs of ``signoff sim signoff/sensor.toml``, schematic, figures in the design notes); fixes that met them in a scratch copy wait for the loop to be set again, and the rows are on the pending list. The loop filter's benches take it too. There the amplifier's gain-bandwidth and the pump currents miss at slow, and the PWM's duty error and gap at slow and fast, where its servo acquires too slowly and rings with a period of two cycles. The noise bench now takes ``macro_bias`` too (R18). The whole-circuit benches take the macro's own bias.
    * - R18
      - Kp near 1.1 at 320 fF typical and 2.0 at 355 fF fast puts the crossover near the membrane's resonance.
      - serious
      - The pump's proportional mirror is twice its integral one, not four times, for Kp near 0.55 at 320 fF typical and 1.0 at 355 fF fast. Kp and Ki are still to be set from the loop model.
-     - Bench ``chargepump`` in the CI run of commit c471e4b: proportional currents 2.09 to 2.21 uA over the corners (schematic). The wake run at typical settled to -1.30 fF with the new gain. The hold run now prints ``ringing_ff``, the spread of the capacitance over its last window. The noise bench takes the loop's noise bandwidth from a continuous approximation of the loop budget, at most 18 kHz at 355 fF fast and 7.9 kHz at 320 fF typical, and uses the widest at every corner: 0.157, 0.122 and 0.213 fF at typical, slow and fast (scratch runs of ``signoff sim signoff/taivar.toml noise``, schematic), against 0.17 fF at most with the 3 kHz crossover before. The loop model now takes Ki and Kp from the corner's own pump, ramp, capacitor and PWM runs, and its step settles at every corner (R4); the noise bench still takes its 18 kHz from the continuous approximation, not from the model, and reads 0.208, 0.157 and 0.277 fF at typical, slow and fast (CI run of commit 8b8a53d, schematic).
+     - Bench ``chargepump`` in the CI run of commit c471e4b: proportional currents 2.09 to 2.21 uA over the corners (schematic). The wake run at typical settled to -1.30 fF with the new gain. The hold run now prints ``ringing_ff``, the spread of the capacitance over its last window. The noise bench takes the loop's noise bandwidth from a continuous approximation of the loop budget, at most 18 kHz at 355 fF fast and 7.9 kHz at 320 fF typical, and uses the widest at every corner: 0.157, 0.122 and 0.213 fF at typical, slow and fast (scratch runs of ``signoff sim signoff/taivar.toml noise``, schematic), against 0.17 fF at most with the 3 kHz crossover before. The loop model now takes Ki and Kp from the corner's own pump, ramp, capacitor and PWM runs, and its step settles at every corner (R4). The noise bench takes the loop's noise bandwidth from the model at its corner, the settled model reading a white error in each race: at most 12.8, 7.7 and 21.8 kHz at typical, slow and fast, and estimates of 0.194, 0.134 and 0.284 fF (scratch runs of ``signoff sim signoff/taivar.toml noise``, schematic blocks and model), against 0.208, 0.157 and 0.277 fF with 18 kHz in the CI run of commit 8b8a53d.
    * - R19
      - The hold run starts with the membrane at rest and judges a loop that has not settled, and the wake run judged 319 fF against 320 fF.
      - serious

@@ -37,6 +37,11 @@ WAKE_TARGET_FF = 320.0
 MEMBRANE_CYCLES = 400
 WAKE_CYCLES = 600
 MECHANICS = ("f0", "q", "charge_fraction", "charge_tau", "charge_speedup")
+# The noise bandwidth is read over this many cycles of a fixed-seed error of 1 fF rms in each race, after the
+# first ones, about ten of the loop's slowest time constants.
+NOISE_CYCLES = 4000
+NOISE_SKIP_CYCLES = 500
+NOISE_SEED = 20261222
 
 
 def tuning_target_ff(vtune_v):
@@ -295,9 +300,10 @@ class Loop:
                 * step * 1e-9
             moment += step
 
-    def cycle(self, state, vtune_v, integrator_reset=False, racing=True, driving=True):
-        """One clock period from CLK rise. racing: the bias is up and the ramps run; driving: the PWM has acquired.
-        The state is changed in place, and the cycle's figures are returned."""
+    def cycle(self, state, vtune_v, integrator_reset=False, racing=True, driving=True, race_error_ff=0.0):
+        """One clock period from CLK rise. racing: the bias is up and the ramps run; driving: the PWM has acquired;
+        race_error_ff: an error that the race reads on top of the sense capacitance, as its noise would. The state
+        is changed in place, and the cycle's figures are returned."""
         previous = state.duty if driving else 0.0
         capacitance = self.membrane.capacitance_ff(state.position)
         sense_square = self.race.sense_rms_v(capacitance) ** 2 if racing else 0.0
@@ -305,7 +311,7 @@ class Loop:
 
         capacitance = self.membrane.capacitance_ff(state.position)
         if racing:
-            difference, valid, window, pulse_ns = self.race.race(capacitance, vtune_v)
+            difference, valid, window, pulse_ns = self.race.race(capacitance + race_error_ff, vtune_v)
         else:
             difference, valid, window, pulse_ns = 0.0, False, False, SAMPLE_NS
         # The low-pass output relaxes towards the integrator until the pump's pulse.
@@ -420,6 +426,30 @@ def linearity_sweep(loop, low_ff=STEP_FROM_FF, high_ff=STEP_TO_FF, points=LINEAR
         trace = loop.run(state, vtune, cycles)
         settled.append(float(numpy.mean([cycle.capacitance_ff for cycle in trace[-FINAL_CYCLES:]])))
     return tunings, settled
+
+
+# NOISE BANDWIDTH
+
+def equivalent_bandwidth_hz(output_rms, input_rms, clock_hz=1e9 / PERIOD_NS):
+    """Noise bandwidth of a sampled loop from the rms of its output and of the white error it reads once a cycle:
+    output_rms = input_rms * sqrt(2 B / f_clock)."""
+    for value in (output_rms, input_rms, clock_hz):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"an rms or clock of {value} is not a positive number")
+    return (output_rms / input_rms) ** 2 * clock_hz / 2
+
+
+def noise_bandwidth_hz(loop, target_ff, cycles=NOISE_CYCLES, skip=NOISE_SKIP_CYCLES, seed=NOISE_SEED):
+    """The loop's noise bandwidth at target_ff: the settled loop reads a white error of 1 fF rms in each race, and
+    the sense capacitance follows it through the loop."""
+    if not 0 <= skip < cycles - 100:
+        raise ValueError(f"{cycles} cycles leave too few after the first {skip}")
+    errors = numpy.random.default_rng(seed).normal(0.0, 1.0, cycles)
+    settled = loop.settled_state(target_ff)
+    state = loop.settled(target_ff)
+    capacitances = [loop.cycle(state, settled["vtune_v"], race_error_ff=float(error)).capacitance_ff
+                    for error in errors]
+    return equivalent_bandwidth_hz(float(numpy.std(capacitances[skip:])), float(numpy.std(errors[skip:])))
 
 
 # WAKE-UP WITH THE SEQUENCER

@@ -263,3 +263,28 @@ def test_the_race_deck_takes_the_trim_code():
     assert ".param trim_bit0=1 trim_bit1=0 trim_bit2=1 trim_bit3=1 trim_bit4=0" in characterise.race_body(13)
     with pytest.raises(ValueError):
         characterise.race_body(32)
+
+
+# NOISE BANDWIDTH
+
+def test_noise_bandwidth_from_known_rms():
+    # An output of a fifth of the race's error at 1 MHz is 0.04 of 500 kHz.
+    assert model.equivalent_bandwidth_hz(0.2, 1.0) == pytest.approx(20e3, rel=1e-12)
+    assert model.equivalent_bandwidth_hz(1.0, 0.2) == pytest.approx(12.5e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("output, error", [(math.nan, 1.0), (0.2, 0.0), (-0.2, 1.0), (0.2, math.inf)])
+def test_noise_bandwidth_refuses_garbled_rms(output, error):
+    with pytest.raises(ValueError):
+        model.equivalent_bandwidth_hz(output, error)
+
+
+def test_a_stiffer_loop_has_a_wider_noise_bandwidth():
+    parameters = round_parameters()
+    stiffer = dict(parameters)
+    for name in ("integral_up_ua", "integral_down_ua", "proportional_up_ua", "proportional_down_ua"):
+        stiffer[name] = 2 * parameters[name]
+    base = model.noise_bandwidth_hz(model.Loop(parameters), 320.0)
+    wider = model.noise_bandwidth_hz(model.Loop(stiffer), 320.0)
+    assert 1e3 < base < 50e3
+    assert wider > 1.3 * base

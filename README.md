@@ -33,7 +33,7 @@ The figures below come from the CI run of commit 8b8a53d on this machine, a clea
 | Power-down current | 2 uA | 0.829 uA | fast | met on the schematic |
 | Integrator amplifier phase margin | 45 deg | 54.5 deg | slow | met on the schematic |
 | Bias start-up from PD and from a supply ramp | 50 us | 5.49 us | slow | met on the schematic |
-| Capacitance noise, estimated from .noise (stretch) | 0.5 fF | 0.28 fF | fast | met on the schematic |
+| Capacitance noise, estimated from .noise (stretch) | 0.5 fF | 0.28 fF | fast | met on the schematic, 18 kHz by hand; 0.284 fF with the model's bandwidth after the run |
 | Sequencer bench, failed checks | 0 | 0 | RTL and gates | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | RTL and gates | met |
 | Sequencer through the stock flow: routing violations, slack at slow and fast with 5% derate | 0, 0 ns, 0 ns | 0, 0.617 ns, 0.211 ns | routed layout | met |
@@ -46,7 +46,7 @@ The figures below come from the CI run of commit 8b8a53d on this machine, a clea
 - Four faults are planted and caught: the amplifier's Miller capacitor at a tenth (`ota_stability`, 31.3 deg at fast), the integral pump's source at a quarter of its width (`step_settling`, the model's step 411 to 681 us), the lock count one too long in the RTL (`sequencer_bench`, 5022 failed checks) and a dummy's drain strapped to the live finger beside it in the drawn sensor (LVS).
 - On the macro's own bias every block row of the sensor and the loop filter is met at every corner but the comparator's offset (1.71 mV against 0.8 mV) and its input charge slope, which carry the cause above.
 - The drawn sensor passes DRC and LVS and its ramp race takes 184.8, 285.7 and 118.2 ns at typical, slow and fast on its extracted netlist against 300 ns (pending, since its bench also runs the race logic and bias, which are not drawn). Its trim steps read -3.39 to 20.82 fF against 2 to 4 fF: an off bit puts its bottom-plate wiring on the reference node, and three drawings of the array have not brought the steps within the rows (design notes).
-- The capacitance noise is still an estimate from .noise with a loop noise bandwidth of 18 kHz from a continuous approximation, not from the loop model.
+- The capacitance noise is an estimate from .noise of one ramp and one comparator on the macro's own bias, integrated over the loop's noise bandwidth, which the loop model gives from block runs at the same corner: the model reads a white error of 1 fF rms in each race and the capacitance follows it through the loop. In scratch runs of `signoff sim signoff/taivar.toml noise` after the CI run (schematic and model) the widest bandwidth, at 355 fF, was 12.8, 7.7 and 21.8 kHz at typical, slow and fast, and the estimate 0.194, 0.134 and 0.284 fF.
 
 ## Bad inputs
 

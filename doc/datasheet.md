@@ -92,7 +92,7 @@ Each is one whole-circuit run at the typical corner in `signoff/misuse.toml` and
 - The comparator's offset is sigma 1.71 mV against 0.8 mV aimed at. The untrimmed balance over 20 mismatch samples still meets its 10 fF.
 - The hold runs on transistors at slow and fast do not settle to within 0.15 fF between their two windows in the simulated 85 us, from a start transient of about 0.5 fF, so the whole-circuit hold row and the model's agreement have a figure at typical only.
 - The sensor core is drawn and passes DRC and LVS, but its trim is not monotonic, so the loop's figures are from the sensor's schematic, which carries no estimated wire loads.
-- The capacitance noise is an estimate from .noise with a loop bandwidth of 18 kHz taken by hand, not from the loop model.
+- The capacitance noise is an estimate from .noise, since ngspice has no periodic noise analysis: the stationary noise of one ramp and one comparator at the crossing, integrated over the loop's noise bandwidth from the loop model.
 
 ## Plots
 

@@ -854,3 +854,15 @@ The CI run of commit 9aae5ea, the first with the loop model, the sequencer's ben
 - All configurations ran side by side before, up to 15 simulations on 8 cores, and the same hold run cost up to half as much CPU again as on a quiet machine. `.ci/run` now runs the macro's configuration with all cores but a quarter, beside one chain of the other configurations that takes the rest.
 
 The CI run of commit 8b8a53d then summed 132.5 minutes of CPU in about 34 minutes on 8 cores, the macro's configuration 87.6 minutes of it. The hold runs cost 5.29 to 5.60 s of CPU per simulated us against 9.0 to 9.1 s in the run before, and the bad-input runs 11.2 minutes against 18.0, so most of the saving came from the lighter load, not from the model bench.
+
+## The noise bandwidth from the loop model
+
+The noise bench took the loop's noise bandwidth by hand, 18 kHz at every corner from a continuous approximation of the loop budget, and fed its ramp and comparator from `taivar_bias` without the macro's gate load. It is now a command bench, `benches/noise.py`: it makes the loop model's block runs at the corner, lets the settled model read a fixed-seed white error of 1 fF rms in each race over 4,000 cycles, takes the bandwidth B from the capacitance's rms through sigma_C = sigma_e sqrt(2 B / f_clock), and runs the .noise deck of `benches/noise.sp` on `macro_bias` with the widest B over 280, 320 and 355 fF. Scratch runs of `signoff sim signoff/taivar.toml noise` (schematic blocks, model):
+
+| Corner | Bandwidth at 280 / 320 / 355 fF, kHz | Comparator part, fF | Ramp part, fF | Estimate, fF | CPU, s |
+|---|---|---|---|---|---|
+| typical | 5.63 / 9.26 / 12.82 | 0.060 | 0.184 | 0.194 | 111 |
+| slow | 3.44 / 5.58 / 7.68 | 0.019 | 0.133 | 0.134 | 114 |
+| fast | 8.94 / 15.14 / 21.83 | 0.094 | 0.268 | 0.284 | 109 |
+
+The hand figure was 18 kHz, so the fast corner's bandwidth is 21% wider than the approximation gave, and its estimate rose from 0.277 to 0.284 fF; typical and slow fell. The bandwidth widens with the plant gain, which is highest at 355 fF.
