@@ -126,7 +126,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Kp near 1.1 at 320 fF typical and 2.0 at 355 fF fast puts the crossover near the membrane's resonance.
      - serious
      - The pump's proportional mirror is twice its integral one, not four times, for Kp near 0.55 at 320 fF typical and 1.0 at 355 fF fast. Kp and Ki are still to be set from the loop model.
-     - Bench ``chargepump`` in the CI run of commit c471e4b: proportional currents 2.09 to 2.21 uA over the corners (schematic). The wake run at typical settled to -1.30 fF with the new gain. The hold run now prints ``ringing_ff``, the spread of the capacitance over its last window. The noise bench takes the loop's noise bandwidth from a continuous approximation of the loop budget, at most 18 kHz at 355 fF fast and 7.9 kHz at 320 fF typical, and uses the widest at every corner: 0.157, 0.122 and 0.213 fF at typical, slow and fast (scratch runs of ``signoff sim signoff/taivar.toml noise``, schematic), against 0.17 fF at most with the 3 kHz crossover before. The loop model now takes Ki and Kp from the corner's own pump, ramp, capacitor and PWM runs, and its step settles at every corner (R4). The noise bench takes the loop's noise bandwidth from the model at its corner, the settled model reading a white error in each race: at most 12.8, 7.7 and 21.8 kHz at typical, slow and fast, and estimates of 0.194, 0.134 and 0.284 fF (scratch runs of ``signoff sim signoff/taivar.toml noise``, schematic blocks and model), against 0.208, 0.157 and 0.277 fF with 18 kHz in the CI run of commit 8b8a53d.
+     - Bench ``chargepump`` in the CI run of commit c471e4b: proportional currents 2.09 to 2.21 uA over the corners (schematic). The wake run at typical settled to -1.30 fF with the new gain. The hold run now prints ``ringing_ff``, the spread of the capacitance over its last window. The noise bench takes the loop's noise bandwidth from a continuous approximation of the loop budget, at most 18 kHz at 355 fF fast and 7.9 kHz at 320 fF typical, and uses the widest at every corner: 0.157, 0.122 and 0.213 fF at typical, slow and fast (scratch runs of ``signoff sim signoff/taivar.toml noise``, schematic), against 0.17 fF at most with the 3 kHz crossover before. The loop model now takes Ki and Kp from the corner's own pump, ramp, capacitor and PWM runs, and its step settles at every corner (R4). The noise bench takes the loop's noise bandwidth from the model at its corner, the settled model reading a white error in each race: at most 12.8, 7.7 and 21.8 kHz at typical, slow and fast, and estimates of 0.194, 0.134 and 0.284 fF (CI run of commit bacd7a7, schematic blocks and model), against 0.208, 0.157 and 0.277 fF with 18 kHz in that of 8b8a53d.
    * - R19
      - The hold run starts with the membrane at rest and judges a loop that has not settled, and the wake run judged 319 fF against 320 fF.
      - serious

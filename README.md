@@ -15,7 +15,7 @@ CLK --> race logic <-- comparator <-- sense ramp ---- SENSE (MEMS sense electrod
 
 ## Results
 
-The figures below come from the CI run of commit 8b8a53d on this machine, a clean clone running `.ci/run` on 8 cores, which exited 0 in about 34 minutes with 132.5 minutes of CPU over every bench. It ended in SIGNOFF PASS for the loop filter, power and bad-input configurations, and in SIGNOFF OPEN for the macro, the review runs, the sensor block and the drawn sensor. Figures marked "model" come from the loop model, parameterised from block runs on the schematic at the same corner; the others are from the schematic. None is from an extracted layout: the sensor core is drawn and checked on its own, but its trim is not monotonic, so the loop's benches hold the sensor's schematic. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`, and `doc/datasheet.md` gives every row.
+The figures below come from the CI run of commit bacd7a7 on this machine, a clean clone running `.ci/run` on 8 cores, which exited 0 in about 33 minutes with 127.3 minutes of CPU over every bench. The CI run of commit 8b8a53d before it gave the same figures but for the noise estimate, which then still took its bandwidth by hand. It ended in SIGNOFF PASS for the loop filter, power and bad-input configurations, and in SIGNOFF OPEN for the macro, the review runs, the sensor block and the drawn sensor. Figures marked "model" come from the loop model, parameterised from block runs on the schematic at the same corner; the others are from the schematic. None is from an extracted layout: the sensor core is drawn and checked on its own, but its trim is not monotonic, so the loop's benches hold the sensor's schematic. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`, and `doc/datasheet.md` gives every row.
 
 | Specification row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ The figures below come from the CI run of commit 8b8a53d on this machine, a clea
 | Power-down current | 2 uA | 0.829 uA | fast | met on the schematic |
 | Integrator amplifier phase margin | 45 deg | 54.5 deg | slow | met on the schematic |
 | Bias start-up from PD and from a supply ramp | 50 us | 5.49 us | slow | met on the schematic |
-| Capacitance noise, estimated from .noise (stretch) | 0.5 fF | 0.28 fF | fast | met on the schematic, 18 kHz by hand; 0.284 fF with the model's bandwidth after the run |
+| Capacitance noise, estimated from .noise over the model's loop bandwidth (stretch) | 0.5 fF | 0.284 fF | fast | met on the schematic and the model |
 | Sequencer bench, failed checks | 0 | 0 | RTL and gates | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | RTL and gates | met |
 | Sequencer through the stock flow: routing violations, slack at slow and fast with 5% derate | 0, 0 ns, 0 ns | 0, 0.617 ns, 0.211 ns | routed layout | met |
@@ -41,18 +41,18 @@ The figures below come from the CI run of commit 8b8a53d on this machine, a clea
 - The balance rows come from a deck that holds the bias, sensor, race, pump, integrator and common-mode buffer as wired in the macro. The comparator's input pair runs in triode across the thresholds behind its cascodes, so the charge it draws from the ramp moves with the threshold and the corner and tilts the balance with VTUNE, which the trim at 27 C cannot take out. Input stages that kept the pair saturated took the tilt out, but doubled the comparator's offset and broke the untrimmed mismatch row, so the first-cut stage stays and the outer rows are pending (design notes, "The comparator keeps its first-cut input stage").
 - The trim picked codes 13, 4 and 24 at typical, slow and fast, each at least three codes from either end of the range.
 - The model's step settled in 135, 219 and 114 us at typical, slow and fast, its wake-up locked 116, 109 and 112 us after PD release with the integrator let go at the 64th CLK rise, and its settled capacitance lay within 0.216, 0.228 and 0.098% of span of a straight line in VTUNE. The model moves its reference so that the race balances at 320 fF at each corner, a trim without its quantization, and carries the comparator's tilt: it settles at 283.3 and 351.7 fF for the 280 and 355 fF targets at slow, and 275.2 and 359.1 fF at fast.
-- The wake run released the integrator 64 cycles after PD release, raised LOCK 164.5 us after it, and read an error of -0.46 fF with its last two 10 us windows 0.044 fF apart (300 us run, code 13, 5.44 s of CPU per simulated us).
+- The wake run released the integrator 64 cycles after PD release, raised LOCK 164.5 us after it, and read an error of -0.46 fF with its last two 10 us windows 0.044 fF apart (300 us run, code 13, 5.10 s of CPU per simulated us).
 - The hold runs start from the loop model's settled state at the corner's trim code. At typical the 20 us windows from 45 to 85 us differed by 0.047 fF and read 0.22 fF above the target and 0.25 fF above the model's 319.96 fF. At slow and fast they differed by 0.291 and 0.166 fF against 0.15 fF, and the hold at 280 fF at fast by 0.297 fF, so those runs gave no figure. When the membrane is let go the capacitance dips by about 0.5 fF and recovers at the loop's slow pole (design notes, "The hold run from the model's settled state").
 - Four faults are planted and caught: the amplifier's Miller capacitor at a tenth (`ota_stability`, 31.3 deg at fast), the integral pump's source at a quarter of its width (`step_settling`, the model's step 411 to 681 us), the lock count one too long in the RTL (`sequencer_bench`, 5022 failed checks) and a dummy's drain strapped to the live finger beside it in the drawn sensor (LVS).
 - On the macro's own bias every block row of the sensor and the loop filter is met at every corner but the comparator's offset (1.71 mV against 0.8 mV) and its input charge slope, which carry the cause above.
 - The drawn sensor passes DRC and LVS and its ramp race takes 184.8, 285.7 and 118.2 ns at typical, slow and fast on its extracted netlist against 300 ns (pending, since its bench also runs the race logic and bias, which are not drawn). Its trim steps read -3.39 to 20.82 fF against 2 to 4 fF: an off bit puts its bottom-plate wiring on the reference node, and three drawings of the array have not brought the steps within the rows (design notes).
-- The capacitance noise is an estimate from .noise of one ramp and one comparator on the macro's own bias, integrated over the loop's noise bandwidth, which the loop model gives from block runs at the same corner: the model reads a white error of 1 fF rms in each race and the capacitance follows it through the loop. In scratch runs of `signoff sim signoff/taivar.toml noise` after the CI run (schematic and model) the widest bandwidth, at 355 fF, was 12.8, 7.7 and 21.8 kHz at typical, slow and fast, and the estimate 0.194, 0.134 and 0.284 fF.
+- The capacitance noise is an estimate from .noise of one ramp and one comparator on the macro's own bias, integrated over the loop's noise bandwidth, which the loop model gives from block runs at the same corner: the model reads a white error of 1 fF rms in each race and the capacitance follows it through the loop. The widest bandwidth, at 355 fF, was 12.8, 7.7 and 21.8 kHz at typical, slow and fast, and the estimate 0.194, 0.134 and 0.284 fF.
 
 ## Bad inputs
 
 Each bad input is one whole-circuit run at the typical corner, in `signoff/misuse.toml`, with the sequencer past its bias wait so that the run stays short. A run ends 8 cycles after LOCK could first have risen, at 26 us, and the run with VTUNE above its range at 36 us, since the loop goes down more slowly there.
 
-| Case | Expected | Result in the CI run of commit 8b8a53d (schematic, typical) |
+| Case | Expected | Result in the CI run of commit bacd7a7 (schematic, typical) |
 |---|---|---|
 | VTUNE at 0.15 V, below its range | the loop goes to full drive and LOCK stays low | duty 99.5% at the end, LOCK at most 0.002% of VDD |
 | VTUNE at 0.35 V, above its range | the loop goes to no drive and LOCK stays low | duty 1.3% at the end, LOCK at most 0.002% of VDD |
@@ -75,17 +75,18 @@ The hold run starts where its loop will settle. It runs the loop model's block r
 
 d_cosim prints "Error: time reversal" when ngspice rejects an analog step just after the sequencer's output changed, since Icarus cannot step back. The benches accept a lead of the digital side under 100 ps, which changes no level that the sequencer samples, and fail on any larger one; the wake run prints their count as `time_reversals`.
 
-`.ci/run` takes its job counts from the machine's core count. The macro's configuration runs with all cores but a quarter, beside one chain of the other configurations that takes the rest, so that no more simulations run than there are cores: with every configuration side by side, up to 15 simulations on 8 cores, the same hold run was charged up to half as much CPU again. It prints the CPU time of each configuration and their sum, which CI must keep within 200 minutes, so that a machine of 2 cores finishes within CI's 120. In the CI run of commit 8b8a53d on 8 cores the macro's configuration took 32.6 minutes and the sum was 132.5 minutes of CPU (200.8 minutes in that of 9aae5ea, before the chain). Its longest parts were these.
+`.ci/run` takes its job counts from the machine's core count. The macro's configuration runs with all cores but a quarter, beside one chain of the other configurations that takes the rest, so that no more simulations run than there are cores: with every configuration side by side, up to 15 simulations on 8 cores, the same hold run was charged up to half as much CPU again. It prints the CPU time of each configuration and their sum, which CI must keep within 200 minutes, so that a machine of 2 cores finishes within CI's 120. In the CI run of commit bacd7a7 on 8 cores the macro's configuration took 32.2 minutes and the sum was 127.3 minutes of CPU (200.8 minutes in that of 9aae5ea, before the chain). Its longest parts were these.
 
 | Bench | Corner | Simulated | CPU per simulated us | CPU |
 |---|---|---|---|---|
-| `wake` | typical | 300 us | 5.44 s | 27.2 min |
-| `hold` | each corner | 85 us after a 16 us start run, with the trim search and the model's block runs | 5.29, 5.60 and 5.34 s | about 12 min each |
+| `wake` | typical | 300 us | 5.10 s | 25.5 min |
+| `hold` | each corner | 85 us after a 16 us start run, with the trim search and the model's block runs | 4.95, 5.19 and 4.81 s | about 11 min each |
 | `model` | each corner, and again under its planted fault | the blocks' runs, then the model in Python and the sequencer's RTL in Icarus | | about 2 min each |
-| configuration `taivar` | all | | | 87.6 min |
-| configuration `review`, with the hold at 280 fF at fast | all | | | 19.9 min |
-| bad-input runs | typical | 26 us, 36 us for VTUNE high, 14 us for PD | | 11.2 min for the five |
-| configuration `loopfilter` | all | | | 9.0 min |
+| `noise` | each corner | the model's blocks' runs, 4,000 cycles of the model, then .noise | | about 2 min each |
+| configuration `taivar` | all | | | 85.5 min |
+| configuration `review`, with the hold at 280 fF at fast | all | | | 18.9 min |
+| bad-input runs | typical | 26 us, 36 us for VTUNE high, 14 us for PD | | 10.1 min for the five |
+| configuration `loopfilter` | all | | | 8.2 min |
 
 ## Using it
 

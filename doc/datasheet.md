@@ -35,7 +35,7 @@ The corners of every run are typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss with wcs
 
 ## Results
 
-Every row of the specification, from the CI run of commit 8b8a53d (a clean clone running `.ci/run`). "Model" is the loop model, parameterised from block runs on the schematic at the same corner; "schematic" is the transistor-level schematic; "routed" is the sequencer's layout from the stock OpenROAD flow. Nothing here is from an extracted layout of the analog blocks. The worst corner is named, and the other corners' figures follow where they bear on a limit.
+Every row of the specification, from the CI run of commit bacd7a7 (a clean clone running `.ci/run`). "Model" is the loop model, parameterised from block runs on the schematic at the same corner; "schematic" is the transistor-level schematic; "routed" is the sequencer's layout from the stock OpenROAD flow. Nothing here is from an extracted layout of the analog blocks. The worst corner is named, and the other corners' figures follow where they bear on a limit.
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Every row of the specification, from the CI run of commit 8b8a53d (a clean clone
 | The same, stretch | 200 us | 135 us | 219 us | 114 us | model | missed at slow |
 | Power-down release to LOCK, with the sequencer's RTL | 500 us | 116 us | 109 us | 112 us | model | met |
 | Settled capacitance against VTUNE, from a straight line | 1% of span | 0.216% | 0.228% | 0.098% | model | met |
-| Capacitance noise, estimated from .noise (stretch) | 0.5 fF rms | 0.208 fF | 0.157 fF | 0.277 fF | schematic | met |
+| Capacitance noise, estimated from .noise over the model's loop bandwidth (stretch) | 0.5 fF rms | 0.194 fF | 0.134 fF | 0.284 fF | schematic and model | met |
 | Settled capacitance after wake-up, whole circuit | within 3 fF | -0.46 fF | | | schematic | met |
 | Settled capacitance while holding, whole circuit | within 3 fF | 0.22 fF | not settled | not settled | schematic | open |
 | Transistors less model, from the model's settled state | within 2 fF | 0.25 fF | not settled | not settled | schematic and model | open |
@@ -98,11 +98,11 @@ Each is one whole-circuit run at the typical corner in `signoff/misuse.toml` and
 
 ![Settled capacitance against VTUNE](linearity.png)
 
-Settled capacitance against VTUNE with its least-squares line, from the loop model at typical in the CI run of commit 8b8a53d (bench `model`), 0.216% of span at most from the line.
+Settled capacitance against VTUNE with its least-squares line, from the loop model at typical in the CI run of commit bacd7a7 (bench `model`), 0.216% of span at most from the line.
 
 ![Step and hold](step.png)
 
-Left, the 280 to 355 fF target step from the loop model at typical; right, the transistor hold run at 320 fF at typical started from the model's settled state, the capacitance averaged over each clock period. Both from the CI run of commit 8b8a53d (benches `model` and `hold`, schematic).
+Left, the 280 to 355 fF target step from the loop model at typical; right, the transistor hold run at 320 fF at typical started from the model's settled state, the capacitance averaged over each clock period. Both from the CI run of commit bacd7a7 (benches `model` and `hold`, schematic).
 
 ![Drawn sensor core](sensor_layout.png)
 

@@ -865,4 +865,4 @@ The noise bench took the loop's noise bandwidth by hand, 18 kHz at every corner 
 | slow | 3.44 / 5.58 / 7.68 | 0.019 | 0.133 | 0.134 | 114 |
 | fast | 8.94 / 15.14 / 21.83 | 0.094 | 0.268 | 0.284 | 109 |
 
-The hand figure was 18 kHz, so the fast corner's bandwidth is 21% wider than the approximation gave, and its estimate rose from 0.277 to 0.284 fF; typical and slow fell. The bandwidth widens with the plant gain, which is highest at 355 fF.
+The CI run of commit bacd7a7 read the same estimates, in about 2 minutes of CPU a corner. The hand figure was 18 kHz, so the fast corner's bandwidth is 21% wider than the approximation gave, and its estimate rose from 0.277 to 0.284 fF; typical and slow fell. The bandwidth widens with the plant gain, which is highest at 355 fF.
