@@ -15,7 +15,7 @@ FIGURES = ["comparator_noise_uv", "ramp_noise_pa", "comparator_part_ff", "ramp_p
 
 
 def noise_deck(header, netlist, bandwidth_hz):
-    """The .noise deck with the loop's noise bandwidth in place of BANDWIDTH_HZ, twice."""
+    """The .noise deck with the loop's noise bandwidth in place of BANDWIDTH_HZ in its noise run and its sum."""
     text = (ROOT / "benches/noise.sp").read_text()
     if text.count("BANDWIDTH_HZ") != 3:
         raise ValueError("benches/noise.sp does not hold BANDWIDTH_HZ in its comment, its noise run and its sum")

@@ -176,8 +176,8 @@ def characterise(folder, header, netlist, vdd, vddh, temp, code=loop.TRIM_NOMINA
     folder = Path(folder)
     text = Path(netlist).read_text()
     # The drawn sensor comes in the netlist; where it is not drawn, its schematic is included.
-    drawn = not ngspice.schematic_unless_given(netlist, "taivar_sensor")
-    sensor_cell = [] if drawn else [ROOT / "spice/taivar_sensor.spice"]
+    schematic = ngspice.schematic_path_unless_given(netlist, "taivar_sensor")
+    sensor_cell = [] if schematic is None else [schematic]
     cpu_s = 0.0
     parameters = {"vdd_v": vdd, "vddh_v": vddh, "temp_c": temp}
 

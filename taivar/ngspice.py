@@ -36,14 +36,20 @@ class SimulationError(RuntimeError):
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.M | re.I)
 
 
-def schematic_unless_given(netlist, cell):
-    """An include of the cell's schematic from spice/, or nothing where signoff's netlist already holds the cell,
-    as it holds the drawn sensor's extracted netlist."""
+def schematic_path_unless_given(netlist, cell):
+    """The cell's schematic in spice/, or None where signoff's netlist already holds the cell, as it holds the
+    drawn sensor's extracted netlist."""
     path = Path(netlist)
     if not path.is_file():
         raise SimulationError(f"signoff's netlist is not at {path}")
     given = {name.lower() for name in SUBCIRCUIT.findall(path.read_text())}
-    return "" if cell.lower() in given else f".include {ROOT}/spice/{cell}.spice"
+    return None if cell.lower() in given else ROOT / "spice" / f"{cell}.spice"
+
+
+def schematic_unless_given(netlist, cell):
+    """An include of the cell's schematic, or nothing where signoff's netlist already holds the cell."""
+    schematic = schematic_path_unless_given(netlist, cell)
+    return "" if schematic is None else f".include {schematic}"
 
 
 def figures(text):

@@ -447,8 +447,7 @@ def charge_slopes(thresholds_v, crossings_ns, current_ua, capacitor_ff):
 
 def charge_figures(text, parasitic_ff=SENSE_DEVICES_FF):
     """Lines "charge_slope_ff" and "charge_slope_error_ff" (dQ/dV less the devices' share of the law's parasitic)
-    for each
-    threshold of a run log of the input charge bench."""
+    for each threshold of a run log of the input charge bench."""
     figures = printed_figures(text, ("threshold_v", "crossing_ns", "charge_current_ua", "charge_capacitor_ff"))
     if len(figures["charge_current_ua"]) != 1 or len(figures["charge_capacitor_ff"]) != 1:
         raise ValueError("the charging current and capacitor were not printed once each")
