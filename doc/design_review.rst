@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and who had only the specification and the plan. Each finding below names the case that fails, its severity, the fix that was folded into the plan, and the run that covers it. R1 to R12 come from the first review, A1 to A5 from a second reading of the plan, R13 to R21 from the review of the first transistor-level cut, and R22 to R28 from the review of the second landing. Results name their run and say whether they come from the schematic or the loop model; nothing here is from an extracted layout yet, since the drawn sensor's trim is not monotonic and the loop's benches hold its schematic.
+The plan was reviewed before any design work by readers who had no part in it and who had only the specification and the plan. Each finding below names the case that fails, its severity, the fix that was folded into the plan, and the run that covers it. R1 to R12 come from the first review, A1 to A5 from a second reading of the plan, R13 to R21 from the review of the first transistor-level cut, R22 to R28 from the review of the second landing, and L1 from a reading of the drawn sensor's trim figures. Results name their run and say whether they come from the schematic or the loop model. Only L1 reads an extracted layout, since the loop's benches hold the sensor's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,8 @@ The plan was reviewed before any design work by readers who had no part in it an
      - minor
      - The row says that the sequencer raises INTEGRATOR_RESET while the integrator is held at the common mode, and the README's tables come from the last CI run.
      - Read again with the README.
+   * - L1
+     - The drawn reference node reads 444.50 fF at code 13 at typical against 320 fF, beyond the trim's 72.35 fF span, so the balance and mismatch rows fail.
+     - serious
+     - Not fixed yet.
+     - ``trim_steps`` of ``signoff/sensor_layout.toml``, extracted.

@@ -15,19 +15,19 @@ CLK --> race logic <-- comparator <-- sense ramp ---- SENSE (MEMS sense electrod
 
 ## Results
 
-The figures below come from the CI run of commit bacd7a7 on this machine, a clean clone running `.ci/run` on 8 cores, which exited 0 in about 33 minutes with 127.3 minutes of CPU over every bench. The CI run of commit 8b8a53d before it gave the same figures but for the noise estimate, which then still took its bandwidth by hand. It ended in SIGNOFF PASS for the loop filter, power and bad-input configurations, and in SIGNOFF OPEN for the macro, the review runs, the sensor block and the drawn sensor. Figures marked "model" come from the loop model, parameterised from block runs on the schematic at the same corner; the others are from the schematic. None is from an extracted layout: the sensor core is drawn and checked on its own, but its trim is not monotonic, so the loop's benches hold the sensor's schematic. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`, and `doc/datasheet.md` gives every row.
+The figures below come from the CI run of commit bacd7a7 on this machine, a clean clone running `.ci/run` on 8 cores, which exited 0 in about 33 minutes with 127.3 minutes of CPU over every bench. The CI run of commit 8b8a53d before it gave the same figures but for the noise estimate, which then still took its bandwidth by hand. It ended in SIGNOFF PASS for the loop filter, power and bad-input configurations, and in SIGNOFF OPEN for the macro, the review runs, the sensor block and the drawn sensor. Figures marked "model" come from the loop model, parameterised from block runs on the schematic at the same corner; the others are from the schematic. None of the table's figures is from an extracted layout. The sensor core is drawn and checked on its own, but the loop's benches hold the sensor's schematic, and on the drawn sensor the three balance rows and the untrimmed mismatch row fail and the loop does not hold its target. The drawing keeps the schematic's fixed capacitor, so its reference node carries 444.50 fF at code 13 at typical against the schematic's 320 fF, more than the trim's span of 72.35 fF can take out (`trim_steps` of `signoff/sensor_layout.toml`, extracted). No CI bench races the drawn sensor. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`, and `doc/datasheet.md` gives every row.
 
 | Specification row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Balance error after trim, 280 fF | within 3 fF | -4.76 fF | fast | missed, pending |
-| Balance error after trim, 320 fF | within 3 fF | 0.57 fF | slow | met on the schematic |
-| Balance error after trim, 355 fF | within 3 fF | 3.48 fF | fast | missed, pending |
-| Untrimmed balance error, 20 mismatch samples | within 10 fF | -6.94 fF | typical | met on the schematic |
+| Balance error after trim, 280 fF | within 3 fF | -4.76 fF | fast | missed, pending, and fails on the drawn sensor |
+| Balance error after trim, 320 fF | within 3 fF | 0.57 fF | slow | met on the schematic, fails on the drawn sensor |
+| Balance error after trim, 355 fF | within 3 fF | 3.48 fF | fast | missed, pending, and fails on the drawn sensor |
+| Untrimmed balance error, 20 mismatch samples | within 10 fF | -6.94 fF | typical | met on the schematic, fails on the drawn sensor |
 | Step from 280 to 355 fF settled to 4 fF | 400 us (200 us stretch) | 219 us | slow | met by the model; the stretch missed |
 | Power-down release to lock, with the sequencer's RTL | 500 us | 116 us | typical | met by the model |
 | Settled capacitance against VTUNE, from a straight line | 1% of span | 0.228% | slow | met by the model |
-| Settled capacitance after wake-up, whole circuit | within 3 fF | -0.46 fF | typical | met on the schematic |
-| Settled capacitance while holding, whole circuit | within 3 fF | 0.22 fF at typical | typical | slow and fast not settled, pending |
+| Settled capacitance after wake-up, whole circuit | within 3 fF | -0.46 fF | typical | met on the schematic, fails on the drawn sensor |
+| Settled capacitance while holding, whole circuit | within 3 fF | 0.22 fF at typical | typical | slow and fast not settled, pending, and fails on the drawn sensor |
 | Transistors less model, started from the model's settled state | within 2 fF | 0.25 fF at typical | typical | slow and fast not settled, pending |
 | Active power, from the hold run | 600 uW | 216.0 uW | typical | met on the schematic |
 | Power-down current | 2 uA | 0.829 uA | fast | met on the schematic |
@@ -45,7 +45,7 @@ The figures below come from the CI run of commit bacd7a7 on this machine, a clea
 - The hold runs start from the loop model's settled state at the corner's trim code. At typical the 20 us windows from 45 to 85 us differed by 0.047 fF and read 0.22 fF above the target and 0.25 fF above the model's 319.96 fF. At slow and fast they differed by 0.291 and 0.166 fF against 0.15 fF, and the hold at 280 fF at fast by 0.297 fF, so those runs gave no figure. When the membrane is let go the capacitance dips by about 0.5 fF and recovers at the loop's slow pole (design notes, "The hold run from the model's settled state").
 - Four faults are planted and caught: the amplifier's Miller capacitor at a tenth (`ota_stability`, 31.3 deg at fast), the integral pump's source at a quarter of its width (`step_settling`, the model's step 411 to 681 us), the lock count one too long in the RTL (`sequencer_bench`, 5022 failed checks) and a dummy's drain strapped to the live finger beside it in the drawn sensor (LVS).
 - On the macro's own bias every block row of the sensor and the loop filter is met at every corner but the comparator's offset (1.71 mV against 0.8 mV) and its input charge slope, which carry the cause above.
-- The drawn sensor passes DRC and LVS and its ramp race takes 184.8, 285.7 and 118.2 ns at typical, slow and fast on its extracted netlist against 300 ns (pending, since its bench also runs the race logic and bias, which are not drawn). Its trim steps read -3.39 to 20.82 fF against 2 to 4 fF: an off bit puts its bottom-plate wiring on the reference node, and three drawings of the array have not brought the steps within the rows (design notes).
+- The drawn sensor passes DRC and LVS and its ramp race takes 184.8, 285.7 and 118.2 ns at typical, slow and fast on its extracted netlist against 300 ns (pending, since its bench also runs the race logic and bias, which are not drawn). Its trim steps read -3.39 to 20.82 fF against 2 to 4 fF, since an off bit puts its bottom-plate wiring on the reference node, and three drawings of the array have not brought the steps within the rows. The balance and untrimmed mismatch rows fail on it, since its reference node, 444.50 fF at code 13 at typical against 320 fF, lies beyond the trim's reach (design notes, "The drawn reference lies above the balance").
 - The capacitance noise is an estimate from .noise of one ramp and one comparator on the macro's own bias, integrated over the loop's noise bandwidth, which the loop model gives from block runs at the same corner: the model reads a white error of 1 fF rms in each race and the capacitance follows it through the loop. The widest bandwidth, at 355 fF, was 12.8, 7.7 and 21.8 kHz at typical, slow and fast, and the estimate 0.194, 0.134 and 0.284 fF.
 
 ## Bad inputs

@@ -35,21 +35,21 @@ The corners of every run are typical (tt, 1.2 V, 3.3 V, 27 C), slow (ss with wcs
 
 ## Results
 
-Every row of the specification, from the CI run of commit bacd7a7 (a clean clone running `.ci/run`). "Model" is the loop model, parameterised from block runs on the schematic at the same corner; "schematic" is the transistor-level schematic; "routed" is the sequencer's layout from the stock OpenROAD flow. Nothing here is from an extracted layout of the analog blocks. The worst corner is named, and the other corners' figures follow where they bear on a limit.
+Every row of the specification, from the CI run of commit bacd7a7 (a clean clone running `.ci/run`). "Model" is the loop model, parameterised from block runs on the schematic at the same corner; "schematic" is the transistor-level schematic; "routed" is the sequencer's layout from the stock OpenROAD flow. Nothing here is from an extracted layout of the analog blocks, and the rows marked so fail on the drawn sensor core (Limitations). The worst corner is named, and the other corners' figures follow where they bear on a limit.
 
 | Row | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|
-| Balance error after trim, 280 fF | within 3 fF | 0.07 fF | 3.90 fF | -4.76 fF | schematic | missed at slow and fast |
-| Balance error after trim, 320 fF | within 3 fF | 0.00 fF | 0.57 fF | -0.31 fF | schematic | met |
-| Balance error after trim, 355 fF | within 3 fF | -0.69 fF | -2.85 fF | 3.48 fF | schematic | missed at fast |
-| Untrimmed balance error, 20 mismatch samples | within 10 fF | -6.94 to 4.88 fF | | | schematic | met |
+| Balance error after trim, 280 fF | within 3 fF | 0.07 fF | 3.90 fF | -4.76 fF | schematic | missed at slow and fast, and fails on the drawn sensor |
+| Balance error after trim, 320 fF | within 3 fF | 0.00 fF | 0.57 fF | -0.31 fF | schematic | met on the schematic, fails on the drawn sensor |
+| Balance error after trim, 355 fF | within 3 fF | -0.69 fF | -2.85 fF | 3.48 fF | schematic | missed at fast, and fails on the drawn sensor |
+| Untrimmed balance error, 20 mismatch samples | within 10 fF | -6.94 to 4.88 fF | | | schematic | met on the schematic, fails on the drawn sensor |
 | Step from 280 to 355 fF, settled to 4 fF | 400 us | 135 us | 219 us | 114 us | model | met |
 | The same, stretch | 200 us | 135 us | 219 us | 114 us | model | missed at slow |
 | Power-down release to LOCK, with the sequencer's RTL | 500 us | 116 us | 109 us | 112 us | model | met |
 | Settled capacitance against VTUNE, from a straight line | 1% of span | 0.216% | 0.228% | 0.098% | model | met |
 | Capacitance noise, estimated from .noise over the model's loop bandwidth (stretch) | 0.5 fF rms | 0.194 fF | 0.134 fF | 0.284 fF | schematic and model | met |
-| Settled capacitance after wake-up, whole circuit | within 3 fF | -0.46 fF | | | schematic | met |
-| Settled capacitance while holding, whole circuit | within 3 fF | 0.22 fF | not settled | not settled | schematic | open |
+| Settled capacitance after wake-up, whole circuit | within 3 fF | -0.46 fF | | | schematic | met on the schematic, fails on the drawn sensor |
+| Settled capacitance while holding, whole circuit | within 3 fF | 0.22 fF | not settled | not settled | schematic | open, and fails on the drawn sensor |
 | Transistors less model, from the model's settled state | within 2 fF | 0.25 fF | not settled | not settled | schematic and model | open |
 | Active power while holding | 600 uW | 216.0 uW | 116.6 uW | 410.2 uW | schematic | met (typical is the row) |
 | Power-down current | 2 uA | 0.0051 uA | 0.00098 uA | 0.829 uA | schematic | met |
@@ -66,7 +66,7 @@ Every row of the specification, from the CI run of commit bacd7a7 (a clean clone
 
 ## Trim
 
-The reference carries a 5-bit binary trim of about 2.9 fF a code (31 units of cap_cmim in common centroid about the fixed part). Trim once at 27 C and nominal supply: hold the target of 320 fF and pick the code whose race balances nearest it, searching from code 13. The trim bench does this on transistors (the balance deck races the sensor, race logic, pump and integrator as wired in the macro) and picked codes 13, 4 and 24 at typical, slow and fast, each at least three codes from either end of the range. The tuning law in `taivar/sensor.py` maps a target to VTUNE.
+On the schematic the reference carries a 5-bit binary trim of about 2.9 fF a code (31 units of cap_cmim in common centroid about the fixed part). The drawn array's steps read -3.39 to 20.82 fF over the corners and are not monotonic, and none of its codes reaches the balance (Limitations). Trim once at 27 C and nominal supply: hold the target of 320 fF and pick the code whose race balances nearest it, searching from code 13. The trim bench does this on transistors (the balance deck races the sensor, race logic, pump and integrator as wired in the macro) and picked codes 13, 4 and 24 at typical, slow and fast, each at least three codes from either end of the range. The tuning law in `taivar/sensor.py` maps a target to VTUNE.
 
 ## Power-down and wake-up
 
@@ -89,9 +89,9 @@ Each is one whole-circuit run at the typical corner in `signoff/misuse.toml` and
 
 - A stopped clock is not simulated. The sequencer and DRIVE then hold their state, and the bench varactor has no pull-in at 3.63 V and 125 C.
 - The balance tilts with VTUNE at the slow and fast corners (about 4 fF at 280 and 355 fF), since the comparator's input pair runs in triode across the thresholds and its input charge moves with the threshold. The trim at 27 C cannot take it out, and the 280 and 355 fF balance rows miss at slow and fast.
-- The comparator's offset is sigma 1.71 mV against 0.8 mV aimed at. The untrimmed balance over 20 mismatch samples still meets its 10 fF.
+- The comparator's offset is sigma 1.71 mV against 0.8 mV aimed at. The untrimmed balance over 20 mismatch samples still meets its 10 fF on the schematic.
 - The hold runs on transistors at slow and fast do not settle to within 0.15 fF between their two windows in the simulated 85 us, from a start transient of about 0.5 fF, so the whole-circuit hold row and the model's agreement have a figure at typical only.
-- The sensor core is drawn and passes DRC and LVS, but its trim is not monotonic, so the loop's figures are from the sensor's schematic, which carries no estimated wire loads.
+- The sensor core is drawn and passes DRC and LVS, but the loop's figures are from the sensor's schematic, which carries no estimated wire loads. On the drawn sensor the balance rows and the untrimmed mismatch row fail and the loop does not hold its target. The drawing keeps the schematic's fixed capacitor, so its reference node carries 444.50 fF at code 13 at typical against the schematic's 320 fF, more than the trim's span of 72.35 fF can take out (bench `trim_steps` of `signoff/sensor_layout.toml`, extracted).
 - The capacitance noise is an estimate from .noise, since ngspice has no periodic noise analysis: the stationary noise of one ramp and one comparator at the crossing, integrated over the loop's noise bandwidth from the loop model.
 
 ## Plots
