@@ -181,4 +181,4 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The drawn reference node reads 444.50 fF at code 13 at typical against 320 fF, beyond the trim's 72.35 fF span, so the balance and mismatch rows fail.
      - serious
      - Not fixed yet.
-     - ``trim_steps`` of ``signoff/sensor_layout.toml``, extracted.
+     - ``trim_steps`` of ``signoff/sensor_layout.toml``, CI run of commit cf55845, extracted.

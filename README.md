@@ -15,7 +15,7 @@ CLK --> race logic <-- comparator <-- sense ramp ---- SENSE (MEMS sense electrod
 
 ## Results
 
-The figures below come from the CI run of commit bacd7a7 on this machine, a clean clone running `.ci/run` on 8 cores, which exited 0 in about 33 minutes with 127.3 minutes of CPU over every bench. The CI run of commit 8b8a53d before it gave the same figures but for the noise estimate, which then still took its bandwidth by hand. It ended in SIGNOFF PASS for the loop filter, power and bad-input configurations, and in SIGNOFF OPEN for the macro, the review runs, the sensor block and the drawn sensor. Figures marked "model" come from the loop model, parameterised from block runs on the schematic at the same corner; the others are from the schematic. None of the table's figures is from an extracted layout. The sensor core is drawn and checked on its own, but the loop's benches hold the sensor's schematic, and on the drawn sensor the three balance rows and the untrimmed mismatch row fail and the loop does not hold its target. The drawing keeps the schematic's fixed capacitor, so its reference node carries 444.50 fF at code 13 at typical against the schematic's 320 fF, more than the trim's span of 72.35 fF can take out (`trim_steps` of `signoff/sensor_layout.toml`, extracted). No CI bench races the drawn sensor. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`, and `doc/datasheet.md` gives every row.
+The figures below come from the CI run of commit bacd7a7 on this machine, a clean clone running `.ci/run` on 8 cores, which exited 0 in about 33 minutes with 127.3 minutes of CPU over every bench. The CI run of commit 8b8a53d before it gave the same figures but for the noise estimate, which then still took its bandwidth by hand. It ended in SIGNOFF PASS for the loop filter, power and bad-input configurations, and in SIGNOFF OPEN for the macro, the review runs, the sensor block and the drawn sensor. Figures marked "model" come from the loop model, parameterised from block runs on the schematic at the same corner; the others are from the schematic. None of the table's figures is from an extracted layout. The sensor core is drawn and checked on its own, but the loop's benches hold the sensor's schematic, and on the drawn sensor the three balance rows and the untrimmed mismatch row fail and the loop cannot hold its target. The drawing keeps the schematic's fixed capacitor, so its reference node carries 444.50 fF at code 13 at typical against the schematic's 320 fF, more than the trim's span of 72.35 fF can take out (`trim_steps` of `signoff/sensor_layout.toml` in the CI run of commit cf55845, extracted). That follows from these static figures, since no bench races the drawn sensor. `signoff run` writes the whole table to `build/signoff/<configuration>/spec/table.md`, and `doc/datasheet.md` gives every row.
 
 | Specification row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|

@@ -91,7 +91,7 @@ Each is one whole-circuit run at the typical corner in `signoff/misuse.toml` and
 - The balance tilts with VTUNE at the slow and fast corners (about 4 fF at 280 and 355 fF), since the comparator's input pair runs in triode across the thresholds and its input charge moves with the threshold. The trim at 27 C cannot take it out, and the 280 and 355 fF balance rows miss at slow and fast.
 - The comparator's offset is sigma 1.71 mV against 0.8 mV aimed at. The untrimmed balance over 20 mismatch samples still meets its 10 fF on the schematic.
 - The hold runs on transistors at slow and fast do not settle to within 0.15 fF between their two windows in the simulated 85 us, from a start transient of about 0.5 fF, so the whole-circuit hold row and the model's agreement have a figure at typical only.
-- The sensor core is drawn and passes DRC and LVS, but the loop's figures are from the sensor's schematic, which carries no estimated wire loads. On the drawn sensor the balance rows and the untrimmed mismatch row fail and the loop does not hold its target. The drawing keeps the schematic's fixed capacitor, so its reference node carries 444.50 fF at code 13 at typical against the schematic's 320 fF, more than the trim's span of 72.35 fF can take out (bench `trim_steps` of `signoff/sensor_layout.toml`, extracted).
+- The sensor core is drawn and passes DRC and LVS, but the loop's figures are from the sensor's schematic, which carries no estimated wire loads. On the drawn sensor the balance rows and the untrimmed mismatch row fail and the loop cannot hold its target. The drawing keeps the schematic's fixed capacitor, so its reference node carries 444.50 fF at code 13 at typical against the schematic's 320 fF, more than the trim's span of 72.35 fF can take out (bench `trim_steps` of `signoff/sensor_layout.toml` in the CI run of commit cf55845, extracted). No bench races the drawn sensor.
 - The capacitance noise is an estimate from .noise, since ngspice has no periodic noise analysis: the stationary noise of one ramp and one comparator at the crossing, integrated over the loop's noise bandwidth from the loop model.
 
 ## Plots

@@ -872,8 +872,8 @@ The CI run of commit bacd7a7 read the same estimates, in about 2 minutes of CPU 
 The drawn sensor fails the three balance rows and the untrimmed mismatch row, and the loop cannot hold its target on it. The documents had listed it only as short of a monotonic trim.
 
 - The drawing takes its device sizes from the schematic. When the drawn sensor first went into the loop's benches (commit c6f4fc5), the fixed capacitor shrank to 10.405 um and the tuning law was fitted to the extracted netlist. When the benches went back to the schematic (commit dfb99ae), the fixed capacitor went back to 13.425 um, which sets 320 fF at code 13 without wiring, and the drawing followed it.
-- `signoff sim signoff/sensor_layout.toml trim_steps --corner tt` (extracted, static, commit 2433609) reads 444.50 fF at code 13 and 72.35 fF between the lightest and the heaviest code, the same as on the drawing of "Columns of one bit for the trim". The lightest code, code 1, reads 415.10 fF, 95 fF above the schematic's reference. The reference node carries 91.6 fF of wiring to other nets (52.3 fF of it to VSS) and 26.2 fF to the bottom plates.
-- Near VTUNE = VTH the balance moves by about one fF for each fF on either side of the race. SENSE's 39.6 fF of wiring moves it back by less than half of the 95 fF, so no code brings the race near a 320 fF balance, and by the same count code 13 leaves the untrimmed balance about 85 fF above its target against the mismatch row's 10 fF. The loop settles where the race balances, so the whole-circuit rows fail on it too.
+- `signoff sim signoff/sensor_layout.toml trim_steps --corner tt` (extracted, static, commit 2433609) reads 444.50 fF at code 13 and 72.35 fF between the lightest and the heaviest code, the same as on the drawing of "Columns of one bit for the trim", and the CI run of commit cf55845 read the same at tt. The lightest code, code 1, reads 415.10 fF, 95 fF above the schematic's reference. The reference node carries 91.6 fF of wiring to other nets (52.3 fF of it to VSS) and 26.2 fF to the bottom plates, from that note's extraction.
+- Near VTUNE = VTH the balance moves by about one fF for each fF on either side of the race. SENSE's 39.6 fF of wiring moves it back by less than half of the 95 fF, so no code brings the race near a 320 fF balance, and by the same count code 13 leaves the untrimmed balance about 85 fF above its target against the mismatch row's 10 fF. The loop settles where the race balances, so the whole-circuit rows fail on it too. This is worked out from the static figures, since no run has raced the drawn sensor in the loop.
 - CI never saw this. The benches that judge these rows hold the schematic, and no row judges `trim_reference_13_ff`, which every run of the drawn sensor's configuration prints.
 
 The fix is not made yet. The fixed capacitor and the unit sizes must be set for the drawing and the schematic together, as "Columns of one bit for the trim" found (a scratch fit put code 13 at 319.0 fF at typical with a fixed part of 9.455 um), with the schematic carrying the drawing's wiring so that both give the same balance. That waits for a monotonic trim, and the extracted sensor in the loop waits for cheaper whole-circuit runs.
